@@ -1,0 +1,45 @@
+# Khafil: 2 MHz fully differential active-RC low-pass filter, IHP SG13G2
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim check test signoff plots plan-case clean
+
+all: benches/loop_probe.sp
+
+benches/loop_probe.sp: benches/probe.py spice/khafil_lpf.sp spice/khafil_core.sp
+	$(PYTHON) benches/probe.py
+
+# Bode plot and sine at typical
+sim: all
+	signoff sim signoff/khafil.toml ac thd --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
+
+check: test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+plots: all
+	signoff sim signoff/khafil.toml ac thd --corner tt --out build/plots
+	$(PYTHON) doc/plots.py build/plots doc
+
+# The plan's NMOS second stage, at the crossings where its input pair loses drain headroom
+PLAN_CORNERS := tt:27:1.2:0.80 ff:105:1.32:0.85 ff:105:1.08:0.75 ss:-40:1.08:0.75
+plan-case:
+	@mkdir -p build/plan
+	@for model in $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done > build/plan/.spiceinit
+	@for corner in $(PLAN_CORNERS); do \
+	  IFS=: read process temp supply gate <<< "$$corner"; \
+	  models=$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models; \
+	  printf '.lib %s/cornerMOSlv.lib mos_%s\n.temp %s\n.param vdd=%s vg=%s\n' $$models $$process $$temp $$supply $$gate > build/plan/header.sp; \
+	  echo "$$corner: $$(cd build/plan && ngspice -b ../../tests/cases/plan_nmos_driver.sp 2>&1 | grep -E 'pair_vds|vdss|gm ' | tr -s ' ' | tr '\n' ' ')"; \
+	done
+
+clean:
+	rm -rf build

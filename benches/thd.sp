@@ -1,0 +1,17 @@
+* khafil thd: 0.8 Vppd differential at 400 kHz, code 7
+.include benches/fixture.sp
+
+vinp in_source_p 0 sin(0.54 0.2 400k)
+vinn in_source_n 0 sin(0.54 -0.2 400k)
+
+xdut inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 vdd 0 khafil_lpf
+
+.control
+save outp outn
+tran 2.5n 15u 0 2.5n
+linearize
+let out = v(outp)-v(outn)
+wrdata thd_out.txt out
+meas tran swing_v pp out from=5u to=15u
+.endc
+.end

@@ -1,0 +1,34 @@
+* khafil trim: -3 dB frequency at the best of the 16 codes
+.include benches/fixture.sp
+
+vinp in_source_p 0 dc 0.54 ac 0.5
+vinn in_source_n 0 dc 0.54 ac 0.5 180
+
+xdut inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 vdd 0 khafil_lpf
+
+.control
+let best_error = 1e30
+let best_hz = 0
+let best_code = -1
+let step = 0
+while step < 16
+  alterparam code=$&step
+  reset
+  ac dec 100 100k 10meg
+  let response = db(v(outp)-v(outn))
+  meas ac gain_low find response at=100k
+  let level = gain_low-3
+  meas ac corner when response=level fall=1
+  let error = abs(corner-2e6)
+  if error < best_error
+    let best_error = error
+    let best_hz = corner
+    let best_code = step
+  end
+  let step = step+1
+end
+print best_code
+let f3db_hz = best_hz
+print f3db_hz
+.endc
+.end
