@@ -16,7 +16,7 @@ xcun sn vdd cap_cmim w=5.29u l=5.29u
 xcsr vcm sr cap_cmim w=11.55u l=11.55u
 xcur sr vdd cap_cmim w=5.29u l=5.29u
 
-* tails: 2 x 20 uA from the 10 uA diode
+* tails: 2 x 40 uA from the 10 uA diode
 xmb ib ib vss vss sg13_lv_nmos w=4u l=1u ng=2
 xmta ta ib vss vss sg13_lv_nmos w=16u l=1u ng=8
 xmtb tb ib vss vss sg13_lv_nmos w=16u l=1u ng=8
@@ -26,7 +26,7 @@ xma1 cmc sp ta vss sg13_lv_nmos w=8u l=1u ng=2
 xma2 nr sr ta vss sg13_lv_nmos w=8u l=1u ng=2
 xmb1 cmc sn tb vss sg13_lv_nmos w=8u l=1u ng=2
 xmb2 nr sr tb vss sg13_lv_nmos w=8u l=1u ng=2
-* diode loads: cmc mirrors 2.75 x into the OTA loads (22u/8u)
+* diode loads: cmc carries 40 uA and mirrors 1.375 x into each OTA load (22 against 16 fingers)
 xmd cmc cmc vdd vdd sg13_lv_pmos w=16u l=1u ng=16
 xmr nr nr vdd vdd sg13_lv_pmos w=16u l=1u ng=16
 

@@ -16,11 +16,11 @@ xm4 x1n cmc vdd vdd sg13_lv_pmos w=22u l=1u ng=22
 * second stage: PMOS drivers, so x1 sits at vdd-Vsg and the pair keeps its drain headroom
 xm6 outp x1p vdd vdd sg13_lv_pmos w=110u l=0.5u ng=11
 xm7 outn x1n vdd vdd sg13_lv_pmos w=110u l=0.5u ng=11
-* NMOS loads 300 uA, 30 x the diode
+* NMOS loads 250 uA, 25 x the diode
 xm8 outp ib vss vss sg13_lv_nmos w=50u l=1u ng=25
 xm9 outn ib vss vss sg13_lv_nmos w=50u l=1u ng=25
 
-* split Cc: 4 pF halves, Rx 2 kOhm to the centre, zero 1/(2pi*2*Cc*Rx) near 10 MHz
+* split Cc: 5 pF halves, Rx 1.45 kOhm to the centre, zero 1/(2*pi*2*Cc*Rx) near 11 MHz
 xcap x1p jp cap_cmim w=57.74u l=57.74u
 xcbp jp outp cap_cmim w=57.74u l=57.74u
 xcan x1n jn cap_cmim w=57.74u l=57.74u

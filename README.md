@@ -34,7 +34,7 @@ One half is drawn. The other half is its mirror image, with p and n exchanged.
 |---|---|
 | inp, inn | input, 0.8 Vppd full scale at 0.54 V common mode, from 200 Ohm per side |
 | outp, outn | output at 0.54 V common mode, into the ADC input (100 Ohm and 2 pF per side) |
-| vcm | 0.54 V reference through at most 1 kOhm, which the replica dividers load with about 1.5 uA |
+| vcm | 0.54 V reference through at most 1 kOhm, which the replica dividers load with about 1.3 uA |
 | ibias | 10 uA sunk into the IP |
 | trim3..trim0 | static trim code, 1.2 V CMOS levels, 0111 nominal |
 | vdd, vss | 1.08 to 1.32 V, -40 to 105 C |
@@ -69,12 +69,12 @@ The two plots are drawn by `make plots` (doc/plots.py) from the ac and thd bench
 
 ## Use
 
-The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and until the model and the layout exist the verdict is SIGNOFF FAIL on the one unbuilt row, model_f3db, which is listed there too. ngspice and the IHP SG13G2 kit under PDK_ROOT are needed as well.
+The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Until the model exists the verdict is SIGNOFF OPEN, with the one unbuilt row, model_f3db, on that list. ngspice and the IHP SG13G2 kit under PDK_ROOT are needed as well.
 
     make sim      # the Bode and sine benches at typical
     make check    # the pytest suite, then signoff run on each configuration in signoff/
 
-`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing (doc/design_review.rst).
+`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
 ## Benches
 
