@@ -21,8 +21,8 @@ been checked on an extracted core.
        reach the output with gains of 5.6 (OTA1) and 2.3 (OTA2). The planned pair gave about
        33 mV against 20 mV.
      - serious
-     - Input pair of 64/2 um a side (128 um2 of gate), for a sigma of the threshold step near
-       0.5 mV.
+     - Input pair of 64/2 um a side (128 um2 of gate), for an estimated sigma of the threshold
+       step near 0.5 mV.
      - offset, 30 samples at tt: mean + 3 sigma 8.0 mV
    * - R2
      - The OTA gain at 2 MHz is nearly a negative real number, so it acts as a negative
@@ -35,7 +35,8 @@ been checked on an extracted core.
      - Loaded with the whole trim array and the ADC, the planned OTA gives only 30 to 31 dB at
        2 MHz at ss_hot.
      - serious
-     - Tail 110 uA for gm1 near 1 mS, split Cc of 5 pF a half with Rx of 1.45 kOhm, sized on
+     - Tail 110 uA for gm1 of 0.90 mS at tt (ngspice operating point of the ac bench's
+       netlist), split Cc of 5 pF a half with Rx of 1.45 kOhm, sized on
        the closed filter at ss_hot and ff_cold.
      - loop at every corner, codes 0 and 15: OTA gain at least 36.0 dB (ss_hot), differential
        margin at least 50.4 deg (ff_cold, OTA2, code 15)
@@ -73,12 +74,12 @@ been checked on an extracted core.
    * - R9
      - With gm1 of 0.45 mS the OTAs add 81 to 102 uVrms of noise, so the total misses the target.
      - moderate
-     - gm1 near 1 mS (R3). The stretch goal would need larger capacitors as well.
+     - gm1 of 0.90 mS at tt (R3). The stretch goal would need larger capacitors as well.
      - noise at tt: 130.2 uVrms, of which the resistors give 95 uVrms. The 120 uVrms stretch
        is missed and listed.
    * - S1
      - Fast and hot, the NMOS second stage of the plan holds the input pair's drains at its own
-       Vgs, about 0.4 V, while the lift puts the gates at 0.75 to 0.85 V. The pair leaves
+       Vgs, while the lift puts the gates at 0.75 to 0.85 V. The pair leaves
        saturation, and no locked corner runs there.
      - serious
      - PMOS common-source drivers with NMOS current-source loads. The pair's drains then sit at
