@@ -1,38 +1,36 @@
 * khafil_cmfb: differential-difference CMFB amplifier with rhigh sense dividers
-.subckt khafil_cmfb outp outn vcm cmc ib vdd vss
+.subckt khafil_cmfb outp outn vcm cmc ib_tail vdd vss
 
-* sense dividers: 278k up from the output, 722k to vdd, lift 0.54 V to 0.72 V at 1.2 V
-xrsp outp sp vss rhigh w=0.5u l=85.8u
-xrup sp vdd vss rhigh w=0.5u l=222.8u
-xrsn outn sn vss rhigh w=0.5u l=85.8u
-xrun sn vdd vss rhigh w=0.5u l=222.8u
-xrsr vcm sr vss rhigh w=0.5u l=85.8u
-xrur sr vdd vss rhigh w=0.5u l=222.8u
+* sense dividers: 217k up from the output, 783k to vdd, lift 0.54 V to 0.68 V at 1.2 V;
+* 1 um wide, since their ratio error goes straight into the output common mode
+xrsp outp sp vss rhigh w=1u l=139.6u
+xrup sp vdd vss rhigh w=1u l=504.5u
+xrsn outn sn vss rhigh w=1u l=139.6u
+xrun sn vdd vss rhigh w=1u l=504.5u
+xrsr vcm sr vss rhigh w=1u l=139.6u
+xrur sr vdd vss rhigh w=1u l=504.5u
+* 100k across the sense points cuts the differential swing there from 0.78 to 0.18 of the output's,
+* so that the pairs stay in saturation at full swing. No current flows in it for common mode.
+xrx sp sn vss rhigh w=0.5u l=36.75u
 * divider compensation, Rs*Cs = Ru*(Cu + Cnode)
-xcsp outp sp cap_cmim w=11.55u l=11.55u
-xcup sp vdd cap_cmim w=5.29u l=5.29u
-xcsn outn sn cap_cmim w=11.55u l=11.55u
-xcun sn vdd cap_cmim w=5.29u l=5.29u
-xcsr vcm sr cap_cmim w=11.55u l=11.55u
-xcur sr vdd cap_cmim w=5.29u l=5.29u
+xcsp outp sp cap_cmim w=16u l=16u
+xcup sp vdd cap_cmim w=6.6u l=6.6u
+xcsn outn sn cap_cmim w=16u l=16u
+xcun sn vdd cap_cmim w=6.6u l=6.6u
+xcsr vcm sr cap_cmim w=16u l=16u
+xcur sr vdd cap_cmim w=6.6u l=6.6u
 
-* tails: 2 x 40 uA from the 10 uA diode
-xmb ib ib vss vss sg13_lv_nmos w=4u l=1u ng=2
-xmta ta ib vss vss sg13_lv_nmos w=16u l=1u ng=8
-xmtb tb ib vss vss sg13_lv_nmos w=16u l=1u ng=8
+* tails: 2 x 40 uA, 4 x the OTA's tail reference
+xmta ta ib_tail vss vss sg13_lv_nmos w=32u l=2u ng=16
+xmtb tb ib_tail vss vss sg13_lv_nmos w=32u l=2u ng=16
 
-* pairs: outp and outn against vcm, drains summed
-xma1 cmc sp ta vss sg13_lv_nmos w=8u l=1u ng=2
-xma2 nr sr ta vss sg13_lv_nmos w=8u l=1u ng=2
-xmb1 cmc sn tb vss sg13_lv_nmos w=8u l=1u ng=2
-xmb2 nr sr tb vss sg13_lv_nmos w=8u l=1u ng=2
-* diode loads: cmc carries 40 uA and mirrors 1.375 x into each OTA load (22 against 16 fingers)
-xmd cmc cmc vdd vdd sg13_lv_pmos w=16u l=1u ng=16
-xmr nr nr vdd vdd sg13_lv_pmos w=16u l=1u ng=16
-
-* estimated wire loads
-cw_sp sp vss 5f
-cw_sn sn vss 5f
-cw_sr sr vss 5f
-cw_cmc cmc vss 10f
+* pairs: outp and outn against vcm, drains summed; 32 um2 each for the common-mode offset
+xma1 cmc sp ta vss sg13_lv_nmos w=16u l=2u ng=4
+xma2 nr sr ta vss sg13_lv_nmos w=16u l=2u ng=4
+xmb1 cmc sn tb vss sg13_lv_nmos w=16u l=2u ng=4
+xmb2 nr sr tb vss sg13_lv_nmos w=16u l=2u ng=4
+* diode loads: cmc carries 40 uA and mirrors into each OTA load, 22 against 16 fingers;
+* 3.05 um fingers trim out the loads' higher vds, which left 3.6 mV of output common mode
+xmd cmc cmc vdd vdd sg13_lv_pmos w=48.8u l=1u ng=16
+xmr nr nr vdd vdd sg13_lv_pmos w=48.8u l=1u ng=16
 .ends khafil_cmfb
