@@ -153,6 +153,15 @@ let dda_sense_mv = least_dda_sense*1000
 meas tran least_dda_ref min dda_ref from=5u to=7.5u
 let dda_ref_mv = least_dda_ref*1000
 print tail_mv pair_mv load_mv driver_mv sink_mv dda_tail_mv dda_sense_mv dda_ref_mv
+let least_mv = tail_mv
+let least_mv = (least_mv+pair_mv-abs(least_mv-pair_mv))/2
+let least_mv = (least_mv+load_mv-abs(least_mv-load_mv))/2
+let least_mv = (least_mv+driver_mv-abs(least_mv-driver_mv))/2
+let least_mv = (least_mv+sink_mv-abs(least_mv-sink_mv))/2
+let least_mv = (least_mv+dda_tail_mv-abs(least_mv-dda_tail_mv))/2
+let least_mv = (least_mv+dda_sense_mv-abs(least_mv-dda_sense_mv))/2
+let least_mv = (least_mv+dda_ref_mv-abs(least_mv-dda_ref_mv))/2
+print least_mv
 
 * swing, for the record
 let out = v(outp)-v(outn)

@@ -1,8 +1,9 @@
-* khafil thd: 0.8 Vppd differential at 400 kHz, code 7
+* khafil thd: full-scale differential sine at 400 kHz, code 7
 .include benches/fixture.sp
 
-vinp in_source_p 0 sin(0.54 0.2 400k)
-vinn in_source_n 0 sin(0.54 -0.2 400k)
+* 0.84 Vppd in, so that the output holds at least 0.8 Vppd with the passband droop
+vinp in_source_p 0 sin(0.54 0.21 400k)
+vinn in_source_n 0 sin(0.54 -0.21 400k)
 
 xdut inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 vdd 0 khafil_lpf
 
