@@ -1,4 +1,4 @@
-"""Figures that the benches compute from ngspice's wrdata files: loop gain and THD."""
+"""Figures that the benches compute from ngspice's wrdata files: loop gain, closed-loop poles and THD."""
 import math
 import os
 import re
@@ -6,7 +6,10 @@ import sys
 import warnings
 from pathlib import Path
 
-import numpy as np
+# The matrices here are small, and BLAS threads would only contend with the simulations beside.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 
 class MeasureError(Exception):
@@ -86,6 +89,164 @@ def at_frequency(frequency, values, target):
     return np.exp(magnitude + 1j * phase)
 
 
+# Closed-loop poles. A loop gain measured at a node whose load holds an active loop of its own can
+# have a pole in the right half-plane, and then its phase margin says nothing about stability. The
+# closed circuit's poles say it plainly: every response of the closed circuit to a source has them as
+# its poles, save those that a zero of that response cancels. They are found by fitting one rational
+# model to the responses of one injection run.
+
+def check_sweep(frequency, responses, fewest=40):
+    """The sweep and responses as arrays, or MeasureError if they can't carry a fit."""
+    frequency = np.asarray(frequency, dtype=float)
+    responses = [np.asarray(response, dtype=complex) for response in responses]
+    if frequency.ndim != 1 or len(frequency) < fewest:
+        raise MeasureError(f"a pole fit needs at least {fewest} frequencies")
+    if not np.all(np.isfinite(frequency)) or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequencies of a pole fit must be positive and rise")
+    if not responses:
+        raise MeasureError("a pole fit needs a response")
+    for response in responses:
+        if response.shape != frequency.shape or not np.all(np.isfinite(response)):
+            raise MeasureError("a response does not match its frequencies")
+        if np.min(np.abs(response)) <= 1e-12 * np.max(np.abs(response)):
+            raise MeasureError("a response vanishes at a frequency, so its relative error is undefined")
+    return frequency, responses
+
+
+def fit_poles(frequency, responses, target=1e-7, pairs=30):
+    """Poles in Hz (s / 2 pi) of one real rational model of all the responses, and its worst error.
+
+    The fit is AAA (Nakatsukasa, Sete and Trefethen, 2018), with one denominator for every response
+    (its set-valued form) and each sample weighted by its own size, so that the relative error is
+    what is fitted. The samples at negative frequency are the conjugates, so that the model is
+    real, and support points are taken in conjugate pairs. The fit stops at the first degree that
+    meets target (well above the 11 digits of wrdata, well below the error of 1e-3 that fails a
+    fit), or else takes the degree with the least error. The error is the largest relative error at
+    any sample of any response.
+    """
+    frequency, responses = check_sweep(frequency, responses)
+    count = len(frequency)
+    pairs = min(pairs, count // 4)
+    reference = math.sqrt(frequency[0] * frequency[-1])
+    points = 1j * np.concatenate([frequency, -frequency]) / reference
+    values = [np.concatenate([response, response.conj()]) for response in responses]
+    weights = [1 / np.abs(value) for value in values]
+    models = [np.full(2 * count, np.mean(value)) for value in values]
+    chosen, fits = [], []
+    for _ in range(pairs):
+        error = np.max([np.abs(value - model) * weight for value, model, weight in zip(values, models, weights)], axis=0)
+        worst = int(np.argmax(error[:count]))
+        chosen += [worst, worst + count]
+        rest = np.setdiff1d(np.arange(2 * count), chosen)
+        support = points[chosen]
+        cauchy = 1 / (points[rest, None] - support[None, :])
+        loewner = np.vstack([weight[rest, None] * (value[rest, None] * cauchy - cauchy * value[chosen][None, :])
+                             for value, weight in zip(values, weights)])
+        barycentric = np.linalg.svd(loewner, full_matrices=False)[2][-1].conj()
+        denominator = cauchy @ barycentric
+        models = []
+        for value in values:
+            model = value.copy()
+            model[rest] = (cauchy @ (barycentric * value[chosen])) / denominator
+            models.append(model)
+        error = max(np.max(np.abs(value - model) * weight) for value, model, weight in zip(values, models, weights))
+        fits.append((error, support, barycentric))
+        if error <= target:
+            break
+    error, support, barycentric = fits[-1] if fits[-1][0] <= target else min(fits, key=lambda fit: fit[0])
+    return barycentric_poles(support, barycentric) * reference, error
+
+
+def barycentric_poles(support, barycentric):
+    """The zeros of sum(w / (s - z)) over the support points z with weights w.
+
+    They are the finite eigenvalues of the arrowhead pencil of AAA. With v = Q u, where Q is unitary
+    and its first column is conj(w) / |w|, the constraint sum(w v) = 0 becomes u[0] = 0, and the
+    pencil deflates to a plain eigenproblem one smaller, which numpy solves.
+    """
+    unitary = np.linalg.svd(barycentric[None, :])[2].conj().T
+    projected = unitary.conj().T @ (support[:, None] * unitary)
+    ones = unitary.conj().T @ np.ones(len(support))
+    if abs(ones[0]) < 1e-12 * np.linalg.norm(ones):
+        raise MeasureError("the fitted model has a pole at infinity")
+    return np.linalg.eigvals(projected[1:, 1:] - np.outer(ones[1:], projected[0, 1:]) / ones[0])
+
+
+def refit_error(frequency, responses, poles):
+    """The largest relative error of the best sum of partial fractions on these poles and a constant,
+    fitted to each response by weighted least squares over both signs of frequency."""
+    reference = math.sqrt(frequency[0] * frequency[-1])
+    points = 1j * np.concatenate([frequency, -frequency]) / reference
+    basis = np.column_stack([1 / (points[:, None] - np.asarray(poles)[None, :] / reference), np.ones(len(points))])
+    basis /= np.linalg.norm(basis, axis=0)
+    worst = 0.0
+    for response in responses:
+        value = np.concatenate([response, response.conj()])
+        weight = 1 / np.abs(value)
+        solution = np.linalg.lstsq(basis * weight[:, None], value * weight, rcond=None)[0]
+        worst = max(worst, np.max(np.abs(basis @ solution - value) * weight))
+    return worst
+
+
+def damping(pole):
+    """The damping ratio -Re(p) / |p|: 1 for a real pole in the left half-plane, negative in the right."""
+    return -pole.real / abs(pole) if abs(pole) > 0 else 0.0
+
+
+def closed_loop_poles(frequency, responses, up_to=300e6, allowed=1e-3):
+    """The closed-loop poles in Hz up to up_to that the responses need, least damped first.
+
+    A fit whose relative error exceeds allowed fails. Poles above up_to are left out: they stand for
+    the response's fall at the top of the sweep, which a sweep to 1 GHz pins down too loosely to
+    judge. A pole is also left out when the responses don't need it: dropped, with the residues of
+    the other poles fitted again, it leaves the error within 1e-5 (or ten times the fit's own error,
+    but within allowed). Such a pole is either a pole of the fit that a zero of its own cancels (a
+    Froissart doublet, which may lie anywhere, in the right half-plane too) or a mode that this
+    injection hardly reaches, which must be judged at another probe. Poles are tried least damped
+    first, each with its conjugate.
+    """
+    frequency, responses = check_sweep(frequency, responses)
+    poles, _ = fit_poles(frequency, responses)
+    error = refit_error(frequency, responses, poles)
+    if error > allowed:
+        raise MeasureError(f"the pole fit misses the responses by {error:.2g} of their size, more than {allowed:g}")
+    spare = min(max(10 * error, 1e-5), allowed)
+    kept = np.ones(len(poles), dtype=bool)
+    for index in sorted(np.nonzero(np.abs(poles) <= up_to)[0], key=lambda index: damping(poles[index])):
+        if not kept[index]:
+            continue
+        trial = kept.copy()
+        trial[index] = False
+        if poles[index].imag != 0:
+            distance = np.where(trial, np.abs(poles - poles[index].conjugate()), np.inf)
+            partner = int(np.argmin(distance))
+            if distance[partner] <= 1e-3 * abs(poles[index]):
+                trial[partner] = False
+        if refit_error(frequency, responses, poles[trial]) <= spare:
+            kept = trial
+    judged = sorted(poles[kept & (np.abs(poles) <= up_to)], key=damping)
+    if not judged:
+        raise MeasureError(f"the fit has no pole up to {up_to:g} Hz that the responses need")
+    return judged
+
+
+def closed_loop_damping(stem, up_to=300e6):
+    """The least damping ratio of the closed-loop poles, from the differential and the common-mode
+    current injection runs of one probe point (files STEM_dm_i.txt and STEM_cm_i.txt).
+
+    Each run's responses share the closed loop's poles: the voltage at the injection node, the
+    current through the probe and, for the differential loop, the voltage at the OTA's inputs. The
+    300 MHz of up_to is more than five times the highest unity crossing of the filter's loops, 53 MHz
+    (differential, ff_cold, code 15, loop bench).
+    """
+    frequency, dm = read_wrdata(f"{stem}_dm_i.txt", 8)
+    differential = [dm[2] - dm[3], dm[4] - dm[5], dm[6] - dm[7]]
+    frequency_cm, cm = read_wrdata(f"{stem}_cm_i.txt", 3)
+    common = [cm[1], cm[2]]
+    return (damping(closed_loop_poles(frequency, differential, up_to)[0]),
+            damping(closed_loop_poles(frequency_cm, common, up_to)[0]))
+
+
 def thd(time, signal, fundamental, periods, harmonics=9):
     """THD in dB of the last whole periods of a uniformly sampled signal."""
     step = np.diff(time)
@@ -107,7 +268,7 @@ def thd(time, signal, fundamental, periods, harmonics=9):
 
 
 def loop_figures(folder, codes=(0, 15), otas=(1, 2), at_hz=2e6):
-    """Lines of ota_gain_db, pm_dm_deg and pm_cm_deg for each OTA and code."""
+    """Lines of ota_gain_db, pm_dm_deg, pm_cm_deg, zeta_dm and zeta_cm for each OTA and code."""
     lines = []
     for code in codes:
         for ota in otas:
@@ -128,6 +289,9 @@ def loop_figures(folder, codes=(0, 15), otas=(1, 2), at_hz=2e6):
             lines.append(f"ota_gain_db = {20 * np.log10(abs(ota_gain)):.4f}")
             lines.append(f"pm_dm_deg = {phase_margin(frequency, gain):.3f}")
             lines.append(f"pm_cm_deg = {phase_margin(frequency_cm, gain_cm):.3f}")
+            zeta_dm, zeta_cm = closed_loop_damping(stem)
+            lines.append(f"zeta_dm = {zeta_dm:.4f}")
+            lines.append(f"zeta_cm = {zeta_cm:.4f}")
     return lines
 
 

@@ -107,6 +107,110 @@ def test_phase_margin_needs_a_crossing():
         measure.phase_margin(frequency, np.full(100, 0.3 + 0j))
 
 
+# closed-loop poles
+
+SWEEP = np.logspace(3, 9, 241)
+
+
+def pair(s, frequency, damping):
+    return s * s + 2 * damping * frequency * s + frequency * frequency
+
+
+def found(poles, expected):
+    """Each expected pole matched by one found, in Hz and within 1e-6, and no other pole found."""
+    assert len(poles) == len(expected)
+    for pole in expected:
+        assert min(abs(np.asarray(poles) - pole)) < 1e-6 * abs(pole)
+
+
+def test_closed_loop_poles_of_a_rational_function():
+    s = 1j * SWEEP
+    zeros = (s + 1e5) * (s + 5e6) * (s + 3e7) * (s + 4e7) * (s + 1e8)
+    response = zeros / ((s - 2e5) * pair(s, 2e6, 0.3) * (s + 2e7) * pair(s, 8e7, 0.6))
+    poles = measure.closed_loop_poles(SWEEP, [response])
+    expected = [2e5, -2e7] + [root for f, d in [(2e6, 0.3), (8e7, 0.6)] for root in np.roots([1, 2 * d * f, f * f])]
+    found(poles, expected)
+    assert poles[0] == pytest.approx(2e5, rel=1e-6)
+    assert measure.damping(poles[0]) == pytest.approx(-1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, least", [(0.3, 0.6, 0.3), (0.6, 0.3, 0.3), (-0.2, 0.6, -0.2), (0.6, -0.2, -0.2)])
+def test_closed_loop_poles_take_the_least_damped(first, second, least):
+    s = 1j * SWEEP
+    response = 1e7 * (s + 1e5) / (pair(s, 2e6, first) * pair(s, 2e7, second))
+    poles = measure.closed_loop_poles(SWEEP, [response])
+    assert len(poles) == 4
+    assert measure.damping(poles[0]) == pytest.approx(least, abs=1e-6)
+
+
+def test_closed_loop_poles_share_one_denominator():
+    s = 1j * SWEEP
+    denominator = pair(s, 3e6, 0.4) * (s + 2e7)
+    responses = [1e7 * (s + 1e6) / denominator, 1e14 / denominator, 2e7 * (s - 4e7) * (s + 1e4) / denominator]
+    poles = measure.closed_loop_poles(SWEEP, responses)
+    found(poles, [-2e7] + list(np.roots([1, 0.8 * 3e6, 9e12])))
+
+
+def test_closed_loop_poles_above_300_mhz_are_left_out():
+    s = 1j * SWEEP
+    response = 1e7 * (s + 1e5) / (pair(s, 2e6, 0.5) * pair(s, 600e6, 0.05))
+    assert measure.damping(measure.closed_loop_poles(SWEEP, [response])[0]) == pytest.approx(0.5, abs=1e-6)
+    assert measure.damping(measure.closed_loop_poles(SWEEP, [response], up_to=1e9)[0]) == pytest.approx(0.05, abs=1e-6)
+
+
+@pytest.mark.parametrize("share, least", [(1e-7, 0.5), (1e-3, -1.0)])
+def test_closed_loop_poles_count_a_pole_that_the_response_needs(share, least):
+    # a pole in the right half-plane at 100 kHz whose term is share of the response at 1 kHz
+    s = 1j * SWEEP
+    stable = 1e7 * (s + 1e5) / (pair(s, 2e6, 0.5) * (s + 3e7))
+    response = stable + share * abs(stable[0]) * 1e5 / (s - 1e5)
+    assert measure.damping(measure.closed_loop_poles(SWEEP, [response])[0]) == pytest.approx(least, abs=1e-6)
+
+
+def test_closed_loop_poles_catch_the_unstable_positive_loop():
+    # the loop of the listed miss above: its closed loop has a real pole in the right half-plane
+    frequency = np.logspace(2, 9, 1401)
+    loop = -two_pole(frequency, 1e4, 1e3, 1e4) / (1 + 1j * frequency / 1e5)
+    poles = measure.closed_loop_poles(frequency, [1 / (1 + loop)])
+    unstable = [root.real for root in np.roots(np.poly([-1e3, -1e4, -1e5]) - [0, 0, 0, 1e16]) if root.real > 0]
+    assert len(unstable) == 1
+    assert poles[0] == pytest.approx(unstable[0], rel=1e-6)
+    assert measure.damping(poles[0]) == pytest.approx(-1.0, abs=1e-9)
+
+
+def garbled(case):
+    s = 1j * SWEEP
+    response = 1e7 * (s + 1e5) / (pair(s, 2e6, 0.5) * (s + 3e7))
+    if case == "short":
+        return SWEEP[::8], [response[::8]]
+    if case == "noisy":
+        return SWEEP, [response * (1 + 0.01 * np.random.default_rng(1).standard_normal(len(SWEEP)))]
+    if case == "nan":
+        return SWEEP, [np.where(SWEEP > 1e6, np.nan, response)]
+    if case == "falling":
+        return SWEEP[::-1], [response]
+    if case == "unequal":
+        return SWEEP, [response, response[1:]]
+    if case == "zero":
+        return SWEEP, [np.where(SWEEP > 1e6, 0, response)]
+    return SWEEP, []
+
+
+@pytest.mark.parametrize("case", ["short", "noisy", "nan", "falling", "unequal", "zero", "none"])
+def test_closed_loop_poles_refuse_a_garbled_response(case):
+    frequency, responses = garbled(case)
+    with pytest.raises(MeasureError):
+        measure.closed_loop_poles(frequency, responses)
+
+
+def test_closed_loop_damping_needs_both_files(tmp_path):
+    s = 1j * SWEEP
+    response = 1e7 * (s + 1e5) / (pair(s, 2e6, 0.5) * (s + 3e7))
+    np.savetxt(tmp_path / "loop_c0_ota1_cm_i.txt", np.column_stack([SWEEP, response.real, response.imag] * 3))
+    with pytest.raises(MeasureError):
+        measure.closed_loop_damping(tmp_path / "loop_c0_ota1")
+
+
 # a response between sweep points
 
 def test_at_frequency_interpolates_between_points():
@@ -208,9 +312,7 @@ def test_noise_sources_refuse_a_garbled_summary(tmp_path, text):
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_loop_figures_of_macromodel_loops(tmp_path):
-    deck = ROOT / "tests" / "cases" / "loop_macromodel.sp"
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
+    run_deck("loop_macromodel.sp", tmp_path)
     lines = measure.loop_figures(tmp_path, codes=(0,), otas=(1,))
     figures = dict(line.split(" = ") for line in lines if " = " in line)
 
@@ -225,3 +327,58 @@ def test_loop_figures_of_macromodel_loops(tmp_path):
     forward = two_pole(2e6, 1000, 1 / (2 * math.pi * 1e3 * 15.9155e-9), 1 / (2 * math.pi * 1e3 * 53.0516e-12))
     ota = -forward - 2e3 / (0.5 * 10e3)
     assert float(figures["ota_gain_db"]) == pytest.approx(20 * math.log10(abs(ota)), abs=0.02)
+
+    # closed loop: the roots of (Go + GL) P1 P2 + Go A0 beta, with Pn = 1 + s / wn in Hz, and of
+    # 2 P1 P2 + 300, which are real
+    differential = (1 / 2e3 + 1 / 10e3) * np.poly([-1e4, -3e6]) / 3e10 + [0, 0, 500 / 2e3]
+    assert float(figures["zeta_dm"]) == pytest.approx(least_damping([differential]), abs=1e-3)
+    assert float(figures["zeta_cm"]) == pytest.approx(1.0, abs=1e-6)
+
+
+def least_damping(polynomials):
+    return min(measure.damping(root) for polynomial in polynomials for root in np.roots(polynomial))
+
+
+def run_deck(name, folder):
+    deck = ROOT / "tests" / "cases" / name
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def held_loop(second):
+    """The closed-loop characteristic polynomial, in Hz, of the differential loop of stability_held
+    (second = 30 MHz) and stability_unheld (1.5 MHz): (Go + GL + Gf + s Cb) P1 P2 P3 + Go A0 beta P3
+    - Gf k P1 P2, with Pn = 1 + s / wn."""
+    P = np.polynomial.polynomial
+    go, gl, gf, cb, k, gain = 1 / 2e3, 1 / 10e3, 1 / 2e3, 10e-12 * 2 * math.pi, 4, 1000 * 0.5
+    p1, p2, p3 = [1, 1 / 10e3], [1, 1 / second], [1, 1 / 1e6]
+    characteristic = P.polymul([go + gl + gf, cb], P.polymul(P.polymul(p1, p2), p3))
+    characteristic = P.polyadd(characteristic, P.polymul([go * gain], p3))
+    return P.polysub(characteristic, P.polymul([gf * k], P.polymul(p1, p2)))[::-1]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_closed_loop_damping_of_a_loop_held_against_its_load(tmp_path):
+    run_deck("stability_held.sp", tmp_path)
+    figures = dict(line.split(" = ") for line in measure.loop_figures(tmp_path, codes=(0,), otas=(1,)) if " = " in line)
+    frequency, voltage = measure.read_wrdata(tmp_path / "loop_c0_ota1_dm_v.txt", 8)
+    _, current = measure.read_wrdata(tmp_path / "loop_c0_ota1_dm_i.txt", 8)
+    loop = measure.loop_gain(voltage[0] - voltage[1], voltage[2] - voltage[3], current[4] - current[5], 1.0)
+    assert loop[0].real < -100  # as at OTA1 in the filter: the open loop has a pole in the right half-plane
+
+    expected = least_damping([held_loop(30e6)])
+    assert 0.4 < expected < 0.5
+    assert float(figures["zeta_dm"]) == pytest.approx(expected, abs=1e-3)
+    expected_cm = least_damping([2 * np.poly([-1e3, -1e5]) / 1e8 + [0, 0, 300]])
+    assert 0.4 < expected_cm < 0.5
+    assert float(figures["zeta_cm"]) == pytest.approx(expected_cm, abs=1e-3)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_closed_loop_damping_of_unstable_loops(tmp_path):
+    run_deck("stability_unheld.sp", tmp_path)
+    zeta_dm, zeta_cm = measure.closed_loop_damping(tmp_path / "loop_c0_ota1")
+    expected = least_damping([held_loop(1.5e6)])
+    assert -0.3 < expected < -0.1
+    assert zeta_dm == pytest.approx(expected, abs=1e-3)
+    assert zeta_cm == pytest.approx(-1.0, abs=1e-6)
