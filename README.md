@@ -59,7 +59,7 @@ All figures come from one run of `signoff run signoff/khafil.toml` on the schema
 | power | at most 2.4 mW | 1.98 mW | tt | met, schematic |
 | Python model against transistors | within 3% | not built | | pending |
 
-The configuration adds rows of the project's own. The loop bench also runs at the fast process and 105 C at 1.08 and 1.32 V (OTA gain 41.2 dB, differential margin 52.1 deg at worst), where the input pair has the least drain headroom. The output common mode stays within 4.7 mV of vcm at every corner with vcm through 1 kOhm, and within 5.2 mV 6 us after a 1 us supply ramp from zero. Over the 30 mismatch samples the output common mode spreads from -14 to +16 mV, which signoff/pending records.
+The configuration adds rows of the project's own. The loop bench also runs at the fast process and 105 C at 1.08 and 1.32 V (OTA gain 41.2 dB, differential margin 52.1 deg at worst), where the input pair has the least drain headroom. The output common mode stays within 4.7 mV of vcm at every corner with vcm through 1 kOhm, and within 5.2 mV 6 us after a 1 us supply ramp from zero. Over the 30 mismatch samples the output common mode spreads from -14 to +16 mV, which signoff/pending records. The closed-loop poles (rows stability_differential and stability_common_mode, at least 0.4, and both again at the fast process and 105 C) are damped at least 0.708 differentially, where the least damped pair is the filter's own (ss_hot), and 0.741 in common mode (ff_cold, OTA2, code 0); at the fast process and 105 C at least 0.700 and 0.738 (`signoff sim` of the loop bench at each corner).
 
 ![Bode plot at tt](doc/bode.png)
 
@@ -84,10 +84,10 @@ Each bench is a plain ngspice deck in benches/ that includes benches/fixture.sp.
 |---|---|---|
 | ac | f3db_hz, gain_dc_db at code 7, cm_error_mv | 1.7 s |
 | trim | f3db_hz at the best of the 16 codes | 7.3 s |
-| loop | ota_gain_db, pm_dm_deg, pm_cm_deg for each OTA at codes 0 and 15 | 4.3 s a corner |
+| loop | ota_gain_db, pm_dm_deg, pm_cm_deg, zeta_dm, zeta_cm for each OTA at codes 0 and 15 | 4.3 s a corner |
 | thd | thd_db of the last four periods at 400 kHz | 7.5 s |
 | noise | vn_uvrms, and vn_resistors_uvrms from the resistors alone | 2.7 s |
 | offset | vos_mv of one mismatch sample, cm_error_mv | 15.4 s for 30 samples |
 | power | p_mw after a supply ramp from zero, startup_cm_mv | 2.5 s |
 
-The loop bench opens each loop with a series voltage source and a current source (Middlebrook's method), at each OTA's outputs for the differential loop and at the CMFB output for the common-mode loop. Its copy of the filter, benches/loop_probe.sp, is generated from spice/khafil_lpf.sp and spice/khafil_core.sp by benches/probe.py. The margins, the OTA gain at 2 MHz, the THD and the resistor-only noise are computed by benches/measure.py, which tests/test_measure.py checks against known answers.
+The loop bench opens each loop with a series voltage source and a current source (Middlebrook's method), at each OTA's outputs for the differential loop and at the CMFB output for the common-mode loop. Its copy of the filter, benches/loop_probe.sp, is generated from spice/khafil_lpf.sp and spice/khafil_core.sp by benches/probe.py. At OTA1's output the open loop has a pole in the right half-plane, because the loop through R2, OTA2, R3 and RQ does not pass the probe, so a phase margin there proves nothing alone. The bench therefore also fits one rational model (AAA) to the responses of each current injection run, whose poles are the closed loop's, and prints the least damping ratio of the poles up to 300 MHz, negative for a pole in the right half-plane: zeta_dm for the differential runs and zeta_cm for the common-mode runs. A fit that misses the responses by more than 1e-3 fails the bench. The margins, the damping ratios, the OTA gain at 2 MHz, the THD and the resistor-only noise are computed by benches/measure.py, which tests/test_measure.py checks against known answers, the damping ratios also on macromodel loops in ngspice: one stable although its open loop at the probe has a pole in the right half-plane, and two unstable ones, one of them a positive loop to which the phase margin gives +118.7 deg.
