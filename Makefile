@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test signoff plots plan-case clean
+.PHONY: all sim check test signoff plots plan-case crossings clean
 
 all: benches/loop_probe.sp
 
@@ -39,6 +39,13 @@ plan-case:
 	  models=$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models; \
 	  printf '.lib %s/cornerMOSlv.lib mos_%s\n.temp %s\n.param vdd=%s vg=%s\n' $$models $$process $$temp $$supply $$gate > build/plan/header.sp; \
 	  echo "$$corner: $$(cd build/plan && ngspice -b ../../tests/cases/plan_nmos_driver.sp 2>&1 | grep -E 'pair_vds|vdss|gm ' | tr -s ' ' | tr '\n' ' ')"; \
+	done
+
+# Crossings of the operating range outside the locked corners, recorded in the design review
+CROSSINGS := ss_cold_high ss_fast_passives ss_cold_fast_passives ff_slow_passives ff_hot_slow_passives
+crossings: all
+	@for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings/khafil_crossings.toml loop trim thd headroom --corner $$corner --out build/crossings/$$corner || exit $$?; \
 	done
 
 clean:
