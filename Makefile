@@ -6,10 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim check test signoff plots plan-case crossings clean
 
-all: benches/loop_probe.sp
-
-benches/loop_probe.sp: benches/probe.py spice/khafil_lpf.sp spice/khafil_core.sp
-	$(PYTHON) benches/probe.py
+all:
 
 # Bode plot and sine at typical
 sim: all

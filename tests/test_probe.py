@@ -6,21 +6,20 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loop  # noqa: E402
 import probe  # noqa: E402
+
+SCHEMATIC = (ROOT / "spice" / "khafil_core.sp").read_text()
+FLAT = (ROOT / "tests" / "cases" / "flat_core.sp").read_text()
 
 
 def body(text, name):
     return [line for line in probe.subcircuit(text, name)[1] if line.strip()]
 
 
-def test_committed_probe_netlist_is_current():
-    assert probe.OUTPUT.read_text() == probe.generate()
-
-
 def test_probed_filter_differs_only_at_the_cores():
     plain = (ROOT / "spice" / "khafil_lpf.sp").read_text()
-    probed = probe.generate()
-    before, after = body(plain, "khafil_lpf"), body(probed, "khafil_lpf_probe")
+    before, after = body(plain, "khafil_lpf"), body(probe.generate(SCHEMATIC), "khafil_lpf_probe")
     assert len(before) == len(after)
     changed = [(old, new) for old, new in zip(before, after) if old != new]
     assert [old.split()[0] for old, _ in changed] == ["xcore1", "xcore2"]
@@ -29,10 +28,27 @@ def test_probed_filter_differs_only_at_the_cores():
         assert new.split()[3:5] == [node + "_drive" for node in old.split()[3:5]]
 
 
-def test_probed_core_opens_only_the_cmfb_output():
-    plain = (ROOT / "spice" / "khafil_core.sp").read_text()
-    before, after = body(plain, "khafil_core"), body(probe.generate(), "khafil_core_probe")
-    assert [line.replace("cmc_ota", "cmc").replace("cmc_cmfb", "cmc") for line in after] == before
+def test_schematic_core_opens_only_the_cmfb_output():
+    after = body(probe.generate(SCHEMATIC), "khafil_core_probe")
+    assert [line.split()[0] for line in after if "cmc_ota" in line.split()] == ["xota"]
+    assert [line.split()[0] for line in after if "cmc_cmfb" in line.split()] == ["xcmfb"]
+    assert [line.replace("cmc_ota", "cmc").replace("cmc_cmfb", "cmc") for line in after] == body(SCHEMATIC, "khafil_core")
+
+
+def test_flat_core_moves_only_the_load_gates():
+    after = {line.split()[0]: line.split() for line in body(probe.generate(FLAT), "khafil_core_probe")}
+    assert [name for name, words in after.items() if "cmc_ota" in words] == ["X0", "X1", "X2"]
+    assert all(after[name][2] == "cmc_ota" for name in ("X0", "X1", "X2"))
+    assert after["X3"][1:3] == ["cmc_cmfb", "cmc_cmfb"]
+    assert after["X4"][1] == "cmc_cmfb" and after["C0"][1] == "cmc_cmfb" and after["C1"][1] == "cmc_cmfb"
+    assert after["X5"] == "X5 outp xota_x1p vdd vdd sg13_lv_pmos w=11u l=0.5u".split()
+
+
+def test_flat_core_needs_both_loads():
+    with pytest.raises(ValueError):
+        probe.probed_core(FLAT.replace("X1 xota_x1p cmc", "X1 xota_x1p xota_x1p").replace("X2 xota_x1n cmc", "X2 xota_x1n vdd"))
+    with pytest.raises(ValueError):
+        probe.probed_core(FLAT.replace("X3 cmc cmc", "X3 nr nr").replace("X4 cmc", "X4 nr").replace("C0 cmc", "C0 nr").replace("C1 cmc", "C1 nr"))
 
 
 def test_probe_refuses_a_filter_wired_otherwise():
@@ -43,3 +59,12 @@ def test_probe_refuses_a_filter_wired_otherwise():
         probe.probed_filter(text.replace("xcore1 ", "xfirst "))
     with pytest.raises(ValueError):
         probe.probed_core("* empty\n")
+
+
+def test_loop_deck_holds_the_corner_and_the_probe_copy():
+    text = loop.deck("/run/header.spice", "/run/cells.spice").splitlines()
+    assert text[0].startswith("* khafil loop")
+    assert text[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".include loop_probe.sp" in text
+    assert not any(line.startswith(".include spice/") or line.startswith(".include benches/") for line in text)
+    assert any(line.startswith("vsup vdd 0") for line in text)
