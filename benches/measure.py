@@ -131,6 +131,13 @@ def loop_figures(folder, codes=(0, 15), otas=(1, 2), at_hz=2e6):
     return lines
 
 
+def core_figure(folder, at_hz=2e6):
+    """ota_gain_db of the core bench: output drive over the virtual grounds' difference."""
+    frequency, (drive_p, drive_n, ground_p, ground_n) = read_wrdata(Path(folder) / "core_gain.txt", 4)
+    gain = at_frequency(frequency, (drive_p - drive_n) / (ground_p - ground_n), at_hz)
+    return [f"ota_gain_db = {20 * np.log10(abs(gain)):.4f}"]
+
+
 def thd_figure(folder, fundamental=400e3, periods=4):
     time, (signal,) = read_wrdata(Path(folder) / "thd_out.txt", 1)
     return [f"thd_db = {thd(time, signal, fundamental, periods):.3f}"]
@@ -179,7 +186,7 @@ RESISTORS = r"^n\.xdut\..*\.nr1_"
 
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    jobs = {"loop": loop_figures, "thd": thd_figure, "noise": noise_figure}
+    jobs = {"loop": loop_figures, "core": core_figure, "thd": thd_figure, "noise": noise_figure}
     if len(argv) != 1 or argv[0] not in jobs:
         raise SystemExit(f"usage: measure.py {'|'.join(jobs)}")
     try:

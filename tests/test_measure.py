@@ -225,3 +225,15 @@ def test_loop_figures_of_macromodel_loops(tmp_path):
     forward = two_pole(2e6, 1000, 1 / (2 * math.pi * 1e3 * 15.9155e-9), 1 / (2 * math.pi * 1e3 * 53.0516e-12))
     ota = -forward - 2e3 / (0.5 * 10e3)
     assert float(figures["ota_gain_db"]) == pytest.approx(20 * math.log10(abs(ota)), abs=0.02)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_core_figure_of_a_macromodel_integrator(tmp_path):
+    deck = ROOT / "tests" / "cases" / "core_macromodel.sp"
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    (line,) = measure.core_figure(tmp_path)
+    name, value = line.split(" = ")
+    assert name == "ota_gain_db"
+    expected = 20 * math.log10(abs(two_pole(2e6, 1e5, 2e3, 20e6)))
+    assert float(value) == pytest.approx(expected, abs=0.02)
