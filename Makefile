@@ -4,7 +4,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test signoff plots plan-case clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: all sim check test signoff plots gds layout-plot plan-case clean
 
 all: benches/loop_probe.sp
 
@@ -18,7 +20,7 @@ sim: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all gds
 	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 
 check: test signoff
@@ -28,6 +30,13 @@ check: test signoff
 plots: all
 	signoff sim signoff/khafil.toml ac thd --corner tt --out build/plots
 	$(PYTHON) doc/plots.py build/plots doc
+
+# The drawn core, rebuilt every time since it takes seconds
+gds:
+	$(KLAYOUT) -r layout/khafil_core.py
+
+layout-plot: gds
+	$(KLAYOUT) -r doc/layout_plot.py
 
 # The plan's NMOS second stage, at the crossings where its input pair loses drain headroom
 PLAN_CORNERS := tt:27:1.2:0.80 ff:105:1.32:0.85 ff:105:1.08:0.75 ss:-40:1.08:0.75
