@@ -382,3 +382,15 @@ def test_closed_loop_damping_of_unstable_loops(tmp_path):
     assert -0.3 < expected < -0.1
     assert zeta_dm == pytest.approx(expected, abs=1e-3)
     assert zeta_cm == pytest.approx(-1.0, abs=1e-6)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_core_figure_of_a_macromodel_integrator(tmp_path):
+    deck = ROOT / "tests" / "cases" / "core_macromodel.sp"
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    (line,) = measure.core_figure(tmp_path)
+    name, value = line.split(" = ")
+    assert name == "ota_gain_db"
+    expected = 20 * math.log10(abs(two_pole(2e6, 1e5, 2e3, 20e6)))
+    assert float(value) == pytest.approx(expected, abs=0.02)
