@@ -3,7 +3,8 @@
 The copy differs from the filter only in that each core's outputs and each CMFB output reach
 their loads through new ports, where the loop bench places its probe sources. The core is opened
 at cmc as a schematic, where the OTA and the CMFB are instances, or as an extracted flat netlist,
-where the gates of the OTA's PMOS loads are the only PMOS gates on cmc whose drain is elsewhere.
+where the gates of the OTA's PMOS loads are the only PMOS gates on cmc whose drain and source
+are both elsewhere. An extraction may write either end of a finger first.
 """
 import re
 import sys
@@ -44,7 +45,7 @@ def probed_core(text):
         kind = instance_of(words)
         if kind == "khafil_ota":
             side = "cmc_ota"
-        elif kind == "sg13_lv_pmos" and words[2] == "cmc" and words[1] != "cmc":
+        elif kind == "sg13_lv_pmos" and words[2] == "cmc" and "cmc" not in (words[1], words[3]):
             words[2] = "cmc_ota"
             side = "cmc_cmfb"
             loads += 1
@@ -56,7 +57,7 @@ def probed_core(text):
         lines.append(" ".join(words))
     hierarchical = any(instance_of(line.split()) == "khafil_ota" for line in body)
     if not hierarchical and loads < 2:
-        raise ValueError(f"khafil_core has {loads} PMOS gates on cmc with the drain elsewhere, not the OTA's two loads")
+        raise ValueError(f"khafil_core has {loads} PMOS gates on cmc with both ends elsewhere, not the OTA's two loads")
     if rest == 0:
         raise ValueError("khafil_core has nothing left on the CMFB side of cmc")
     return [f".subckt khafil_core_probe {' '.join(ports + ['cmc_ota', 'cmc_cmfb'])}", *lines, ".ends khafil_core_probe"]

@@ -6,8 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
 import probe  # noqa: E402
+import run  # noqa: E402
 
 SCHEMATIC = (ROOT / "spice" / "khafil_core.sp").read_text()
 FLAT = (ROOT / "tests" / "cases" / "flat_core.sp").read_text()
@@ -37,18 +37,20 @@ def test_schematic_core_opens_only_the_cmfb_output():
 
 def test_flat_core_moves_only_the_load_gates():
     after = {line.split()[0]: line.split() for line in body(probe.generate(FLAT), "khafil_core_probe")}
-    assert [name for name, words in after.items() if "cmc_ota" in words] == ["X0", "X1", "X2"]
-    assert all(after[name][2] == "cmc_ota" for name in ("X0", "X1", "X2"))
-    assert after["X3"][1:3] == ["cmc_cmfb", "cmc_cmfb"]
+    assert [name for name, words in after.items() if "cmc_ota" in words] == ["X0", "X1", "X2", "X7"]
+    assert all(after[name][2] == "cmc_ota" for name in ("X0", "X1", "X2", "X7"))
+    assert after["X3"][1:3] == ["cmc_cmfb", "cmc_cmfb"] and after["X6"][2:4] == ["cmc_cmfb", "cmc_cmfb"]
     assert after["X4"][1] == "cmc_cmfb" and after["C0"][1] == "cmc_cmfb" and after["C1"][1] == "cmc_cmfb"
     assert after["X5"] == "X5 outp xota_x1p vdd vdd sg13_lv_pmos w=11u l=0.5u".split()
 
 
 def test_flat_core_needs_both_loads():
     with pytest.raises(ValueError):
-        probe.probed_core(FLAT.replace("X1 xota_x1p cmc", "X1 xota_x1p xota_x1p").replace("X2 xota_x1n cmc", "X2 xota_x1n vdd"))
+        probe.probed_core(FLAT.replace("X1 xota_x1p cmc", "X1 xota_x1p xota_x1p").replace("X2 xota_x1n cmc", "X2 xota_x1n vdd")
+                          .replace("X7 vdd cmc", "X7 vdd vdd"))
     with pytest.raises(ValueError):
-        probe.probed_core(FLAT.replace("X3 cmc cmc", "X3 nr nr").replace("X4 cmc", "X4 nr").replace("C0 cmc", "C0 nr").replace("C1 cmc", "C1 nr"))
+        probe.probed_core(FLAT.replace("X3 cmc cmc", "X3 nr nr").replace("X4 cmc", "X4 nr").replace("C0 cmc", "C0 nr").replace("C1 cmc", "C1 nr")
+                          .replace("X6 vdd cmc cmc", "X6 vdd nr nr"))
 
 
 def test_probe_refuses_a_filter_wired_otherwise():
@@ -62,9 +64,25 @@ def test_probe_refuses_a_filter_wired_otherwise():
 
 
 def test_loop_deck_holds_the_corner_and_the_probe_copy():
-    text = loop.deck("/run/header.spice", "/run/cells.spice").splitlines()
+    text = run.deck("loop", "/run/header.spice", "/run/cells.spice", "").splitlines()
     assert text[0].startswith("* khafil loop")
     assert text[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert ".include loop_probe.sp" in text
+    assert f".include {ROOT}/spice/khafil_core.sp" in text and f".include {ROOT}/spice/khafil_lpf.sp" in text
     assert not any(line.startswith(".include spice/") or line.startswith(".include benches/") for line in text)
     assert any(line.startswith("vsup vdd 0") for line in text)
+
+
+def test_headroom_deck_names_the_inner_nets_of_either_core():
+    schematic = run.deck("headroom", "h", "c", "")
+    flat = run.deck("headroom", "h", "c", FLAT)
+    assert "xtail1 xdut.xcore1.xota.tail " in schematic and "xtail1 xdut.xcore1.xota_tail " in flat
+    assert "xsensep2 xdut.xcore2.cmc xdut.xcore2.xcmfb.sp " in schematic
+    assert "xsensep2 xdut.xcore2.cmc xdut.xcore2.xcmfb_sp " in flat
+    assert "spice/khafil_core.sp" in schematic and "spice/khafil_core.sp" not in flat
+    assert not any(".xota." in line or ".xcmfb." in line for line in flat.splitlines() if not line.startswith("*"))
+
+
+def test_printed_figures_only():
+    log = "tail_mv = 8.5e+01\nleast_tail          =  8.5e-02 at=  6.1e-06\nError: none\npair_mv = 6.2e+01\n"
+    assert run.printed(log) == ["tail_mv = 8.5e+01", "pair_mv = 6.2e+01"]
