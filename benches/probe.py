@@ -34,8 +34,23 @@ def instance_of(words):
     return names[-1].lower() if names else ""
 
 
+def cmc_net(body):
+    """The net of the CMFB output in a flat core: the one PMOS diode net that also drives PMOS gates
+    whose drain and source are both elsewhere (the OTA's loads). It is found by the devices, since
+    a layout that fails LVS keeps only the names of its labelled ports."""
+    pmos = [line.split()[1:5] for line in body if instance_of(line.split()) == "sg13_lv_pmos"]
+    diodes = {gate for drain, gate, source, _ in pmos if gate in (drain, source)}
+    loads = {gate for drain, gate, source, _ in pmos if gate not in (drain, source)}
+    found = diodes & loads
+    if len(found) != 1:
+        raise ValueError(f"khafil_core has {len(found)} PMOS diode nets that also drive loads, not one cmc")
+    return found.pop()
+
+
 def probed_core(text):
     ports, body = subcircuit(text, "khafil_core")
+    hierarchical = any(instance_of(line.split()) == "khafil_ota" for line in body)
+    cmc = "cmc" if hierarchical else cmc_net(body)
     lines, loads, rest = [], 0, 0
     for line in body:
         words = line.split()
@@ -45,17 +60,16 @@ def probed_core(text):
         kind = instance_of(words)
         if kind == "khafil_ota":
             side = "cmc_ota"
-        elif kind == "sg13_lv_pmos" and words[2] == "cmc" and "cmc" not in (words[1], words[3]):
+        elif kind == "sg13_lv_pmos" and words[2] == cmc and cmc not in (words[1], words[3]):
             words[2] = "cmc_ota"
             side = "cmc_cmfb"
             loads += 1
         else:
             side = "cmc_cmfb"
-        if "cmc" in words:
+        if cmc in words:
             rest += side == "cmc_cmfb"
-        words = [side if word == "cmc" else word for word in words]
+        words = [side if word == cmc else word for word in words]
         lines.append(" ".join(words))
-    hierarchical = any(instance_of(line.split()) == "khafil_ota" for line in body)
     if not hierarchical and loads < 2:
         raise ValueError(f"khafil_core has {loads} PMOS gates on cmc with both ends elsewhere, not the OTA's two loads")
     if rest == 0:

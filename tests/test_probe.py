@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -42,6 +43,13 @@ def test_flat_core_moves_only_the_load_gates():
     assert after["X3"][1:3] == ["cmc_cmfb", "cmc_cmfb"] and after["X6"][2:4] == ["cmc_cmfb", "cmc_cmfb"]
     assert after["X4"][1] == "cmc_cmfb" and after["C0"][1] == "cmc_cmfb" and after["C1"][1] == "cmc_cmfb"
     assert after["X5"] == "X5 outp xota_x1p vdd vdd sg13_lv_pmos w=11u l=0.5u".split()
+
+
+def test_flat_core_found_by_its_devices_under_another_name():
+    renamed = re.sub(r"(?<= )cmc(?=[ \n])", "a_12_34#", FLAT)
+    assert "cmc" not in renamed.split("\n", 1)[1]
+    after = body(probe.generate(renamed), "khafil_core_probe")
+    assert after == body(probe.generate(FLAT), "khafil_core_probe")
 
 
 def test_flat_core_needs_both_loads():
