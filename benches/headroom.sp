@@ -25,34 +25,34 @@ xm dr gr sr br sg13_lv_pmos w={w} l={l} ng={ng}
 .ends replica_pmos
 
 * core 1
-xtail1 xdut.xcore1.xota.tail xdut.ibt1 0 0 replica_nmos w=88u l=2u ng=44
+xtail1 xdut.xcore1.xota.tail xdut.ibt1 0 0 replica_nmos w=88u l=2u ng=22
 xpairp1 xdut.xcore1.xota.x1p xdut.vg1p xdut.xcore1.xota.tail 0 replica_nmos w=64u l=2u ng=8
 xpairn1 xdut.xcore1.xota.x1n xdut.vg1n xdut.xcore1.xota.tail 0 replica_nmos w=64u l=2u ng=8
-xloadp1 xdut.xcore1.xota.x1p xdut.xcore1.cmc vdd vdd replica_pmos w=66u l=1u ng=22
-xloadn1 xdut.xcore1.xota.x1n xdut.xcore1.cmc vdd vdd replica_pmos w=66u l=1u ng=22
+xloadp1 xdut.xcore1.xota.x1p xdut.xcore1.cmc vdd vdd replica_pmos w=66u l=1u ng=11
+xloadn1 xdut.xcore1.xota.x1n xdut.xcore1.cmc vdd vdd replica_pmos w=66u l=1u ng=11
 xdriverp1 xdut.o1p xdut.xcore1.xota.x1p vdd vdd replica_pmos w=132u l=0.5u ng=12
 xdrivern1 xdut.o1n xdut.xcore1.xota.x1n vdd vdd replica_pmos w=132u l=0.5u ng=12
 xsinkp1 xdut.o1p xdut.ibs1 0 0 replica_nmos w=60u l=1u ng=30
 xsinkn1 xdut.o1n xdut.ibs1 0 0 replica_nmos w=60u l=1u ng=30
-xddatailp1 xdut.xcore1.xcmfb.ta xdut.ibt1 0 0 replica_nmos w=32u l=2u ng=16
-xddatailn1 xdut.xcore1.xcmfb.tb xdut.ibt1 0 0 replica_nmos w=32u l=2u ng=16
+xddatailp1 xdut.xcore1.xcmfb.ta xdut.ibt1 0 0 replica_nmos w=32u l=2u ng=8
+xddatailn1 xdut.xcore1.xcmfb.tb xdut.ibt1 0 0 replica_nmos w=32u l=2u ng=8
 xsensep1 xdut.xcore1.cmc xdut.xcore1.xcmfb.sp xdut.xcore1.xcmfb.ta 0 replica_nmos w=16u l=2u ng=4
 xsensen1 xdut.xcore1.cmc xdut.xcore1.xcmfb.sn xdut.xcore1.xcmfb.tb 0 replica_nmos w=16u l=2u ng=4
 xrefp1 xdut.xcore1.xcmfb.nr xdut.xcore1.xcmfb.sr xdut.xcore1.xcmfb.ta 0 replica_nmos w=16u l=2u ng=4
 xrefn1 xdut.xcore1.xcmfb.nr xdut.xcore1.xcmfb.sr xdut.xcore1.xcmfb.tb 0 replica_nmos w=16u l=2u ng=4
 
 * core 2
-xtail2 xdut.xcore2.xota.tail xdut.ibt2 0 0 replica_nmos w=88u l=2u ng=44
+xtail2 xdut.xcore2.xota.tail xdut.ibt2 0 0 replica_nmos w=88u l=2u ng=22
 xpairp2 xdut.xcore2.xota.x1p xdut.vg2p xdut.xcore2.xota.tail 0 replica_nmos w=64u l=2u ng=8
 xpairn2 xdut.xcore2.xota.x1n xdut.vg2n xdut.xcore2.xota.tail 0 replica_nmos w=64u l=2u ng=8
-xloadp2 xdut.xcore2.xota.x1p xdut.xcore2.cmc vdd vdd replica_pmos w=66u l=1u ng=22
-xloadn2 xdut.xcore2.xota.x1n xdut.xcore2.cmc vdd vdd replica_pmos w=66u l=1u ng=22
+xloadp2 xdut.xcore2.xota.x1p xdut.xcore2.cmc vdd vdd replica_pmos w=66u l=1u ng=11
+xloadn2 xdut.xcore2.xota.x1n xdut.xcore2.cmc vdd vdd replica_pmos w=66u l=1u ng=11
 xdriverp2 outp xdut.xcore2.xota.x1p vdd vdd replica_pmos w=132u l=0.5u ng=12
 xdrivern2 outn xdut.xcore2.xota.x1n vdd vdd replica_pmos w=132u l=0.5u ng=12
 xsinkp2 outp xdut.ibs2 0 0 replica_nmos w=60u l=1u ng=30
 xsinkn2 outn xdut.ibs2 0 0 replica_nmos w=60u l=1u ng=30
-xddatailp2 xdut.xcore2.xcmfb.ta xdut.ibt2 0 0 replica_nmos w=32u l=2u ng=16
-xddatailn2 xdut.xcore2.xcmfb.tb xdut.ibt2 0 0 replica_nmos w=32u l=2u ng=16
+xddatailp2 xdut.xcore2.xcmfb.ta xdut.ibt2 0 0 replica_nmos w=32u l=2u ng=8
+xddatailn2 xdut.xcore2.xcmfb.tb xdut.ibt2 0 0 replica_nmos w=32u l=2u ng=8
 xsensep2 xdut.xcore2.cmc xdut.xcore2.xcmfb.sp xdut.xcore2.xcmfb.ta 0 replica_nmos w=16u l=2u ng=4
 xsensen2 xdut.xcore2.cmc xdut.xcore2.xcmfb.sn xdut.xcore2.xcmfb.tb 0 replica_nmos w=16u l=2u ng=4
 xrefp2 xdut.xcore2.xcmfb.nr xdut.xcore2.xcmfb.sr xdut.xcore2.xcmfb.ta 0 replica_nmos w=16u l=2u ng=4

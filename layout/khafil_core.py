@@ -7,16 +7,16 @@ import klayout.db as db
 OUT = "build/gds/khafil_core.gds"
 
 # device sizes as in the schematic: MOS (w, l, ng), resistors (w, l), caps side, all in um
-TAIL_REF = (8, 2, 4)      # xmbt
-TAIL = (88, 2, 44)        # xmt
+TAIL_REF = (8, 2, 2)      # xmbt
+TAIL = (88, 2, 22)        # xmt
 PAIR = (64, 2, 8)         # xm1, xm2
-LOAD = (66, 1, 22)        # xm3, xm4
+LOAD = (66, 1, 11)        # xm3, xm4
 DRIVER = (132, 0.5, 12)   # xm6, xm7
 SINK_REF = (2, 1, 1)      # xmbs
 SINK = (60, 1, 30)        # xm8, xm9
-CM_TAIL = (32, 2, 16)     # xmta, xmtb
+CM_TAIL = (32, 2, 8)      # xmta, xmtb
 CM_PAIR = (16, 2, 4)      # xma1, xma2, xmb1, xmb2
-CM_LOAD = (48.8, 1, 16)   # xmd, xmr
+CM_LOAD = (48.8, 1, 8)     # xmd, xmr
 CC = 57.74                # xcap, xcbp, xcan, xcbn
 RX = (2, 12.5)            # xrxp, xrxn, rppd
 RC = (0.5, 154)           # xrc, rhigh
@@ -190,11 +190,11 @@ def cap(x, y, side, island=True):
 STACKED = 4.6
 
 # NMOS: tail mirror, input quad, CMFB pairs, sink mirror, with substrate ties between
-tail_units, ref_units, cm_units = TAIL[2] // 2, TAIL_REF[2] // 2, CM_TAIL[2] // 4
+cm_units, first = CM_TAIL[2] // 2, TAIL[2] // 4
 tie("ptap1", "vss")
 band("nmos", [
-    mirrored(2, spread(("xmta", cm_units), ("xmt", (tail_units - ref_units) // 4)), ["xmbt"] * ref_units),
-    mirrored(2, spread(("xmta", cm_units), ("xmt", (tail_units + ref_units) // 4)))],
+    mirrored(1, spread(("xmta", cm_units), ("xmt", first)), ["xmbt"] * TAIL_REF[2]),
+    mirrored(1, spread(("xmta", cm_units), ("xmt", TAIL[2] // 2 - first)))],
     ["vss", "tail", "ib_tail", "ta", "tb"], ["ib_tail"])
 tie("ptap1", "vss")
 quad = PAIR[2] // 4
@@ -228,9 +228,9 @@ tie("ptap1", "vss")
 Y += 1.5
 well = Y
 tie("ntap1", "vdd")
-load = LOAD[2] // 2
-band("pmos", [mirrored(1, spread(("xm3", (load + 1) // 2), ("xm4", load // 2))),
-              mirrored(1, spread(("xm4", (load + 1) // 2), ("xm3", load // 2)))],
+load, odd = divmod(LOAD[2], 2)
+band("pmos", [mirrored(1, spread(("xm3", (load + 1) // 2), ("xm4", load // 2)), ["xm3"] * odd),
+              mirrored(1, spread(("xm4", (load + 1) // 2), ("xm3", load // 2)), ["xm4"] * odd)],
      ["vdd", "x1p", "x1n"], ["cmc"])
 band("pmos", [mirrored(2, spread(("xmd", CM_LOAD[2] // 4), ("xmr", CM_LOAD[2] // 4)), swap=False)],
      ["vdd", "cmc", "nr"], ["cmc", "nr"])

@@ -21,8 +21,8 @@ xcsr vcm sr cap_cmim w=16u l=16u
 xcur sr vdd cap_cmim w=6.6u l=6.6u
 
 * tails: 2 x 40 uA, 4 x the OTA's tail reference
-xmta ta ib_tail vss vss sg13_lv_nmos w=32u l=2u ng=16
-xmtb tb ib_tail vss vss sg13_lv_nmos w=32u l=2u ng=16
+xmta ta ib_tail vss vss sg13_lv_nmos w=32u l=2u ng=8
+xmtb tb ib_tail vss vss sg13_lv_nmos w=32u l=2u ng=8
 
 * pairs: outp and outn against vcm, drains summed; 32 um2 each for the common-mode offset
 xma1 cmc sp ta vss sg13_lv_nmos w=16u l=2u ng=4
@@ -31,6 +31,6 @@ xmb1 cmc sn tb vss sg13_lv_nmos w=16u l=2u ng=4
 xmb2 nr sr tb vss sg13_lv_nmos w=16u l=2u ng=4
 * diode loads: cmc carries 40 uA and mirrors into each OTA load, 22 against 16 fingers;
 * 3.05 um fingers trim out the loads' higher vds, which left 3.6 mV of output common mode
-xmd cmc cmc vdd vdd sg13_lv_pmos w=48.8u l=1u ng=16
-xmr nr nr vdd vdd sg13_lv_pmos w=48.8u l=1u ng=16
+xmd cmc cmc vdd vdd sg13_lv_pmos w=48.8u l=1u ng=8
+xmr nr nr vdd vdd sg13_lv_pmos w=48.8u l=1u ng=8
 .ends khafil_cmfb

@@ -2,16 +2,16 @@
 .subckt khafil_ota inp inn outp outn cmc ib_tail ib_sink vdd vss
 
 * tail reference, shared with the CMFB tails so that its error cancels in their ratio
-xmbt ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=2u ng=4
+xmbt ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=2u ng=2
 * tail 110 uA, 11 x the reference
-xmt tail ib_tail vss vss sg13_lv_nmos w=88u l=2u ng=44
+xmt tail ib_tail vss vss sg13_lv_nmos w=88u l=2u ng=22
 
 * input pair: 55 uA each, moderate inversion for gm near 1 mS; WL=128 um2 keeps sigma(dVt) near 0.5 mV
 xm1 x1p inp tail vss sg13_lv_nmos w=64u l=2u ng=8
 xm2 x1n inn tail vss sg13_lv_nmos w=64u l=2u ng=8
 * loads: gates from the CMFB, W/L=66 to keep Vsg near 0.5 V when slow and hot
-xm3 x1p cmc vdd vdd sg13_lv_pmos w=66u l=1u ng=22
-xm4 x1n cmc vdd vdd sg13_lv_pmos w=66u l=1u ng=22
+xm3 x1p cmc vdd vdd sg13_lv_pmos w=66u l=1u ng=11
+xm4 x1n cmc vdd vdd sg13_lv_pmos w=66u l=1u ng=11
 
 * second stage: PMOS drivers, so x1 sits at vdd-Vsg and the pair keeps its drain headroom;
 * 300 uA puts the output pole far enough above the loop crossover when fast and cold
