@@ -232,6 +232,7 @@ load, odd = divmod(LOAD[2], 2)
 band("pmos", [mirrored(1, spread(("xm3", (load + 1) // 2), ("xm4", load // 2)), ["xm3"] * odd),
               mirrored(1, spread(("xm4", (load + 1) // 2), ("xm3", load // 2)), ["xm4"] * odd)],
      ["vdd", "x1p", "x1n"], ["cmc"])
+tie("ntap1", "vdd")
 band("pmos", [mirrored(2, spread(("xmd", CM_LOAD[2] // 4), ("xmr", CM_LOAD[2] // 4)), swap=False)],
      ["vdd", "cmc", "nr"], ["cmc", "nr"])
 band("pmos", [mirrored(2, ["xm6"] * (DRIVER[2] // 2))], ["vdd", "outp", "outn"], ["x1p", "x1n"])
