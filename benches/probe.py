@@ -26,6 +26,13 @@ def has_subcircuit(text, name):
     return re.search(rf"(?mi)^\.subckt {name} ", text) is not None
 
 
+def is_flat(text):
+    """Whether the text holds khafil_core as one flat netlist, as extracted, rather than as instances."""
+    if not has_subcircuit(text, "khafil_core"):
+        return False
+    return not any(instance_of(line.split()) == "khafil_ota" for line in subcircuit(text, "khafil_core")[1])
+
+
 def instance_of(words):
     """The subcircuit or model that an element line names, or '' for a plain element."""
     if not words or words[0][0].lower() != "x":

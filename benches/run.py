@@ -18,11 +18,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def deck(name, header, netlist, cells):
     """benches/NAME.sp with the corner's header and cells, the fixture inline and the probe copy."""
-    flat = probe.has_subcircuit(cells, "khafil_core")
+    flat = probe.is_flat(cells)
     fixture = []
     for line in (ROOT / "benches" / "fixture.sp").read_text().splitlines()[1:]:
         if line.strip() == ".include spice/khafil_core.sp":
-            line = "" if flat else f".include {ROOT}/spice/khafil_core.sp"
+            line = "" if probe.has_subcircuit(cells, "khafil_core") else f".include {ROOT}/spice/khafil_core.sp"
         elif line.lower().startswith(".include spice/"):
             line = f".include {ROOT}/{line.split()[1]}"
         fixture.append(line)

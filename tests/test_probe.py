@@ -91,6 +91,13 @@ def test_headroom_deck_names_the_inner_nets_of_either_core():
     assert not any(".xota." in line or ".xcmfb." in line for line in flat.splitlines() if not line.startswith("*"))
 
 
+def test_headroom_deck_keeps_the_schematic_names_of_a_listed_schematic_core():
+    listed = SCHEMATIC + (ROOT / "spice" / "khafil_ota.sp").read_text() + (ROOT / "spice" / "khafil_cmfb.sp").read_text()
+    text = run.deck("headroom", "h", "c", listed)
+    assert "xtail1 xdut.xcore1.xota.tail " in text and "spice/khafil_core.sp" not in text
+    assert probe.is_flat(FLAT) and not probe.is_flat(listed) and not probe.is_flat("")
+
+
 def test_printed_figures_only():
     log = "tail_mv = 8.5e+01\nleast_tail          =  8.5e-02 at=  6.1e-06\nError: none\npair_mv = 6.2e+01\n"
     assert run.printed(log) == ["tail_mv = 8.5e+01", "pair_mv = 6.2e+01"]
