@@ -51,7 +51,7 @@ plan-case:
 CROSSINGS := ss_cold_high ss_fast_passives ss_cold_fast_passives ff_slow_passives ff_hot_slow_passives
 crossings: all
 	@for corner in $(CROSSINGS); do \
-	  signoff sim signoff/crossings/khafil_crossings.toml loop trim thd headroom --corner $$corner --out build/crossings/$$corner || exit $$?; \
+	  signoff sim signoff/crossings/khafil_crossings.toml loop trim thd headroom --corner $$corner --samples 0 --out build/crossings/$$corner || exit $$?; \
 	done
 
 clean:
