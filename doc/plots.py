@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import read_wrdata  # noqa: E402
 
-NOTE = {"Software": "doc/plots.py (make plots)", "Description": "signoff sim ac thd at tt, schematic"}
+NOTE = {"Software": "doc/plots.py (make plots)", "Description": "signoff sim ac thd at tt, extracted core"}
 
 
 def bode(run, folder):
@@ -27,7 +27,7 @@ def bode(run, folder):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.grid(True, which="both", linewidth=0.3)
-    magnitude.set_title("Khafil at tt, code 7, schematic")
+    magnitude.set_title("Khafil at tt, code 7, extracted core")
     figure.tight_layout()
     figure.savefig(folder / "bode.png", dpi=90, metadata=NOTE)
 
@@ -38,7 +38,7 @@ def sine(run, folder):
     axis.plot(time * 1e6, signal)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("outp - outn (V)")
-    axis.set_title("0.8 Vppd at 400 kHz, tt, code 7, schematic")
+    axis.set_title("0.82 Vppd out at 400 kHz, tt, code 7, extracted core")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(folder / "sine.png", dpi=90, metadata=NOTE)
