@@ -142,7 +142,7 @@ The checks need `signoff`, the project's sign-off command, which is installed on
     make check        # the pytest suite, the GDS, then signoff run on each configuration in signoff/
     make crossings    # loop, trim, THD and headroom at five crossings outside the locked corners
 
-`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. CI_TIME `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
+`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit f550c3c, with an empty HOME, it took 11 min 25 s of wall time and 72 CPU-minutes on 8 cores. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
 ## Benches
 
