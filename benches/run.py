@@ -2,7 +2,8 @@
 
 The loop bench needs the core opened at cmc, and the headroom bench names nets inside the core,
 which the extracted core holds flat (xota/tail becomes xota_tail). Both are written here for the
-netlist that stands in the core, schematic or extracted.
+netlist that stands in the core, schematic or extracted. The headroom replicas take their sizes
+and terminals from the schematic, so that they follow every change of it.
 """
 import os
 import re
@@ -15,10 +16,16 @@ import probe
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# signal-path devices of each core, by group, for the headroom bench
+GROUPS = {"tail": ("xota", ["xmt"]), "pair": ("xota", ["xm1", "xm2"]), "load": ("xota", ["xm3", "xm4"]),
+          "driver": ("xota", ["xm6", "xm7"]), "sink": ("xota", ["xm8", "xm9"]),
+          "dda_tail": ("xcmfb", ["xmta", "xmtb"]), "dda_sense": ("xcmfb", ["xma1", "xmb1"]),
+          "dda_ref": ("xcmfb", ["xma2", "xmb2"])}
+BLOCKS = {"xota": "khafil_ota", "xcmfb": "khafil_cmfb"}
+
 
 def deck(name, header, netlist, cells):
     """benches/NAME.sp with the corner's header and cells, the fixture inline and the probe copy."""
-    flat = probe.is_flat(cells)
     fixture = []
     for line in (ROOT / "benches" / "fixture.sp").read_text().splitlines()[1:]:
         if line.strip() == ".include spice/khafil_core.sp":
@@ -34,11 +41,63 @@ def deck(name, header, netlist, cells):
             lines += fixture
         elif line.strip() == ".include benches/loop_probe.sp":
             lines.append(".include loop_probe.sp")
-        elif flat and not line.startswith("*"):
-            lines.append(re.sub(r"\.(xota|xcmfb)\.", r".\1_", line))
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def spice(name):
+    return (ROOT / "spice" / f"{name}.sp").read_text()
+
+
+def instance(body, name):
+    """The nodes and the rest of one instance line of a subcircuit body."""
+    for line in body:
+        words = line.split()
+        if words and words[0] == name:
+            nodes = [word for word in words[1:] if "=" not in word]
+            return nodes[:-1], [nodes[-1]] + [word for word in words[1:] if "=" in word]
+    raise ValueError(f"no instance {name}")
+
+
+def replicas(top, flat):
+    """The headroom bench's replica instances and its control block, for the filter instance
+    whose ports are the deck's nodes in top (a dict), both cores."""
+    lpf_ports, lpf_body = probe.subcircuit(spice("khafil_lpf"), "khafil_lpf")
+    core_ports, core_body = probe.subcircuit(spice("khafil_core"), "khafil_core")
+    lines, margins = [], {group: [] for group in GROUPS}
+    for core in ("xcore1", "xcore2"):
+        core_nets = dict(zip(core_ports, instance(lpf_body, core)[0]))
+        for group, (block, devices) in GROUPS.items():
+            block_ports, block_body = probe.subcircuit(spice(BLOCKS[block]), BLOCKS[block])
+            block_nets = dict(zip(block_ports, instance(core_body, block)[0]))
+            for device in devices:
+                terminals, (model, *sizes) = instance(block_body, device)
+                nodes = []
+                for net in terminals:
+                    if net not in block_nets:
+                        nodes.append(f"xdut.{core}.{block}{'_' if flat else '.'}{net}")
+                    elif block_nets[net] not in core_nets:
+                        nodes.append(f"xdut.{core}.{block_nets[net]}")
+                    elif core_nets[block_nets[net]] in top:
+                        nodes.append(top[core_nets[block_nets[net]]])
+                    else:
+                        nodes.append(f"xdut.{core_nets[block_nets[net]]}")
+                kind = model.split("_")[-1]
+                replica = f"x{device}_{core}"
+                lines.append(f"{replica} {' '.join(nodes)} replica_{kind} {' '.join(sizes)}")
+                margins[group].append(f"@n.{replica}.xm.n{model}")
+    control = [".control", "save " + " ".join(f"{name}[vds] {name}[vdss]" for names in margins.values() for name in names),
+               "tran 2.5n 7.5u"]
+    for group, names in margins.items():
+        for index, name in enumerate(names):
+            margin = f"abs({name}[vds])-abs({name}[vdss])"
+            control.append(f"let {group} = {margin}" if index == 0 else f"let {group} = ({group}+{margin}-abs({group}-({margin})))/2")
+        control += [f"meas tran least_{group} min {group} from=5u to=7.5u", f"let {group}_mv = least_{group}*1000"]
+    control.append("let least_mv = tail_mv")
+    control += [f"let least_mv = (least_mv+{group}_mv-abs(least_mv-{group}_mv))/2" for group in GROUPS]
+    control += ["print " + " ".join(f"{group}_mv" for group in GROUPS) + " least_mv", ".endc"]
+    return lines + control
 
 
 def printed(log):
@@ -56,6 +115,12 @@ def main(argv):
     except KeyError as missing:
         raise SystemExit(f"error: {missing} is not set; signoff runs this bench")
     cells = Path(netlist).read_text()
+    if name == "headroom":
+        deck_text = (ROOT / "benches" / "headroom.sp").read_text()
+        words = next(line.split() for line in deck_text.splitlines() if line.startswith("xdut "))
+        ports = probe.subcircuit(spice("khafil_lpf"), "khafil_lpf")[0]
+        top = dict(zip(ports, words[1:-1]))
+        (folder / "headroom_replicas.sp").write_text("\n".join(replicas(top, probe.is_flat(cells))) + "\n")
     if name == "loop":
         core = cells if probe.has_subcircuit(cells, "khafil_core") else (ROOT / "spice" / "khafil_core.sp").read_text()
         try:

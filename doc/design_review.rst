@@ -188,7 +188,8 @@ Schematic and extracted core
 ----------------------------
 
 The worst corner of each row, on the schematic (``signoff sim --schematic`` of each bench at each
-corner, mismatch at tt, at commit 848fb93) and on the extracted core (the run above). The
+corner, mismatch at tt, at commits a934cee and 848fb93, whose circuits are the same) and on the
+extracted core (the run above). The
 schematic has no estimated wire loads in the core. Its trim bench at ss_cold stopped at code 0,
 where the operating point failed (see the design notes), so its worst trimmed corner is from the
 other three corners.

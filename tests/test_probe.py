@@ -81,21 +81,44 @@ def test_loop_deck_holds_the_corner_and_the_probe_copy():
     assert any(line.startswith("vsup vdd 0") for line in text)
 
 
-def test_headroom_deck_names_the_inner_nets_of_either_core():
-    schematic = run.deck("headroom", "h", "c", "")
-    flat = run.deck("headroom", "h", "c", FLAT)
-    assert "xtail1 xdut.xcore1.xota.tail " in schematic and "xtail1 xdut.xcore1.xota_tail " in flat
-    assert "xsensep2 xdut.xcore2.cmc xdut.xcore2.xcmfb.sp " in schematic
-    assert "xsensep2 xdut.xcore2.cmc xdut.xcore2.xcmfb_sp " in flat
-    assert "spice/khafil_core.sp" in schematic and "spice/khafil_core.sp" not in flat
-    assert not any(".xota." in line or ".xcmfb." in line for line in flat.splitlines() if not line.startswith("*"))
+TOP = dict(zip(probe.subcircuit(run.spice("khafil_lpf"), "khafil_lpf")[0],
+               "inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 vdd 0".split()))
 
 
-def test_headroom_deck_keeps_the_schematic_names_of_a_listed_schematic_core():
-    listed = SCHEMATIC + (ROOT / "spice" / "khafil_ota.sp").read_text() + (ROOT / "spice" / "khafil_cmfb.sp").read_text()
-    text = run.deck("headroom", "h", "c", listed)
-    assert "xtail1 xdut.xcore1.xota.tail " in text and "spice/khafil_core.sp" not in text
+def test_headroom_replicas_name_the_inner_nets_of_either_core():
+    schematic, flat = "\n".join(run.replicas(TOP, False)), "\n".join(run.replicas(TOP, True))
+    assert "xxmt_xcore1 xdut.xcore1.xota.tail xdut.ibt1 0 0 replica_nmos " in schematic
+    assert "xxmt_xcore1 xdut.xcore1.xota_tail xdut.ibt1 0 0 replica_nmos " in flat
+    assert "xxma1_xcore2 xdut.xcore2.cmc xdut.xcore2.xcmfb.sp xdut.xcore2.xcmfb.ta 0 replica_nmos " in schematic
+    assert "xxma1_xcore2 xdut.xcore2.cmc xdut.xcore2.xcmfb_sp xdut.xcore2.xcmfb_ta 0 replica_nmos " in flat
+    assert "xxm6_xcore2 outp xdut.xcore2.xota.x1p vdd vdd replica_pmos " in schematic
+    assert "xxm6_xcore1 xdut.o1p xdut.xcore1.xota.x1p vdd vdd replica_pmos " in schematic
+    assert not any(".xota." in line or ".xcmfb." in line for line in flat.splitlines())
+
+
+def test_headroom_replicas_take_their_sizes_from_the_schematic():
+    lines = {line.split()[0]: line.split() for line in run.replicas(TOP, False) if line.startswith("x")}
+    assert len(lines) == 2 * sum(len(devices) for _, devices in run.GROUPS.values())
+    for name, (block, devices) in run.GROUPS.items():
+        body = probe.subcircuit(run.spice(run.BLOCKS[block]), run.BLOCKS[block])[1]
+        for device in devices:
+            sizes = run.instance(body, device)[1][1:]
+            assert lines[f"x{device}_xcore1"][-len(sizes):] == sizes == lines[f"x{device}_xcore2"][-len(sizes):]
+
+
+def test_headroom_control_prints_every_group():
+    control = run.replicas(TOP, False)
+    printed = next(line for line in control if line.startswith("print ")).split()[1:]
+    assert printed == [f"{group}_mv" for group in run.GROUPS] + ["least_mv"]
+    assert sum(line.startswith("meas tran least_") for line in control) == len(run.GROUPS)
+    saved = next(line for line in control if line.startswith("save ")).split()[1:]
+    assert len(saved) == 4 * sum(len(devices) for _, devices in run.GROUPS.values())
+
+
+def test_flat_only_for_an_extracted_core():
+    listed = SCHEMATIC + run.spice("khafil_ota") + run.spice("khafil_cmfb")
     assert probe.is_flat(FLAT) and not probe.is_flat(listed) and not probe.is_flat("")
+    assert "spice/khafil_core.sp" not in run.deck("headroom", "h", "c", listed)
 
 
 def test_printed_figures_only():

@@ -41,7 +41,7 @@ One half is drawn. The other half is its mirror image, with p and n exchanged.
 
 ## Results
 
-The extracted figures come from one run of `signoff run signoff/khafil.toml` at commit 281377d, with the worst value over the corners that each row names. The schematic figures come from `signoff sim --schematic` of each bench at each corner, at commit 848fb93. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt.
+The extracted figures come from one run of `signoff run signoff/khafil.toml` at commit 281377d, with the worst value over the corners that each row names. The schematic figures come from `signoff sim --schematic` of each bench at each corner, at commits a934cee and 848fb93, whose circuits are the same. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt.
 
 | row | limit | schematic | extracted core | where (extracted) | status |
 |---|---|---|---|---|---|
@@ -121,7 +121,7 @@ The tail mirror's fingers are 4 um and the loads' and CMFB diodes' 6 um, wider t
 
 `signoff run signoff/khafil_core.toml` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and then simulates the extracted core in benches/core.sp. That bench closes the core as the lossless integrator, with Rin of 122.2 um rppd, about 5 pF of cap_cmim as the feedback and the lift as in the filter. Each output drives the ADC input (100 Ohm and 2 pF) and the next stage's 15.9 kOhm rppd. The OTA gain at 2 MHz is the output drive over the virtual grounds' difference, with a series source at each output (benches/measure.py core). The planted layout fault (tests/faults/layout_quad.patch) puts the drain of one xm1 unit on x1n, and LVS catches it. Its last run at commit 281377d ended in SIGNOFF PASS.
 
-| figure | extracted | schematic |
+| figure | extracted (signoff run at 281377d) | schematic (signoff sim --schematic at 281377d) |
 |---|---|---|
 | core gain at 2 MHz, tt | 39.85 dB | 40.09 dB |
 | core gain at 2 MHz, ss_cold | 39.38 dB | 39.59 dB |
@@ -161,7 +161,7 @@ Each bench includes benches/fixture.sp. The fixture feeds the input from 200 Ohm
 
 The loop and headroom benches are commands (benches/run.py) that write their deck for whichever netlist stands in the core, schematic or extracted. The loop bench opens each loop with a series voltage source and a current source (Middlebrook's method), at each OTA's outputs for the differential loop and at the CMFB output for the common-mode loop. benches/probe.py writes the probed copy of the filter in the run's folder, with the core opened at cmc: between the OTA and CMFB instances of the schematic, or in the flat extraction at the gates of the OTA's PMOS loads, found by the devices. At OTA1's output the open loop has a pole in the right half-plane, because the loop through R2, OTA2, R3 and RQ does not pass the probe, so a phase margin there proves nothing alone. The bench therefore also fits one rational model (AAA) to the responses of each current injection run, whose poles are the closed loop's, and prints the least damping ratio of the poles up to 300 MHz, negative for a pole in the right half-plane: zeta_dm for the differential runs and zeta_cm for the common-mode runs. A fit that misses the responses by more than 1e-3 fails the bench.
 
-The headroom bench copies the terminal voltages of each signal-path device of both cores onto a replica of the same size through ideal controlled sources, which load nothing, and takes vds and vdsat from the replica's operating point, since the extraction renumbers the devices themselves.
+The headroom bench copies the terminal voltages of each signal-path device of both cores onto a replica of the same size through ideal controlled sources, which load nothing, and takes vds and vdsat from the replica's operating point, since the extraction renumbers the devices themselves. benches/run.py writes the replicas from the schematic's devices and sizes, with the names of the nets in whichever netlist stands in the core.
 
 The margins, the damping ratios, the OTA gain at 2 MHz (of both benches), the THD and the resistor-only noise are computed by benches/measure.py, which tests/test_measure.py checks against known answers, the damping ratios also on macromodel loops in ngspice: one stable although its open loop at the probe has a pole in the right half-plane, and two unstable ones, one of them a positive loop to which the phase margin gives +118.7 deg. tests/test_probe.py checks the probed copies and the decks that benches/run.py writes.
 
