@@ -56,7 +56,7 @@ def cmc_net(body):
 
 def probed_core(text):
     ports, body = subcircuit(text, "khafil_core")
-    hierarchical = any(instance_of(line.split()) == "khafil_ota" for line in body)
+    hierarchical = not is_flat(text)
     cmc = "cmc" if hierarchical else cmc_net(body)
     lines, loads, rest = [], 0, 0
     for line in body:

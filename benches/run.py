@@ -122,7 +122,7 @@ def main(argv):
         top = dict(zip(ports, words[1:-1]))
         (folder / "headroom_replicas.sp").write_text("\n".join(replicas(top, probe.is_flat(cells))) + "\n")
     if name == "loop":
-        core = cells if probe.has_subcircuit(cells, "khafil_core") else (ROOT / "spice" / "khafil_core.sp").read_text()
+        core = cells if probe.has_subcircuit(cells, "khafil_core") else spice("khafil_core")
         try:
             (folder / "loop_probe.sp").write_text(probe.generate(core))
         except ValueError as error:
