@@ -1,0 +1,385 @@
+"""The model bench: fits model/khafil_model.py from block runs at this corner and holds its f-3dB
+against the transistor filter's at codes 0, 7 and 15.
+
+Each block is cut from the filter's own netlist (spice/khafil_lpf.sp and benches/fixture.sp), so it
+follows every change of the filter. A node outside the block is held by a source at its operating
+level. The bias is the filter's own, fed from the bench current.
+"""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import numpy as np  # noqa: E402
+
+import khafil_model as km  # noqa: E402
+import probe  # noqa: E402
+import run  # noqa: E402
+from measure import MeasureError, read_wrdata  # noqa: E402
+
+CODES = (0, 7, 15)
+THD_HZ = 400e3
+FULL_SCALE = 0.4          # peak differential output, V (0.8 Vppd)
+INTEGRATORS = {1: {"core": "xcore1", "drive": ("inp", "inn")},
+               2: {"core": "xcore2", "drive": ("o1p", "o1n")}}
+ROLES = {"rin": "xrinp", "r2": "xr2p", "r3": "xr3p", "rq": "xrqp", "rlift1": "xrl1p", "rlift2": "xrl2p"}
+
+
+class BenchError(Exception):
+    pass
+
+
+# Netlist reading
+
+def element(line):
+    """(name, nodes, rest) of an element line of a subcircuit body."""
+    words = line.split()
+    if words[0][0].lower() == "x":
+        names = [word for word in words[1:] if "=" not in word]
+        return words[0], names[:-1], words[1 + len(names) - 1:]
+    return words[0], words[1:3], words[3:]
+
+
+def elements(lines):
+    return [element(line) for line in lines if line.strip() and not line.lstrip().startswith(("*", "."))]
+
+
+def value(text):
+    """A SPICE number with its scale suffix."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkgt])?", text.lower())
+    if not match:
+        raise BenchError(f"can't read the value {text!r}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+class Netlist:
+    """The filter's elements, the fixture's, and the ports of the cores."""
+
+    def __init__(self):
+        self.ports, body = probe.subcircuit(run.spice("khafil_lpf"), "khafil_lpf")
+        self.lpf = elements(body)
+        self.fixture_text = (ROOT / "benches" / "fixture.sp").read_text().splitlines()[1:]
+        self.fixture = elements(self.fixture_text)
+        core_ports = probe.subcircuit(run.spice("khafil_core"), "khafil_core")[0]
+        self.cores = {}
+        for number, integrator in INTEGRATORS.items():
+            name, nodes, _ = self.find(integrator["core"])
+            self.cores[number] = dict(zip(core_ports, nodes))
+        self.common_mode = value(self.fixture_source("vvcm"))
+
+    def find(self, name):
+        for item in self.lpf:
+            if item[0] == name:
+                return item
+        raise BenchError(f"khafil_lpf has no {name}")
+
+    def fixture_source(self, name):
+        for item_name, _, rest in self.fixture:
+            if item_name == name:
+                return rest[-1]
+        raise BenchError(f"the fixture has no {name}")
+
+    def resistors(self):
+        """{name: (w, l)} of every rppd of the filter."""
+        sizes = {}
+        for name, nodes, rest in self.lpf:
+            if rest and rest[0] == "rppd":
+                parameters = dict(word.split("=") for word in rest[1:])
+                sizes[name] = (parameters["w"], parameters["l"])
+        return sizes
+
+
+# Runs
+
+def spice_run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / f"{name}.log").read_text()
+    errors = [line for line in output.splitlines() if line.startswith("Error")]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {name}.sp ({errors[0] if errors else done.returncode}); see {name}.log")
+    return output
+
+
+def printed_values(output, names):
+    """Values of 'name = number' lines of an ngspice log, each name exactly once."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match and match[1] in names:
+            if match[1] in found:
+                raise BenchError(f"{match[1]} is printed twice")
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise BenchError(f"can't read {line!r}") from None
+    missing = set(names) - set(found)
+    if missing:
+        raise BenchError(f"the run printed no {', '.join(sorted(missing))}")
+    return found
+
+
+class Bench:
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.cells = Path(folder), header, netlist
+        self.netlist = Netlist()
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    def head(self, title):
+        lines = [f"* {title}", f".include {self.header}", f".include {self.cells}"]
+        if not probe.has_subcircuit(Path(self.cells).read_text(), "khafil_core"):
+            lines.append(f".include {ROOT}/spice/khafil_core.sp")
+        return lines
+
+    # passives: one kit resistor of each size, R at DC and the capacitance at one end at 2 MHz
+    def passives(self):
+        sizes = self.netlist.resistors()
+        distinct = sorted(set(sizes.values()))
+        lines = self.head("khafil model: the filter's resistors at this corner")
+        for index, (width, length) in enumerate(distinct):
+            lines += [f"xr{index} a{index} 0 0 rppd w={width} l={length}", f"va{index} a{index} 0 dc 0.1 ac 1"]
+        lines += [".control", "op"]
+        lines += [f"let r_{index} = -0.1/i(va{index})" for index in range(len(distinct))]
+        lines += ["print " + " ".join(f"r_{index}" for index in range(len(distinct))), "ac lin 1 2meg 2meg"]
+        lines += [f"let c_{index} = imag(-i(va{index}))/(2*pi*2e6)" for index in range(len(distinct))]
+        lines += ["print " + " ".join(f"c_{index}" for index in range(len(distinct))), ".endc", ".end"]
+        found = printed_values(spice_run(self.folder, "passives", "\n".join(lines) + "\n"),
+                               [f"{kind}_{index}" for kind in "rc" for index in range(len(distinct))])
+        resistance = {name: found[f"r_{distinct.index(size)}"] for name, size in sizes.items()}
+        end = {name: found[f"c_{distinct.index(size)}"] for name, size in sizes.items()}
+        for role, name in ROLES.items():
+            twin = name[:-1] + "n"
+            if sizes.get(twin) != sizes[name]:
+                raise BenchError(f"{name} and {twin} differ")
+        values = {role: resistance[name] for role, name in ROLES.items()}
+        values["rin"] += value(self.netlist.fixture_source("rsourcep"))
+        grounds = {number: self.netlist.cores[number]["inn"] for number in INTEGRATORS}
+        capacitance = {}
+        for number, node in grounds.items():
+            total = sum(end[name] for name, nodes, rest in self.netlist.lpf if name in sizes and node in nodes)
+            total += sum(value(rest[-1]) for name, nodes, rest in self.netlist.lpf
+                         if name[0].lower() == "c" and node in nodes)
+            capacitance[number] = total
+        return km.Passives(c_ground1=capacitance[1], c_ground2=capacitance[2], **values)
+
+    def levels(self, passives):
+        """Operating levels of the virtual grounds: the lift against the resistors to the common mode."""
+        cm, p = self.netlist.common_mode, passives
+        to_cm = 1 / p.rin + 1 / p.r3 + 1 / p.rq
+        first = (cm * to_cm + self.vdd / p.rlift1) / (to_cm + 1 / p.rlift1)
+        second = (cm / p.r2 + self.vdd / p.rlift2) / (1 / p.r2 + 1 / p.rlift2)
+        return {1: first, 2: second}
+
+    # trim: khafil_trim alone, each code, virtual ground at its level and output at the common mode
+    def trims(self, levels):
+        lines = self.head("khafil model: the trim array at every code")
+        lines += [".param code=0", "vsup vdd 0 {vdd}"]
+        lines += [f"vt{bit} t{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}" for bit in range(4)]
+        for number, level in levels.items():
+            lines += [f"vg{number} g{number} 0 dc {level:.6f} ac 0", f"vo{number} o{number} 0 dc {self.netlist.common_mode} ac 0",
+                      f"xtrim{number} g{number} o{number} t0 t1 t2 t3 vdd 0 khafil_trim"]
+        lines += [".control", "let step = 0", "while step < 16", "alterparam code=$&step", "reset"]
+        for number in INTEGRATORS:
+            for port, sign in ((f"vg{number}", "-"), (f"vo{number}", "")):
+                lines += [f"alter {port} acmag = 1", "ac lin 1 2meg 2meg", f"let y = {sign}i(vg{number})",
+                          "let parts = vector(2)", "let parts[0] = real(y)", "let parts[1] = imag(y)",
+                          f"echo trim $&step {number} {port[1]} $&parts >> trims.txt", f"alter {port} acmag = 0"]
+        lines += ["let step = step+1", "end", ".endc", ".end"]
+        target = self.folder / "trims.txt"
+        target.unlink(missing_ok=True)
+        spice_run(self.folder, "trims", "\n".join(lines) + "\n")
+        return read_trims(target)
+
+    def block(self, number, levels, mode, amplitude=0.0):
+        """One integrator cut from the filter. mode 'ac' drives its input, 'noise' holds its virtual
+        grounds at their level (open loop), 'tran' drives a cosine that starts at t = 0."""
+        net = self.netlist
+        core = net.cores[number]
+        block_nodes = {core["inp"], core["inn"], core["outp"], core["outn"]}
+        shared = {"vdd", "vss", "vcm", "trim0", "trim1", "trim2", "trim3"}
+        kept, foreign = [], set()
+        for name, nodes, rest in net.lpf:
+            if name.startswith("xcore") and name != INTEGRATORS[number]["core"]:
+                continue
+            if not block_nodes & set(nodes) and name != "xbias":
+                continue
+            if name == INTEGRATORS[number]["core"]:
+                nodes = [f"{node}_core" if node in (core["inp"], core["inn"]) else node for node in nodes]
+            kept.append(" ".join([name] + ["0" if node == "vss" else node for node in nodes] + rest))
+            foreign |= {node for node in nodes if node not in block_nodes | shared and not node.endswith("_core")
+                        and node not in (core["ib_tail"], core["ib_sink"], "ibias")}
+        drive = INTEGRATORS[number]["drive"]
+        lines = self.head(f"khafil model: integrator {number}, {mode}")
+        lines += [line for line in net.fixture_text if line.startswith(".param")]
+        lines += [line for line in net.fixture_text if line.split()[:1] and
+                  (line.split()[0] in ("vsup", "ibias", "vvcm", "rvcm") or line.split()[0][:5] in ("vtrim", "rtrim"))]
+        lines += kept
+        lines += [f"vsense_{side} {core[side]} {core[side]}_core 0" for side in ("inp", "inn")]
+        if mode == "noise":
+            lines += [f"vground_p {core['inp']}_hold 0 dc {levels[number]:.6f} ac 1",
+                      f"vground_n {core['inn']}_hold 0 dc {levels[number]:.6f}",
+                      f"vhold_p {core['inp']} {core['inp']}_hold 0", f"vhold_n {core['inn']} {core['inn']}_hold 0"]
+        # the bias outputs of the other core, held so that their mirrors stay on
+        spare = {node for number_other, other_core in net.cores.items() if number_other != number
+                 for node in (other_core["ib_tail"], other_core["ib_sink"])}
+        foreign -= spare
+        lines += [f"vspare_{node} {node} 0 0" for node in sorted(spare)]
+        other = {node: levels[1] if node in (net.cores[1]["inp"], net.cores[1]["inn"]) else
+                 levels[2] if node in (net.cores[2]["inp"], net.cores[2]["inn"]) else net.common_mode for node in foreign}
+        for node in sorted(foreign):
+            source = node
+            if node in ("inp", "inn"):
+                resistor = next(item for item in net.fixture if item[1][1] == node and item[0].startswith("rsource"))
+                lines.append(" ".join([resistor[0], f"{node}_source", node] + resistor[2]))
+                source = f"{node}_source"
+            sign = 1 if node == drive[0] else -1
+            if node in drive and mode == "ac":
+                lines.append(f"vdrive_{node} {source} 0 dc {other[node]:.6f} ac 0.5 {0 if sign > 0 else 180}")
+            elif node in drive and mode == "tran":
+                lines.append(f"bdrive_{node} {source} 0 v = {other[node]:.6f} + {sign * amplitude / 2:.6g}"
+                             f"*cos(2*pi*{THD_HZ:g}*time)*u(time-1p)")
+            else:
+                lines.append(f"vhold_{node} {source} 0 {other[node]:.6f}")
+        outputs = {core["outp"], core["outn"]}
+        loads = [item for item in net.fixture if item[0][0].lower() in "rc" and outputs & set(item[1])]
+        inner = {node for item in loads for node in item[1]} - outputs
+        loads += [item for item in net.fixture if item[0][0].lower() == "c" and inner & set(item[1]) and item not in loads]
+        lines += [" ".join([name] + nodes + rest) for name, nodes, rest in loads]
+        out = f"v({core['outp']}) v({core['outn']})"
+        grounds = f"v({core['inp']}) v({core['inn']})"
+        lines.append(".control")
+        if mode == "ac":
+            lines += [f"foreach code {' '.join(map(str, CODES))}", "alterparam code=$code", "reset",
+                      "ac dec 40 1k 1g", f"wrdata ota{number}_c{{$code}}.txt {out} {grounds} i(vsense_inp) i(vsense_inn)", "end"]
+        elif mode == "noise":
+            lines += ["alterparam code=7", "reset", f"noise v({core['outp']},{core['outn']}) vground_p dec 20 1k 100meg 1",
+                      "setplot noise1", f"wrdata noise_ota{number}.txt inoise_spectrum"]
+        else:
+            lines += ["alterparam code=7", "reset", f"save {core['outp']} {core['outn']} {core['inp']} {core['inn']}",
+                      "tran 2.5n 12.5u 0 2.5n", "linearize", f"wrdata tran_ota{number}.txt {out} {grounds}"]
+        lines += [".endc", ".end"]
+        spice_run(self.folder, f"ota{number}_{mode}", "\n".join(lines) + "\n")
+
+    def otas(self, levels):
+        """Each OTA's gain, input capacitance, input noise and third-order term, by code for the gain."""
+        otas, drive = {}, {}
+        for number in INTEGRATORS:
+            self.block(number, levels, "ac")
+            gains, inputs = {}, []
+            for code in CODES:
+                frequency, (out_p, out_n, in_p, in_n, sense_p, sense_n) = read_wrdata(self.folder / f"ota{number}_c{code}.txt", 6)
+                gain = (out_p - out_n) / (in_p - in_n)
+                gains[code] = km.fit_rational(frequency, gain)
+                admittance = (sense_p - sense_n) / (in_p - in_n)
+                inputs.append(np.interp(2e6, frequency, admittance.imag / (2 * np.pi * frequency)))
+                if code == 7:
+                    drive[number] = np.interp(THD_HZ, frequency, np.abs(out_p - out_n))
+            self.block(number, levels, "noise")
+            frequency, (density,) = read_wrdata(self.folder / f"noise_ota{number}.txt", 1)
+            band = (frequency >= 1e3) & (frequency <= 10e6)
+            white, corner = km.fit_noise(frequency[band], density[band] ** 2)
+            otas[number] = {code: km.Ota(gains[code], float(np.mean(inputs)), white, corner) for code in CODES}
+            self.block(number, levels, "tran", amplitude=FULL_SCALE / drive[number])
+            time, (out_p, out_n, in_p, in_n) = read_wrdata(self.folder / f"tran_ota{number}.txt", 4)
+            outputs = km.harmonic_phasors(time, out_p - out_n, THD_HZ, periods=2, orders=(1, 3))
+            grounds = km.harmonic_phasors(time, in_p - in_n, THD_HZ, periods=2, orders=(3,))
+            k3 = km.third_order(outputs[1], outputs[3], grounds[3], gains[7](3 * THD_HZ))
+            for ota in otas[number].values():
+                ota.k3 = k3
+        return otas
+
+    # the transistor filter at the same codes
+    def transistors(self):
+        cells = Path(self.cells).read_text()
+        spice_run(self.folder, "filter", run.deck("model", self.header, self.cells, cells))
+        result = {}
+        for code in CODES:
+            frequency, (response,) = read_wrdata(self.folder / f"filter_c{code}.txt", 1)
+            result[code] = km.crossing(frequency, np.abs(response), abs(response[0]) / math.sqrt(2))
+        return result
+
+
+def read_trims(path):
+    """{integrator: {code: Trim}} from the lines that the trim run echoes."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path} is missing")
+    admittances = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        try:
+            if len(words) != 6 or words[0] != "trim" or words[3] not in ("g", "o"):
+                raise ValueError
+            admittances[int(words[2]), int(words[1]), words[3]] = complex(float(words[4]), float(words[5]))
+        except ValueError:
+            raise BenchError(f"{path}: can't read {line!r}") from None
+    trims = {number: {} for number in INTEGRATORS}
+    for (number, code, port), admittance in admittances.items():
+        if port == "g":
+            if (number, code, "o") not in admittances:
+                raise BenchError(f"{path} lacks the output run of code {code}, array {number}")
+            trims[number][code] = km.trim_from_admittance(2e6, admittance, admittances[number, code, "o"])
+    for number, codes in trims.items():
+        if sorted(codes) != list(range(16)):
+            raise BenchError(f"{path} lacks codes of trim array {number}")
+    return trims
+
+
+def worst(errors):
+    """The error of largest size, with its sign."""
+    if not errors:
+        raise BenchError("no error to judge")
+    return max(errors, key=abs)
+
+
+def figures(bench):
+    passives = bench.passives()
+    levels = bench.levels(passives)
+    trims = bench.trims(levels)
+    otas = bench.otas(levels)
+    transistors = bench.transistors()
+    lines, errors, comparison = [], [], {}
+    for code in CODES:
+        model = km.Filter(passives, trims[1], trims[2], otas[1][code], otas[2][code], bench.temperature)
+        predicted = model.f3db(code)
+        errors.append(100 * (predicted / transistors[code] - 1))
+        lines.append(f"* code {code}: model {predicted:.1f} Hz, transistors {transistors[code]:.1f} Hz")
+        comparison[code] = {"model_hz": predicted, "transistor_hz": transistors[code]}
+    lines.append(f"f3db_err_pct = {worst(errors):.4f}")
+
+    # the nominal code: noise, HD3 at full scale, and a long record
+    model = km.Filter(passives, trims[1], trims[2], otas[1][7], otas[2][7], bench.temperature)
+    amplitude = FULL_SCALE / abs(model.response(THD_HZ, 7)[0])
+    time, signal, frequency = km.record(model, amplitude, 7)
+    lines += [f"model_noise_uvrms = {model.noise_rms(7) * 1e6:.3f}",
+              f"model_hd3_db = {model.hd3_db(amplitude, THD_HZ, 7):.3f}",
+              f"model_dynamic_range_db = {km.dynamic_range_db(model, 7):.3f}",
+              f"model_sndr_db = {km.sndr_db(signal, 1 / (time[1] - time[0]), frequency):.3f}"]
+    (bench.folder / "model.json").write_text(json.dumps(km.describe(model, comparison), indent=1) + "\n")
+    return lines
+
+
+def main(argv):
+    if argv:
+        raise SystemExit("usage: model.py (run by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set)")
+    try:
+        bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SystemExit(f"error: {missing} is not set; signoff runs this bench")
+    try:
+        lines = figures(bench)
+    except (MeasureError, BenchError) as error:
+        raise SystemExit(f"error: {error}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,276 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import khafil_model as km  # noqa: E402
+import model as bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx with no absolute floor, which would pass any noise density or capacitance."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+R = 15.9e3
+C = 5e-12
+
+
+def flat(gain):
+    return km.Rational(np.zeros(0, dtype=complex), np.zeros(0, dtype=complex), complex(gain))
+
+
+def biquad(gain=1e9, rq=R / math.sqrt(2), rlift=1e30, k3=0j, noise=0.0):
+    """Tow-Thomas with equal R and C: f0 = 1 / (2 pi R C) and Q = RQ / R."""
+    passives = km.Passives(rin=R, r2=R, r3=R, rq=rq, rlift1=rlift, rlift2=rlift, c_ground1=0.0, c_ground2=0.0)
+    trim = {7: km.Trim(C, 0.0, 0.0)}
+    ota = km.Ota(flat(gain), 0.0, noise, 0.0, k3)
+    return km.Filter(passives, trim, dict(trim), ota, ota)
+
+
+# the biquad
+
+def test_ideal_butterworth_corner_and_gain():
+    model = biquad()
+    f0 = 1 / (2 * math.pi * R * C)
+    assert model.f3db(7) == approx(f0, rel=1e-6)
+    assert abs(model.response(1.0, 7)[0]) == approx(1.0, rel=1e-6)
+    at_f0 = model.response(f0, 7)[0]
+    assert abs(at_f0) == approx(1 / math.sqrt(2), rel=1e-6)
+    assert np.degrees(np.angle(at_f0)) == approx(-90, abs=1e-3)
+    assert abs(model.response(10 * f0, 7)[0]) == approx(0.01, rel=0.01)
+
+
+def test_q_follows_rq():
+    model = biquad(rq=2 * R)
+    f0 = 1 / (2 * math.pi * R * C)
+    assert abs(model.response(f0, 7)[0]) == approx(2.0, rel=1e-6)
+
+
+def test_finite_gain_at_dc():
+    # vg = -o / A at both OTAs: H(0) = Gin / (G3 + GQ / A + (Gin + G3 + GQ) / A^2) with no lift
+    gain = 100.0
+    model = biquad(gain=gain)
+    g, gq = 1 / R, math.sqrt(2) / R
+    expected = g / (g + gq / gain + (2 * g + gq) / gain ** 2)
+    assert model.response(1e-3, 7)[0].real == approx(expected, rel=1e-6)
+
+
+def test_finite_gain_raises_the_corner_when_it_lags():
+    # A nearly a negative real number at the corner (-40 dB/decade) acts as a negative conductance
+    f0 = 1 / (2 * math.pi * R * C)
+
+    class Steep:
+        def __call__(self, frequency):
+            return -55 * (f0 / np.asarray(frequency, dtype=float)) ** 2 + 0j
+    model = biquad()
+    model.ota1 = model.ota2 = km.Ota(Steep(), 0.0, 0.0, 0.0)
+    assert model.f3db(7) > 1.02 * f0
+
+
+# noise
+
+def test_noise_gains_at_low_frequency():
+    # resistors into vg1 reach the output with R3, those into vg2 with R2 R3 / RQ; OTA1's input
+    # noise with R3 times the conductance at vg1, OTA2's with (1 + R2 / Rlift2) R3 / RQ
+    rlift = 4 * R
+    passives_model = biquad(rlift=rlift)
+    p = passives_model.passives
+    four_kt = 4 * km.BOLTZMANN * 300.15
+    g1 = 1 / p.rin + 1 / p.r3 + 1 / p.rq + 1 / p.rlift1
+    g2 = 1 / p.r2 + 1 / p.rlift2
+    expected = 2 * four_kt * (g1 * p.r3 ** 2 + g2 * (p.r2 * p.r3 / p.rq) ** 2)
+    assert passives_model.noise_density(1.0, 7)[0] == approx(expected, rel=1e-6)
+
+    white = 1e-16
+    model = biquad(rlift=rlift, noise=white)
+    otas = model.noise_density(1.0, 7)[0] - expected
+    gain1 = p.r3 * g1
+    gain2 = (1 + p.r2 / p.rlift2) * p.r3 / p.rq
+    assert otas == approx(white * (gain1 ** 2 + gain2 ** 2), rel=1e-6)
+
+
+def test_noise_integral_of_a_white_density():
+    model = biquad()
+    model.noise_density = lambda frequency, code: np.full(np.shape(frequency), 4e-16)
+    assert model.noise_rms(7, low=1e3, high=4e6) == approx(math.sqrt(4e-16 * (4e6 - 1e3)), rel=1e-9)
+
+
+def test_record_noise_has_the_density_asked_for():
+    model = biquad()
+    density = 1e-15
+    model.noise_density = lambda frequency, code: np.full(np.shape(frequency), density)
+    time, signal, frequency = km.record(model, 0.0, 7)
+    rate = 1 / (time[1] - time[0])
+    # one-sided density to the Nyquist frequency
+    assert np.var(signal) == approx(density * rate / 2, rel=0.03)
+    assert km.sndr_db(signal + 0.1 * np.cos(2 * np.pi * frequency * time), rate, frequency) == approx(
+        10 * math.log10(0.005 / (density * (4e6 - 1e3))), abs=0.2)
+
+
+def test_fit_noise_recovers_white_and_corner():
+    frequency = np.geomspace(1e3, 1e7, 50)
+    white, corner = km.fit_noise(frequency, 6.8e-17 * (1 + 2.2e5 / frequency))
+    assert white == approx(6.8e-17, rel=1e-9)
+    assert corner == approx(2.2e5, rel=1e-9)
+    with pytest.raises(MeasureError):
+        km.fit_noise(frequency, -np.ones_like(frequency))
+
+
+# HD3
+
+def test_third_order_term_from_a_pure_cubic():
+    gain, k3, fundamental = 1000.0, -0.37 + 0.05j, 400e3
+    time = np.arange(4 * 1000) * 2.5e-9 + 1.3e-6
+    phasor, harmonic = 0.4 * np.exp(0.7j), 0.01 * np.exp(-0.4j)
+    output = np.real(phasor * np.exp(2j * np.pi * fundamental * time) + harmonic * np.exp(6j * np.pi * fundamental * time))
+    cube = np.real(k3 * phasor ** 3 / 4 * np.exp(6j * np.pi * fundamental * time)) + np.real(
+        3 * k3 * abs(phasor) ** 2 * phasor / 4 * np.exp(2j * np.pi * fundamental * time))
+    ground = -output / gain + cube
+    outputs = km.harmonic_phasors(time, output, fundamental, periods=2, orders=(1, 3))
+    grounds = km.harmonic_phasors(time, ground, fundamental, periods=2, orders=(3,))
+    assert outputs[1] == approx(phasor, rel=1e-9)
+    assert outputs[3] == approx(harmonic, rel=1e-9)
+    assert km.third_order(outputs[1], outputs[3], grounds[3], gain) == approx(k3, rel=1e-9)
+
+
+def test_hd3_rises_40_db_a_decade_of_amplitude():
+    model = biquad(gain=1e4, k3=0.5)
+    low = model.hd3_db(0.1, 400e3, 7)
+    assert model.hd3_db(0.2, 400e3, 7) - low == approx(20 * math.log10(4), abs=1e-6)
+    # with ideal OTAs the error voltage at each input reaches the output by its noise gain
+    ideal = biquad(gain=1e9, k3=0.5)
+    third, fundamental = ideal.harmonic3(0.4, 1e3, 7)
+    assert abs(fundamental) == approx(0.4, rel=1e-4)
+    # OTA2's noise gain at low frequency is R3 / RQ, with no lift
+    assert abs(third) == approx(0.5 * 0.4 ** 3 / 4 * math.sqrt(2), rel=0.01)
+
+
+def test_hd3_of_the_first_ota_alone():
+    # at low frequency o1 = -j w R2 C2 out, and OTA1's input error reaches the output with R3 times
+    # the conductance at vg1 (2 / R + 1 / RQ with no lift)
+    model = biquad()
+    model.ota1 = km.Ota(flat(1e9), 0.0, 0.0, 0.0, 0.5)
+    frequency = 20e3
+    third, fundamental = model.harmonic3(0.4, frequency, 7)
+    first = 2 * math.pi * frequency * R * C * abs(fundamental)
+    assert abs(third) == approx(0.5 * first ** 3 / 4 * (2 + math.sqrt(2)), rel=0.01)
+
+
+# fits and readers
+
+def test_rational_fit_of_a_two_pole_amplifier():
+    frequency = np.geomspace(1e3, 1e9, 241)
+
+    def amplifier(f):
+        return 1e4 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 30e6))
+    fitted = km.fit_rational(frequency, amplifier(frequency))
+    between = np.geomspace(1.5e3, 0.9e9, 37)
+    assert np.max(np.abs(fitted(between) / amplifier(between) - 1)) < 1e-4
+
+
+def test_trim_from_admittance():
+    frequency, capacitance, resistance, ground = 2e6, 5.3e-12, 70.0, 4.9e-14
+    jwc = 2j * np.pi * frequency * capacitance
+    through = jwc / (1 + jwc * resistance)
+    trim = km.trim_from_admittance(frequency, through + 2j * np.pi * frequency * ground, through)
+    assert trim.c_through == approx(capacitance, rel=1e-9)
+    assert trim.r_switch == approx(resistance, rel=1e-6)
+    assert trim.c_ground == approx(ground, rel=1e-6)
+    with pytest.raises(MeasureError):
+        km.trim_from_admittance(frequency, -through, -through)
+
+
+def test_crossing_of_a_one_pole_response():
+    frequency = np.geomspace(1e3, 1e8, 501)
+    magnitude = 1 / np.sqrt(1 + (frequency / 2e6) ** 2)
+    assert km.crossing(frequency, magnitude, 1 / math.sqrt(2)) == approx(2e6, rel=1e-4)
+    with pytest.raises(MeasureError):
+        km.crossing(frequency, magnitude, 1e-9)
+    with pytest.raises(MeasureError):
+        km.crossing(frequency, -magnitude, 0.5)
+
+
+def test_sndr_needs_a_coherent_record():
+    time = np.arange(2 ** 12) / 16.384e6
+    with pytest.raises(MeasureError):
+        km.sndr_db(np.cos(2 * np.pi * 400.1e3 * time), 16.384e6, 400.1e3)
+
+
+def test_description_round_trip():
+    model = biquad(gain=1e4, k3=0.2 - 0.1j, noise=1e-16)
+    again = km.from_description(km.describe(model, {}))
+    assert again.f3db(7) == approx(model.f3db(7), rel=1e-12)
+    with pytest.raises(MeasureError):
+        km.from_description({"passives": {}})
+
+
+def test_worst_error_in_both_orders():
+    assert bench.worst([-2.0, 1.0]) == -2.0
+    assert bench.worst([1.0, -2.0]) == -2.0
+    assert bench.worst([0.5, 2.5, -1.0]) == 2.5
+    with pytest.raises(bench.BenchError):
+        bench.worst([])
+
+
+def test_trim_file_must_be_whole(tmp_path):
+    path = tmp_path / "trims.txt"
+    with pytest.raises(bench.BenchError):
+        bench.read_trims(path)
+    lines = [f"trim {code} {number} {port} 1e-9 6.3e-05" for code in range(16) for number in (1, 2) for port in "go"]
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_trims(path)
+    path.write_text("\n".join(lines + ["trim 3 1 g 1e-9"]) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_trims(path)
+    path.write_text("\n".join(lines) + "\n")
+    trims = bench.read_trims(path)
+    assert sorted(trims[2]) == list(range(16))
+
+
+def test_printed_values_each_once():
+    assert bench.printed_values("r_0 = 1.5e4\nother = 2\n", ["r_0"]) == {"r_0": 1.5e4}
+    with pytest.raises(bench.BenchError):
+        bench.printed_values("r_0 = 1.5e4\nr_0 = 1.6e4\n", ["r_0"])
+    with pytest.raises(bench.BenchError):
+        bench.printed_values("r_1 = 1.5e4\n", ["r_0"])
+
+
+def test_values_with_scale():
+    assert bench.value("20f") == approx(20e-15)
+    assert bench.value("1.5meg") == approx(1.5e6)
+    assert bench.value("200") == 200.0
+    with pytest.raises(bench.BenchError):
+        bench.value("twenty")
+
+
+def test_blocks_are_cut_from_the_filter(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt khafil_core inp inn outp outn vcm ib_tail ib_sink vdd vss\n.ends khafil_core\n")
+    written = {}
+    monkeypatch.setattr(bench, "spice_run", lambda folder, name, text: written.setdefault(name, text))
+    run = bench.Bench(tmp_path, "header.spice", str(cells))
+    levels = {1: 0.62, 2: 0.62}
+    run.block(2, levels, "ac")
+    deck = written["ota2_ac"].splitlines()
+    # the lossless integrator with its own core, trim arrays and loads, OTA1's output driven
+    assert any(line.startswith("xcore2 vg2p_core vg2n_core outp outn") for line in deck)
+    assert not any(line.startswith("xcore1") for line in deck)
+    assert sum(line.startswith(("xc2p", "xc2n")) for line in deck) == 2
+    assert any(line.startswith("vdrive_o1p o1p 0") and "ac 0.5 0" in line for line in deck)
+    assert any(line.startswith("vdrive_o1n o1n 0") and "ac 0.5 180" in line for line in deck)
+    assert any(line.startswith("vhold_vg1n vg1n 0 0.62") for line in deck)
+    assert any(line.startswith("radcp outp") for line in deck) and any(line.startswith("cadcp adcp") for line in deck)
+    run.block(1, levels, "noise")
+    deck = written["ota1_noise"].splitlines()
+    assert any(line.startswith("rsourcep inp_source inp 200") for line in deck)
+    assert any(line.startswith("vhold_p vg1p vg1p_hold") for line in deck)
