@@ -267,27 +267,35 @@ def thd(time, signal, fundamental, periods, harmonics=9):
     return 20 * np.log10(math.sqrt(sum(spectrum[b] ** 2 for b in bins[1:])) / carrier)
 
 
+def differential_figures(stem, at_hz=2e6):
+    """The OTA gain at at_hz in dB and the differential loop's phase margin in degrees, from the
+    differential voltage and current runs of one probe point (STEM_dm_v.txt and STEM_dm_i.txt). The
+    gain is the OTA's output drive over its inputs' difference in the voltage run."""
+    frequency, voltage = read_wrdata(f"{stem}_dm_v.txt", 8)
+    other, current = read_wrdata(f"{stem}_dm_i.txt", 8)
+    if not np.array_equal(frequency, other):
+        raise MeasureError(f"{stem}: the two differential runs have other frequencies")
+    driver, load = voltage[0] - voltage[1], voltage[2] - voltage[3]
+    gain = loop_gain(driver, load, current[4] - current[5], 1.0)
+    ota_gain = at_frequency(frequency, driver / (voltage[6] - voltage[7]), at_hz)
+    return 20 * np.log10(abs(ota_gain)), phase_margin(frequency, gain)
+
+
 def loop_figures(folder, codes=(0, 15), otas=(1, 2), at_hz=2e6):
     """Lines of ota_gain_db, pm_dm_deg, pm_cm_deg, zeta_dm and zeta_cm for each OTA and code."""
     lines = []
     for code in codes:
         for ota in otas:
             stem = Path(folder) / f"loop_c{code}_ota{ota}"
-            frequency, voltage = read_wrdata(f"{stem}_dm_v.txt", 8)
-            other, current = read_wrdata(f"{stem}_dm_i.txt", 8)
-            if not np.array_equal(frequency, other):
-                raise MeasureError(f"{stem}: the two differential runs have other frequencies")
-            driver, load = voltage[0] - voltage[1], voltage[2] - voltage[3]
-            gain = loop_gain(driver, load, current[4] - current[5], 1.0)
-            ota_gain = at_frequency(frequency, driver / (voltage[6] - voltage[7]), at_hz)
+            ota_gain_db, pm_dm_deg = differential_figures(stem, at_hz)
             frequency_cm, voltage_cm = read_wrdata(f"{stem}_cm_v.txt", 3)
             other, current_cm = read_wrdata(f"{stem}_cm_i.txt", 3)
             if not np.array_equal(frequency_cm, other):
                 raise MeasureError(f"{stem}: the two common-mode runs have other frequencies")
             gain_cm = loop_gain(voltage_cm[0], voltage_cm[1], current_cm[2], 1.0)
             lines.append(f"* ota{ota} code {code}")
-            lines.append(f"ota_gain_db = {20 * np.log10(abs(ota_gain)):.4f}")
-            lines.append(f"pm_dm_deg = {phase_margin(frequency, gain):.3f}")
+            lines.append(f"ota_gain_db = {ota_gain_db:.4f}")
+            lines.append(f"pm_dm_deg = {pm_dm_deg:.3f}")
             lines.append(f"pm_cm_deg = {phase_margin(frequency_cm, gain_cm):.3f}")
             zeta_dm, zeta_cm = closed_loop_damping(stem)
             lines.append(f"zeta_dm = {zeta_dm:.4f}")

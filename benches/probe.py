@@ -26,11 +26,11 @@ def has_subcircuit(text, name):
     return re.search(rf"(?mi)^\.subckt {name} ", text) is not None
 
 
-def is_flat(text):
+def is_flat(text, ota="khafil_ota"):
     """Whether the text holds khafil_core as one flat netlist, as extracted, rather than as instances."""
     if not has_subcircuit(text, "khafil_core"):
         return False
-    return not any(instance_of(line.split()) == "khafil_ota" for line in subcircuit(text, "khafil_core")[1])
+    return not any(instance_of(line.split()) == ota for line in subcircuit(text, "khafil_core")[1])
 
 
 def instance_of(words):
@@ -54,9 +54,9 @@ def cmc_net(body):
     return found.pop()
 
 
-def probed_core(text):
+def probed_core(text, ota="khafil_ota"):
     ports, body = subcircuit(text, "khafil_core")
-    hierarchical = not is_flat(text)
+    hierarchical = not is_flat(text, ota)
     cmc = "cmc" if hierarchical else cmc_net(body)
     lines, loads, rest = [], 0, 0
     for line in body:
@@ -65,7 +65,7 @@ def probed_core(text):
             lines.append(line)
             continue
         kind = instance_of(words)
-        if kind == "khafil_ota":
+        if kind == ota:
             side = "cmc_ota"
         elif kind == "sg13_lv_pmos" and words[2] == cmc and cmc not in (words[1], words[3]):
             words[2] = "cmc_ota"
@@ -106,11 +106,12 @@ def probed_filter(text):
     return [f".subckt khafil_lpf_probe {' '.join(ports + extra)}", *lines, ".ends khafil_lpf_probe"]
 
 
-def generate(core_text):
-    """The probed core and filter, from the text that holds khafil_core."""
+def generate(core_text, ota="khafil_ota"):
+    """The probed core and filter, from the text that holds khafil_core, whose OTA instance is of
+    the subcircuit ota where the core is a schematic."""
     top = (ROOT / "spice" / "khafil_lpf.sp").read_text()
     head = ["* loop_probe: written by benches/probe.py from khafil_core and khafil_lpf", ""]
-    return "\n".join(head + probed_core(core_text) + [""] + probed_filter(top)) + "\n"
+    return "\n".join(head + probed_core(core_text, ota) + [""] + probed_filter(top)) + "\n"
 
 
 if __name__ == "__main__":

@@ -100,6 +100,27 @@ def replicas(top, flat):
     return lines + control
 
 
+def write_probe(folder, cells, ota="khafil_ota"):
+    """loop_probe.sp in folder: the filter opened at cmc, with the core of cells or else the schematic's."""
+    core = cells if probe.has_subcircuit(cells, "khafil_core") else spice("khafil_core")
+    try:
+        (Path(folder) / "loop_probe.sp").write_text(probe.generate(core, ota))
+    except ValueError as error:
+        raise SystemExit(f"error: {error}")
+
+
+def simulate(folder, name):
+    """The log of ngspice on NAME.sp in folder; any error there stops the bench."""
+    folder = Path(folder)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text()
+    errors = [line for line in text.splitlines() if line.startswith("Error")]
+    if done.returncode != 0 or errors:
+        raise SystemExit(f"error: ngspice failed on {name}.sp ({errors[0] if errors else done.returncode}); see {folder / name}.log")
+    return text
+
+
 def printed(log):
     """The name = number lines that a deck printed."""
     return [line for line in log.splitlines() if re.match(r"^\w+ = \S+$", line)]
@@ -122,18 +143,9 @@ def main(argv):
         top = dict(zip(ports, words[1:-1]))
         (folder / "headroom_replicas.sp").write_text("\n".join(replicas(top, probe.is_flat(cells))) + "\n")
     if name == "loop":
-        core = cells if probe.has_subcircuit(cells, "khafil_core") else spice("khafil_core")
-        try:
-            (folder / "loop_probe.sp").write_text(probe.generate(core))
-        except ValueError as error:
-            raise SystemExit(f"error: {error}")
+        write_probe(folder, cells)
     (folder / f"{name}.sp").write_text(deck(name, header, netlist, cells))
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text()
-    errors = [line for line in text.splitlines() if line.startswith("Error")]
-    if done.returncode != 0 or errors:
-        raise SystemExit(f"error: ngspice failed on {name}.sp ({errors[0] if errors else done.returncode}); see {name}.log")
+    text = simulate(folder, name)
     try:
         lines = measure.loop_figures(folder) if name == "loop" else printed(text)
     except measure.MeasureError as error:

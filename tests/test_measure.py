@@ -335,6 +335,23 @@ def test_loop_figures_of_macromodel_loops(tmp_path):
     assert float(figures["zeta_cm"]) == pytest.approx(1.0, abs=1e-6)
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_differential_figures_need_only_the_differential_runs(tmp_path):
+    run_deck("loop_macromodel.sp", tmp_path)
+    for name in ("loop_c0_ota1_cm_v.txt", "loop_c0_ota1_cm_i.txt"):
+        (tmp_path / name).unlink()
+    gain_db, margin = measure.differential_figures(tmp_path / "loop_c0_ota1")
+
+    first, second = 1 / (2 * math.pi * 1e3 * 15.9155e-9), 1 / (2 * math.pi * 1e3 * 53.0516e-12)
+    ota = -two_pole(2e6, 1000, first, second) - 2e3 / (0.5 * 10e3)
+    assert gain_db == pytest.approx(20 * math.log10(abs(ota)), abs=0.02)
+    assert margin == pytest.approx(two_pole_margin(1000 * 0.5 * 10 / 12, first, second)[1], abs=0.2)
+
+    (tmp_path / "loop_c0_ota1_dm_i.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.differential_figures(tmp_path / "loop_c0_ota1")
+
+
 def least_damping(polynomials):
     return min(measure.damping(root) for polynomial in polynomials for root in np.roots(polynomial))
 
