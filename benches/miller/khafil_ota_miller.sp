@@ -1,0 +1,31 @@
+* khafil_ota_miller: comparison circuit for the Miller bench, not part of the IP
+.subckt khafil_ota_miller inp inn outp outn cmc ib_tail ib_sink vdd vss
+
+* devices and currents as in khafil_ota
+xmbt ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=2u ng=2
+xmt tail ib_tail vss vss sg13_lv_nmos w=88u l=2u ng=22
+xm1 x1p inp tail vss sg13_lv_nmos w=64u l=2u ng=8
+xm2 x1n inn tail vss sg13_lv_nmos w=64u l=2u ng=8
+xm3 x1p cmc vdd vdd sg13_lv_pmos w=66u l=1u ng=11
+xm4 x1n cmc vdd vdd sg13_lv_pmos w=66u l=1u ng=11
+xm6 outp x1p vdd vdd sg13_lv_pmos w=132u l=0.5u ng=12
+xm7 outn x1n vdd vdd sg13_lv_pmos w=132u l=0.5u ng=12
+xmbs ib_sink ib_sink vss vss sg13_lv_nmos w=2u l=1u ng=1
+xm8 outp ib_sink vss vss sg13_lv_nmos w=60u l=1u ng=30
+xm9 outn ib_sink vss vss sg13_lv_nmos w=60u l=1u ng=30
+
+* Miller Cc 0.84 pF with a 1.65 kOhm nulling resistor, sized for the least differential margin
+* of the closed filter at tt that Khafil has there
+xrzp x1p zp vss rppd w=2u l=12.5u
+xrzn x1n zn vss rppd w=2u l=12.5u
+xccp zp outp cap_cmim w=23.61u l=23.61u
+xccn zn outn cap_cmim w=23.61u l=23.61u
+
+* estimated wire loads, as khafil_ota carried before it was drawn
+cw_x1p x1p vss 15f
+cw_x1n x1n vss 15f
+cw_outp outp vss 25f
+cw_outn outn vss 25f
+cw_tail tail vss 10f
+cw_cmc cmc vss 10f
+.ends khafil_ota_miller
