@@ -16,7 +16,7 @@ xm9 outn ib_sink vss vss sg13_lv_nmos w=60u l=1u ng=30
 
 * Miller Cc 0.85 pF with a 1.42 kOhm nulling resistor, for Khafil's least differential margin
 * at tt. The tt margin peaks near 1.65 kOhm with 0.84 pF, but there OTA1's margin at code 15
-* falls fast with Rz and reads 43.7 deg at ff_cold, so Rz sits lower and Cc is 2% larger.
+* falls fast with Rz and reads 43.7 deg at ff_cold, so Rz sits lower and Cc was raised.
 xrzp x1p zp vss rppd w=2u l=10.7u
 xrzn x1n zn vss rppd w=2u l=10.7u
 xccp zp outp cap_cmim w=23.8u l=23.8u

@@ -61,7 +61,7 @@ The extracted figures come from one run of `signoff run signoff/khafil.toml` at 
 
 The shifts from the schematic to the extraction stay under 1 dB, 2 deg and 1% except in the least damping ratios of the closed-loop poles and in the mismatch rows, whose causes doc/design_review.rst gives. The schematic's trim bench at ss_cold stopped at code 0, where the operating point failed (doc/design_notes.rst).
 
-The configuration adds rows of the project's own, all met on the extracted core:
+The configuration adds rows of the project's own, all met on the extracted core except the stretch row compensation_advantage (under Benches):
 
 | own row | limit | extracted | where |
 |---|---|---|---|
@@ -158,11 +158,14 @@ Each bench includes benches/fixture.sp. The fixture feeds the input from 200 Ohm
 | offset | vos_mv of one mismatch sample, cm_error_mv | 178 s for 30 samples |
 | power | p_mw after a supply ramp from zero, startup_cm_mv | 8 s |
 | headroom | least vds - vdsat of each device group over a period at 0.84 Vppd in | 55 s a run, two runs at tt |
+| miller | khafil_gain_db, miller_gain_db and advantage_db, the least OTA gain at 2 MHz of the filter around Khafil's core and around a Miller-compensated OTA, with each one's least differential margin | 17 s |
 
 The loop and headroom benches are commands (benches/run.py) that write their deck for whichever netlist stands in the core, schematic or extracted. The loop bench opens each loop with a series voltage source and a current source (Middlebrook's method), at each OTA's outputs for the differential loop and at the CMFB output for the common-mode loop. benches/probe.py writes the probed copy of the filter in the run's folder, with the core opened at cmc: between the OTA and CMFB instances of the schematic, or in the flat extraction at the gates of the OTA's PMOS loads, found by the devices. At OTA1's output the open loop has a pole in the right half-plane, because the loop through R2, OTA2, R3 and RQ does not pass the probe, so a phase margin there proves nothing alone. The bench therefore also fits one rational model (AAA) to the responses of each current injection run, whose poles are the closed loop's, and prints the least damping ratio of the poles up to 300 MHz, negative for a pole in the right half-plane: zeta_dm for the differential runs and zeta_cm for the common-mode runs. A fit that misses the responses by more than 1e-3 fails the bench.
 
 The headroom bench copies the terminal voltages of each signal-path device of both cores onto a replica of the same size through ideal controlled sources, which load nothing, and takes vds and vdsat from the replica's operating point, since the extraction renumbers the devices themselves. benches/run.py writes the replicas from the schematic's devices and sizes, with the names of the nets in whichever netlist stands in the core.
 
 The margins, the damping ratios, the OTA gain at 2 MHz (of both benches), the THD and the resistor-only noise are computed by benches/measure.py, which tests/test_measure.py checks against known answers, the damping ratios also on macromodel loops in ngspice: one stable although its open loop at the probe has a pole in the right half-plane, and two unstable ones, one of them a positive loop to which the phase margin gives +118.7 deg. tests/test_probe.py checks the probed copies and the decks that benches/run.py writes.
+
+The miller bench (benches/miller/run.py) is a comparison and not part of the IP. It runs the loop bench's differential injections twice, on the filter around Khafil's core and around khafil_core_miller, which is khafil_cmfb with an OTA of the same devices and currents compensated by a plain Miller capacitor and a nulling resistor. That OTA is sized for Khafil's least differential margin at tt. Khafil's side is the extracted core and the Miller side a schematic. The stretch row compensation_advantage asks for 10 dB more gain at 2 MHz than the Miller OTA gives, and it is not met: the advantage is 1.50 dB at ss_hot and 5.03 dB at best, at ff_cold (doc/design_notes.rst).
 
 The core bench (benches/core.sp, in signoff/khafil_core.toml) stands apart. It simulates the extracted core alone, as described under Layout, and prints ota_gain_db.
