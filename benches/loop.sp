@@ -1,4 +1,4 @@
-* khafil loop: loop gain by injection in the closed filter, codes 0 and 15 (run by benches/loop.py)
+* khafil loop: loop gain by injection in the closed filter, codes 0 and 15 (run by benches/run.py)
 .include benches/fixture.sp
 .include benches/loop_probe.sp
 

@@ -1,10 +1,4 @@
-"""The model bench: fits model/khafil_model.py from block runs at this corner and holds its f-3dB
-against the transistor filter's at codes 0, 7 and 15.
-
-Each block is cut from the filter's own netlist (spice/khafil_lpf.sp and benches/fixture.sp), so it
-follows every change of the filter. A node outside the block is held by a source at its operating
-level. The bias is the filter's own, fed from the bench current.
-"""
+"""Model bench: fits model/khafil_model.py at this corner and holds it against the transistor filter."""
 import json
 import math
 import os
@@ -201,7 +195,13 @@ class Bench:
 
     def block(self, number, levels, mode, amplitude=0.0):
         """One integrator cut from the filter. mode 'ac' drives its input, 'noise' holds its virtual
-        grounds at their level (open loop), 'tran' drives a cosine that starts at t = 0."""
+        grounds at their level (open loop), 'tran' drives a cosine that starts at t = 0.
+
+        The block is cut from spice/khafil_lpf.sp and benches/fixture.sp, so that it follows every
+        change of the filter: the core with its trim arrays, resistors, wire loads and the filter's
+        own bias, and the ADC load where the block holds the output. Every node outside the block
+        is held by a source at its operating level.
+        """
         net = self.netlist
         core = net.cores[number]
         block_nodes = {core["inp"], core["inn"], core["outp"], core["outn"]}
@@ -245,6 +245,8 @@ class Bench:
             if node in drive and mode == "ac":
                 lines.append(f"vdrive_{node} {source} 0 dc {other[node]:.6f} ac 0.5 {0 if sign > 0 else 180}")
             elif node in drive and mode == "tran":
+                # A sine from zero would leave the lossless integrator, which has no DC feedback in
+                # the block, offset by a whole amplitude. A cosine has no mean in its integral.
                 lines.append(f"bdrive_{node} {source} 0 v = {other[node]:.6f} + {sign * amplitude / 2:.6g}"
                              f"*cos(2*pi*{THD_HZ:g}*time)*u(time-1p)")
             else:
