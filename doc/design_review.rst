@@ -59,7 +59,10 @@ extracted (capacitance only) at commit 281377d, unless the row names another run
        array moves with the transistors.
      - moderate
      - The slip goes on bit 1, caught by corner_typical.
-     - not built yet, since it comes with the model (fault_trim_bit1 in signoff/pending)
+     - tests/faults/trim_bit1.patch puts the bit-1 switch's gate on vdd, and corner_typical
+       catches it. ac at tt on a copy with the patch applied (``signoff sim signoff/khafil.toml
+       ac --corner tt`` at commit 39d1a8f, extracted core): 2.1712 MHz at code 7, against
+       1.9956 MHz without it. The model's f-3dB under the fault is recorded beside it.
    * - R7
      - The rhigh sense divider of the CMFB puts a pole at 14 to 20 MHz, near the common-mode
        crossover, for a margin of 32 to 41 deg.
