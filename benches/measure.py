@@ -1,4 +1,4 @@
-"""Figures that the benches compute from ngspice's wrdata files: loop gain, closed-loop poles and THD."""
+"""Figures that the benches compute from ngspice's wrdata files: loop gain, closed-loop poles, THD and noise."""
 import math
 import os
 import re
@@ -247,8 +247,8 @@ def closed_loop_damping(stem, up_to=300e6):
             damping(closed_loop_poles(frequency_cm, common, up_to)[0]))
 
 
-def thd(time, signal, fundamental, periods, harmonics=9):
-    """THD in dB of the last whole periods of a uniformly sampled signal."""
+def last_periods(time, signal, fundamental, periods):
+    """The last whole periods of a uniformly sampled signal."""
     step = np.diff(time)
     if len(time) < 16 or np.ptp(step) > 1e-6 * step.mean():
         raise MeasureError("the signal is not uniformly sampled")
@@ -256,7 +256,14 @@ def thd(time, signal, fundamental, periods, harmonics=9):
     count = int(round(per_period * periods))
     if abs(per_period - round(per_period)) > 1e-6 or count > len(signal):
         raise MeasureError("the record does not hold the whole periods asked for")
-    record = signal[-count:] - np.mean(signal[-count:])
+    return signal[-count:]
+
+
+def thd(time, signal, fundamental, periods, harmonics=9):
+    """THD in dB of the last whole periods of a uniformly sampled signal."""
+    record = last_periods(time, signal, fundamental, periods)
+    count = len(record)
+    record = record - np.mean(record)
     spectrum = np.abs(np.fft.rfft(record)) / count
     bins = [periods * k for k in range(1, harmonics + 2) if periods * k < len(spectrum)]
     if len(bins) < 3:
@@ -267,24 +274,33 @@ def thd(time, signal, fundamental, periods, harmonics=9):
     return 20 * np.log10(math.sqrt(sum(spectrum[b] ** 2 for b in bins[1:])) / carrier)
 
 
+def loop_gains(stem):
+    """Frequencies and loop gains of one probe point (files STEM_{dm,cm}_{v,i}.txt): the differential
+    loop at the OTA's outputs, the common-mode loop at the CMFB output, and the OTA's own gain (its
+    output drive over its inputs) from the differential voltage run."""
+    frequency, voltage = read_wrdata(f"{stem}_dm_v.txt", 8)
+    other, current = read_wrdata(f"{stem}_dm_i.txt", 8)
+    if not np.array_equal(frequency, other):
+        raise MeasureError(f"{stem}: the two differential runs have other frequencies")
+    driver, load = voltage[0] - voltage[1], voltage[2] - voltage[3]
+    gain = loop_gain(driver, load, current[4] - current[5], 1.0)
+    ota = driver / (voltage[6] - voltage[7])
+    frequency_cm, voltage_cm = read_wrdata(f"{stem}_cm_v.txt", 3)
+    other, current_cm = read_wrdata(f"{stem}_cm_i.txt", 3)
+    if not np.array_equal(frequency_cm, other):
+        raise MeasureError(f"{stem}: the two common-mode runs have other frequencies")
+    gain_cm = loop_gain(voltage_cm[0], voltage_cm[1], current_cm[2], 1.0)
+    return frequency, gain, ota, frequency_cm, gain_cm
+
+
 def loop_figures(folder, codes=(0, 15), otas=(1, 2), at_hz=2e6):
     """Lines of ota_gain_db, pm_dm_deg, pm_cm_deg, zeta_dm and zeta_cm for each OTA and code."""
     lines = []
     for code in codes:
         for ota in otas:
             stem = Path(folder) / f"loop_c{code}_ota{ota}"
-            frequency, voltage = read_wrdata(f"{stem}_dm_v.txt", 8)
-            other, current = read_wrdata(f"{stem}_dm_i.txt", 8)
-            if not np.array_equal(frequency, other):
-                raise MeasureError(f"{stem}: the two differential runs have other frequencies")
-            driver, load = voltage[0] - voltage[1], voltage[2] - voltage[3]
-            gain = loop_gain(driver, load, current[4] - current[5], 1.0)
-            ota_gain = at_frequency(frequency, driver / (voltage[6] - voltage[7]), at_hz)
-            frequency_cm, voltage_cm = read_wrdata(f"{stem}_cm_v.txt", 3)
-            other, current_cm = read_wrdata(f"{stem}_cm_i.txt", 3)
-            if not np.array_equal(frequency_cm, other):
-                raise MeasureError(f"{stem}: the two common-mode runs have other frequencies")
-            gain_cm = loop_gain(voltage_cm[0], voltage_cm[1], current_cm[2], 1.0)
+            frequency, gain, ota_response, frequency_cm, gain_cm = loop_gains(stem)
+            ota_gain = at_frequency(frequency, ota_response, at_hz)
             lines.append(f"* ota{ota} code {code}")
             lines.append(f"ota_gain_db = {20 * np.log10(abs(ota_gain)):.4f}")
             lines.append(f"pm_dm_deg = {phase_margin(frequency, gain):.3f}")
@@ -305,6 +321,61 @@ def core_figure(folder, at_hz=2e6):
 def thd_figure(folder, fundamental=400e3, periods=4):
     time, (signal,) = read_wrdata(Path(folder) / "thd_out.txt", 1)
     return [f"thd_db = {thd(time, signal, fundamental, periods):.3f}"]
+
+
+def thd_sweep(folder, fundamental=400e3, periods=4):
+    """Output swing in Vppd and THD in dB of each run of the THD sweep (thd_sweep_N.txt), in the
+    order of N, over the last whole periods."""
+    paths = {}
+    for path in Path(folder).glob("thd_sweep_*.txt"):
+        index = path.stem.rsplit("_", 1)[1]
+        if not index.isdigit():
+            raise MeasureError(f"{path} is not a numbered run of the sweep")
+        paths[int(index)] = path
+    if not paths:
+        raise MeasureError(f"{folder} holds no run of the THD sweep")
+    if sorted(paths) != list(range(len(paths))):
+        raise MeasureError(f"{folder}: runs of the THD sweep are missing")
+    rows = []
+    for index in sorted(paths):
+        time, (signal,) = read_wrdata(paths[index], 1)
+        record = last_periods(time, signal, fundamental, periods)
+        rows.append((float(np.ptp(record)), thd(time, signal, fundamental, periods)))
+    return rows
+
+
+def thd_sweep_figures(folder):
+    """Writes thd_sweep.txt (swing in Vppd, THD in dB), and lists the runs as comments, since
+    figures of the sweep are not judged."""
+    rows = thd_sweep(folder)
+    np.savetxt(Path(folder) / "thd_sweep.txt", rows, fmt="%.6g", header="swing_vppd thd_db")
+    return [f"* {swing:.3f} Vppd out: THD {value:.2f} dB" for swing, value in rows]
+
+
+def running_noise(frequency, density):
+    """The rms noise from the first frequency up to each frequency, from a density in V/sqrt(Hz).
+
+    As in ngspice's own integral, the noise power is taken as a power of the frequency between
+    adjacent points, so the last value matches onoise_total.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or len(frequency) < 2 or density.shape != frequency.shape:
+        raise MeasureError("a noise spectrum needs at least two frequencies, each with a density")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("a noise spectrum holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequencies of a noise spectrum must be positive and rise")
+    if np.any(density <= 0):
+        raise MeasureError("a noise density must be positive")
+    power = density ** 2
+    ratio = frequency[1:] / frequency[:-1]
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    flat = np.abs(slope + 1) < 1e-9
+    exponent = np.where(flat, 1.0, slope + 1)
+    pieces = np.where(flat, power[:-1] * frequency[:-1] * np.log(ratio),
+                      power[:-1] * frequency[:-1] * (ratio ** exponent - 1) / exponent)
+    return np.sqrt(np.concatenate([[0.0], np.cumsum(pieces)]))
 
 
 def noise_sources(path):
@@ -350,7 +421,8 @@ RESISTORS = r"^n\.xdut\..*\.nr1_"
 
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    jobs = {"loop": loop_figures, "core": core_figure, "thd": thd_figure, "noise": noise_figure}
+    jobs = {"loop": loop_figures, "core": core_figure, "thd": thd_figure, "noise": noise_figure,
+            "thd_sweep": thd_sweep_figures}
     if len(argv) != 1 or argv[0] not in jobs:
         raise SystemExit(f"usage: measure.py {'|'.join(jobs)}")
     try:

@@ -248,6 +248,89 @@ def test_thd_rejects_a_broken_record():
         measure.thd(time, signal, 400e3, 40)
 
 
+def write_sweep(folder, levels):
+    for index, level in enumerate(levels):
+        time, signal = record({3: 1e-3})
+        np.savetxt(folder / f"thd_sweep_{index}.txt", np.column_stack([time, level * (signal - 0.54)]))
+
+
+def test_thd_sweep_in_order_of_the_runs(tmp_path):
+    levels = [0.25 * (index + 1) for index in range(12)]
+    write_sweep(tmp_path, levels)
+    rows = measure.thd_sweep(tmp_path)
+    assert len(rows) == 12
+    for (swing, value), level in zip(rows, levels):
+        assert swing == pytest.approx(0.8 * level, rel=2e-3)
+        assert value == pytest.approx(-60.0, abs=0.01)
+
+
+def test_thd_sweep_figures_write_a_table_and_print_no_figure(tmp_path):
+    write_sweep(tmp_path, [0.5, 1.0])
+    lines = measure.thd_sweep_figures(tmp_path)
+    assert len(lines) == 2 and all(line.startswith("* ") for line in lines)
+    table = np.loadtxt(tmp_path / "thd_sweep.txt", ndmin=2)
+    assert table[:, 0] == pytest.approx([0.4, 0.8], rel=2e-3)
+    assert table[:, 1] == pytest.approx([-60.0, -60.0], abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["none", "gap", "garbled", "unnumbered"])
+def test_thd_sweep_refuses_a_missing_or_garbled_run(tmp_path, case):
+    if case != "none":
+        write_sweep(tmp_path, [0.5, 1.0, 1.5])
+    if case == "gap":
+        (tmp_path / "thd_sweep_1.txt").unlink()
+    if case == "garbled":
+        (tmp_path / "thd_sweep_2.txt").write_text("0 0.1\n1e-9 x\n")
+    if case == "unnumbered":
+        (tmp_path / "thd_sweep_last.txt").write_text("0 0.1\n1e-9 0.2\n")
+    with pytest.raises(MeasureError):
+        measure.thd_sweep(tmp_path)
+
+
+# running noise
+
+def test_running_noise_of_a_white_density():
+    frequency = np.logspace(3, np.log10(4e6), 73)
+    running = measure.running_noise(frequency, np.full(73, 50e-9))
+    assert running[0] == 0
+    assert running == pytest.approx(50e-9 * np.sqrt(frequency - 1e3), rel=1e-9)
+
+
+def test_running_noise_of_flicker_and_rising_densities():
+    frequency = np.logspace(3, 6, 61)
+    flicker = measure.running_noise(frequency, 1e-6 * np.sqrt(1e3 / frequency))
+    assert flicker[-1] == pytest.approx(1e-6 * np.sqrt(1e3 * np.log(1e3)), rel=1e-9)
+    rising = measure.running_noise(frequency, 1e-12 * frequency)
+    assert rising[-1] == pytest.approx(1e-12 * np.sqrt((1e18 - 1e9) / 3), rel=1e-9)
+
+
+def test_running_noise_grows_with_frequency_not_backwards():
+    frequency = np.logspace(3, 6, 61)
+    density = np.where(frequency < 1e5, 100e-9, 10e-9)
+    running = measure.running_noise(frequency, density)
+    assert np.all(np.diff(running) > 0)
+    assert running[30] == pytest.approx(100e-9 * np.sqrt(frequency[30] - 1e3), rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["short", "falling", "nan", "zero", "negative", "unequal"])
+def test_running_noise_refuses_a_garbled_spectrum(case):
+    frequency, density = np.logspace(3, 6, 61), np.full(61, 50e-9)
+    if case == "short":
+        frequency, density = frequency[:1], density[:1]
+    if case == "falling":
+        frequency = frequency[::-1]
+    if case == "nan":
+        density[5] = np.nan
+    if case == "zero":
+        density[5] = 0
+    if case == "negative":
+        density[5] = -50e-9
+    if case == "unequal":
+        density = density[1:]
+    with pytest.raises(MeasureError):
+        measure.running_noise(frequency, density)
+
+
 # files
 
 def test_read_wrdata_columns(tmp_path):
