@@ -8,6 +8,8 @@ xdut inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 vdd 0 khafil_lpf
 
 .control
 noise v(outp,outn) vinp dec 20 1k 4meg 1
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms

@@ -10,6 +10,7 @@ xdut inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 vdd 0 khafil_lpf
 let best_error = 1e30
 let best_hz = 0
 let best_code = -1
+let codes_hz = vector(16)*0
 let step = 0
 while step < 16
   alterparam code=$&step
@@ -19,6 +20,7 @@ while step < 16
   meas ac gain_low find response at=100k
   let level = gain_low-3
   meas ac corner when response=level fall=1
+  let codes_hz[step] = corner
   let error = abs(corner-2e6)
   if error < best_error
     let best_error = error
@@ -30,5 +32,17 @@ end
 print best_code
 let f3db_hz = best_hz
 print f3db_hz
+
+* every code's f-3dB and the best code's response, for the datasheet
+alterparam code=$&best_code
+reset
+ac dec 50 1k 100meg
+let differential = v(outp)-v(outn)
+wrdata trim_response.txt differential
+setplot new
+let trim_code = vector(16)
+let f3db = const.codes_hz
+setscale trim_code
+wrdata trim_codes.txt f3db
 .endc
 .end
