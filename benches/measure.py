@@ -345,11 +345,10 @@ def thd_sweep(folder, fundamental=400e3, periods=4):
 
 
 def thd_sweep_figures(folder):
-    """Writes thd_sweep.txt (swing in Vppd, THD in dB), and lists the runs as comments, since
-    figures of the sweep are not judged."""
+    """Lines of swing_vppd and thd_db for each run of the sweep, also written to thd_sweep.txt."""
     rows = thd_sweep(folder)
     np.savetxt(Path(folder) / "thd_sweep.txt", rows, fmt="%.6g", header="swing_vppd thd_db")
-    return [f"* {swing:.3f} Vppd out: THD {value:.2f} dB" for swing, value in rows]
+    return [line for swing, value in rows for line in (f"swing_vppd = {swing:.4f}", f"thd_db = {value:.3f}")]
 
 
 def running_noise(frequency, density):

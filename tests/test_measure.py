@@ -264,10 +264,11 @@ def test_thd_sweep_in_order_of_the_runs(tmp_path):
         assert value == pytest.approx(-60.0, abs=0.01)
 
 
-def test_thd_sweep_figures_write_a_table_and_print_no_figure(tmp_path):
+def test_thd_sweep_figures_print_and_write_each_run(tmp_path):
     write_sweep(tmp_path, [0.5, 1.0])
-    lines = measure.thd_sweep_figures(tmp_path)
-    assert len(lines) == 2 and all(line.startswith("* ") for line in lines)
+    lines = [line.split(" = ") for line in measure.thd_sweep_figures(tmp_path)]
+    assert [name for name, _ in lines] == ["swing_vppd", "thd_db"] * 2
+    assert [float(value) for _, value in lines] == pytest.approx([0.4, -60.0, 0.8, -60.0], abs=2e-3)
     table = np.loadtxt(tmp_path / "thd_sweep.txt", ndmin=2)
     assert table[:, 0] == pytest.approx([0.4, 0.8], rel=2e-3)
     assert table[:, 1] == pytest.approx([-60.0, -60.0], abs=0.01)
