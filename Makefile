@@ -24,8 +24,18 @@ check: test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-plots: all
-	signoff sim signoff/khafil.toml ac thd --corner tt --out build/plots
+# Datasheet plots in doc/, from the extracted core. On two cores this takes about 40 CPU-minutes
+# and 25 minutes, most of them in the THD sweep.
+# Each run folder keeps the command that filled it, for the plots' metadata.
+plots: all gds
+	@mkdir -p build/plots
+	git describe --always --dirty > build/plots/commit
+	@run() { folder=$$1; shift; command="signoff sim $$* -j 2 --out build/plots/$$folder"; \
+	  echo "$$command"; $$command && echo "$$command" > build/plots/$$folder/command; }; \
+	run tt signoff/khafil.toml ac thd noise --corner tt --samples 0 && \
+	run trim signoff/khafil.toml trim --corner tt,ss_cold,ss_hot,ff_cold && \
+	run loop signoff/khafil.toml loop --corner tt,ff_cold && \
+	run thd_sweep signoff/plots/khafil_plots.toml thd_sweep --corner tt,ss_hot
 	$(PYTHON) doc/plots.py build/plots doc
 
 # The drawn core, rebuilt every time since it takes seconds
