@@ -24,8 +24,8 @@ check: test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Datasheet plots in doc/, from the extracted core. On two cores this takes about 40 CPU-minutes
-# and 25 minutes, most of them in the THD sweep.
+# Datasheet plots in doc/, from the extracted core. On two cores this took 24 minutes and 41
+# CPU-minutes at commit a894e86, most of them in the THD sweep.
 # Each run folder keeps the command that filled it, for the plots' metadata.
 plots: all gds
 	@mkdir -p build/plots

@@ -150,7 +150,7 @@ def loops(runs, folder, corners=("tt", "ff_cold"), code=15):
     for column, name in enumerate(("differential loop", "common-mode loop (CMFB)")):
         axes[0, column].set_title(name, fontsize=9)
         axes[0, column].axhline(0, color="grey", linewidth=0.5)
-        axes[0, column].set_ylim(-40, 80)
+        axes[0, column].set_ylim(-40, 100)
         axes[1, column].axhline(-180, color="grey", linewidth=0.5)
         axes[1, column].set_ylim(-300, 90)
         axes[1, column].set_xlabel("frequency (Hz)")
