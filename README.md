@@ -94,7 +94,19 @@ The configuration adds rows of the project's own, all met on the extracted core:
 
 ![0.82 Vppd sine at tt](doc/sine.png)
 
-The two plots are drawn by `make plots` (doc/plots.py) from the ac and thd benches at tt on the extracted core.
+`make plots` draws these and the datasheet's plots with doc/plots.py, all on the extracted core. Each PNG names its run (the `signoff sim` command and the commit) in its Source text, and the figures in its legend come from that run. The plots in doc/ come from the runs at commit a894e86, which took 24 minutes and 41 CPU-minutes on two cores.
+
+| plot | shows | bench and corners |
+|---|---|---|
+| doc/bode.png | magnitude and phase, code 7 | ac at tt |
+| doc/sine.png | the output at 0.84 Vppd in, 400 kHz | thd at tt |
+| doc/corners.png | magnitude with each corner's best trim code | trim at every corner |
+| doc/trim.png | f-3dB against trim code, with the limits of 1.9 and 2.1 MHz | trim at every corner |
+| doc/loops.png | loop gain and phase of the differential and CMFB loops of both OTAs by injection, code 15, with the phase moved by whole turns so that the margin is read above -180 deg | loop at tt and ff_cold |
+| doc/thd.png | THD against output swing, 0.1 to 1.0 Vppd out at 400 kHz | thd_sweep at tt and ss_hot |
+| doc/noise.png | output noise density and its integral from 1 kHz | noise at tt |
+
+The THD sweep (benches/thd_sweep.sp) is not part of CI. It lives in signoff/plots/khafil_plots.toml, which adds that bench to the filter's configuration, and its post script (benches/measure.py thd_sweep) prints swing_vppd and thd_db for each of its seven runs.
 
 ## Layout
 
@@ -141,6 +153,7 @@ The checks need `signoff`, the project's sign-off command, which is installed on
     make layout-plot  # doc/layout.png from it
     make check        # the pytest suite, the GDS, then signoff run on each configuration in signoff/
     make crossings    # loop, trim, THD and headroom at five crossings outside the locked corners
+    make plots        # the plots in doc/, about 41 CPU-minutes
 
 `bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit f550c3c, with an empty HOME, it took 11 min 25 s of wall time and 72 CPU-minutes on 8 cores. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
