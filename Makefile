@@ -25,7 +25,7 @@ check: test signoff
 	@cat signoff/pending
 
 # Datasheet plots in doc/, from the extracted core. On two cores this took 24 minutes and 41
-# CPU-minutes at commit a894e86, most of them in the THD sweep.
+# CPU-minutes at commit a894e86, most of them in the THD sweep. The model runs add about 8 CPU-minutes.
 # Each run folder keeps the command that filled it, for the plots' metadata.
 plots: all gds
 	@mkdir -p build/plots
@@ -35,8 +35,10 @@ plots: all gds
 	run tt signoff/khafil.toml ac thd noise --corner tt --samples 0 && \
 	run trim signoff/khafil.toml trim --corner tt,ss_cold,ss_hot,ff_cold && \
 	run loop signoff/khafil.toml loop --corner tt,ff_cold && \
-	run thd_sweep signoff/plots/khafil_plots.toml thd_sweep --corner tt,ss_hot
+	run thd_sweep signoff/plots/khafil_plots.toml thd_sweep --corner tt,ss_hot && \
+	run model signoff/khafil.toml model --corner tt,ss_cold,ss_hot,ff_cold
 	$(PYTHON) doc/plots.py build/plots doc
+	$(PYTHON) doc/model_plots.py build/plots doc
 
 # The drawn core, rebuilt every time since it takes seconds
 gds:

@@ -1,7 +1,5 @@
 """Draws the model's curves for the datasheet from the model bench runs that 'make plots' leaves."""
 import json
-import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,32 +12,35 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 
 import khafil_model as km  # noqa: E402
 from measure import read_wrdata  # noqa: E402
+from plots import Runs  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 FULL_SCALE = 0.8
 
 
-def note(run):
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return {"Software": "doc/model_plots.py (make plots)",
-            "Description": f"signoff sim signoff/khafil.toml model at every corner, extracted core, commit {commit}, out {run}"}
+def save(figure, runs, target, name, title):
+    figure.tight_layout()
+    note = {"Title": title, "Software": "doc/model_plots.py (make plots)", "Source": runs.source("model")}
+    figure.savefig(target / name, dpi=90, metadata=note)
+    plt.close(figure)
 
 
-def load(run, corner):
-    folder = Path(run) / "spec" / "model" / corner
+def load(runs, corner):
+    folder = runs.bench("model", "model", corner)
     path = folder / "model.json"
     if not path.is_file():
         raise SystemExit(f"error: {path} is missing; run make plots")
     return folder, json.loads(path.read_text())
 
 
-def against_transistors(run, target):
+def against_transistors(runs, target):
     figure, (response, error) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     for corner in CORNERS:
-        folder, description = load(run, corner)
+        folder, description = load(runs, corner)
         model = km.from_description(description)
         frequency, (measured,) = read_wrdata(folder / "filter_c7.txt", 1)
         predicted = model.response(frequency, 7)
@@ -54,12 +55,11 @@ def against_transistors(run, target):
     error.set_ylabel("model less transistors (dB)")
     error.set_xlabel("frequency (Hz)")
     error.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(target / "model_vs_transistors.png", dpi=90, metadata=note(run))
+    save(figure, runs, target, "model_vs_transistors.png", "Model against transistors")
 
 
-def spectrum(run, target):
-    _, description = load(run, "tt")
+def spectrum(runs, target):
+    _, description = load(runs, "tt")
     model = km.from_description(description)
     amplitude = FULL_SCALE / 2 / abs(model.response(400e3, 7)[0])
     time, signal, frequency = km.record(model, amplitude, 7)
@@ -76,15 +76,14 @@ def spectrum(run, target):
     axis.set_ylabel("dBFS per bin")
     axis.set_title(f"Model, 0.8 Vppd at {frequency / 1e3:.2f} kHz, tt, 2^16 points: SNDR {sndr:.1f} dB", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(target / "model_spectrum.png", dpi=90, metadata=note(run))
+    save(figure, runs, target, "model_spectrum.png", "Model spectrum at full scale")
 
 
-def sndr_curve(run, target):
+def sndr_curve(runs, target):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     levels = np.arange(-60, 1, 3)
     for corner in ("tt", "ss_hot"):
-        _, description = load(run, corner)
+        _, description = load(runs, corner)
         model = km.from_description(description)
         gain = abs(model.response(400e3, 7)[0])
         values = []
@@ -99,14 +98,12 @@ def sndr_curve(run, target):
     axis.set_title("Model, 400 kHz, code 7, 2^16-point records", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(target / "model_sndr.png", dpi=90, metadata=note(run))
+    save(figure, runs, target, "model_sndr.png", "Model SNDR against output level")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: model_plots.py RUN TARGET")
-    run, target = Path(sys.argv[1]), Path(sys.argv[2])
-    against_transistors(run, target)
-    spectrum(run, target)
-    sndr_curve(run, target)
+        raise SystemExit("usage: model_plots.py RUNS FOLDER")
+    runs, target = Runs(sys.argv[1]), Path(sys.argv[2])
+    for draw in (against_transistors, spectrum, sndr_curve):
+        draw(runs, target)
