@@ -4,7 +4,8 @@ Design review findings
 The plan of Khafil was read by reviewers before any circuit existed, and a second reading added
 one more case. The first table below is our record of each finding against the filter as it is
 now built. Every figure comes from one ``signoff run signoff/khafil.toml`` with the drawn core
-extracted (capacitance only) at commit 281377d, unless the row names another run.
+extracted (capacitance only) at commit 12957f0, which ended in SIGNOFF PASS, unless the row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -22,14 +23,16 @@ extracted (capacitance only) at commit 281377d, unless the row names another run
      - serious
      - Input pair of 64/2 um a side (128 um2 of gate), for an estimated sigma of the threshold
        step near 0.5 mV.
-     - offset, 30 samples at tt: mean + 3 sigma 8.0 mV
+     - offset, 30 samples at tt: mean + 3 sigma 5.8 mV, mean - 3 sigma -5.4 mV
    * - R2
      - The OTA gain at 2 MHz is nearly a negative real number, so it acts as a negative
        conductance at each virtual ground and raises Q and f-3dB at code 7.
      - serious
      - RQ (10.8 kOhm) and the fixed capacitor (3.74 pF) were set on the loaded transistor OTA.
-     - ac at tt: 2.0005 MHz at code 7. trim: best codes 7 (tt), 3 (ss_cold, ss_hot) and 13
-       (ff_cold), each inside 0 to 15 with room, worst 1.958 MHz at ss_cold
+     - ac at tt: 1.9956 MHz at code 7. trim: best codes 7 (tt), 2 (ss_cold), 3 (ss_hot) and 13
+       (ff_cold), each inside 0 to 15, worst 2.045 MHz at ss_cold. model: the model carries
+       A(jω) and the ΣG/A term and meets the transistors' f-3dB within 0.037% at codes 0, 7 and
+       15 at every corner
    * - R3
      - Loaded with the whole trim array and the ADC, the planned OTA gives only 30 to 31 dB at
        2 MHz at ss_hot.
@@ -62,7 +65,10 @@ extracted (capacitance only) at commit 281377d, unless the row names another run
      - tests/faults/trim_bit1.patch puts the bit-1 switch's gate on vdd, and corner_typical
        catches it. ac at tt on a copy with the patch applied (``signoff sim signoff/khafil.toml
        ac --corner tt`` at commit 39d1a8f, extracted core): 2.1712 MHz at code 7, against
-       1.9956 MHz without it. The model's f-3dB under the fault is recorded beside it.
+       1.9956 MHz without it. The model moves with the transistors, since its trim run reads
+       the same array: model bench at tt on a copy of commit 3b6bab6 with the patch applied,
+       code 7 model 2.1740 MHz against transistors 2.1740 MHz (1.9980 and 1.9981 MHz without
+       it), code 15 1.6113 against 1.6112 MHz, code 0 unchanged at 2.8152 MHz.
    * - R7
      - The rhigh sense divider of the CMFB puts a pole at 14 to 20 MHz, near the common-mode
        crossover, for a margin of 32 to 41 deg.
@@ -99,9 +105,13 @@ extracted (capacitance only) at commit 281377d, unless the row names another run
        R3, and a rise at the input raises the tail current through its output resistance. That
        is a positive common-mode loop that only the CMFB holds.
      - moderate
-     - None needed while the CMFB outweighs it. The common-mode loop gain at cmc is -41 at 1 kHz
-       for OTA1 against +4900 for OTA2, whose output has no resistive path to its own input, so
-       the CMFB outweighs OTA1's positive loop about forty times.
+     - None needed while the CMFB outweighs it. By injection at cmc (loop bench at tt, code 15)
+       the common-mode loop gain at 1 kHz is 34 (30.7 dB) for OTA1 against 3,600 (71 dB) for
+       OTA2, whose output has no resistive path to its own input. Both carry the same sign
+       in the probe's convention (phase near 180 deg, as doc/loops.png shows), which is the sign
+       of OTA2's plain CMFB loop, so OTA1's positive loop lowers its loop gain without reversing
+       it. An earlier reading of -41 and +4900, with opposite signs, does not hold in this
+       bench. The closed-loop poles judge the loop.
      - stability_common_mode: the closed-loop poles seen from cmc are damped at least 0.79 at
        every corner. power (startup row): within 3.6 mV of vcm 6 us after a supply ramp at every
        corner

@@ -1,6 +1,6 @@
 # Khafil
 
-Khafil is a fully differential second-order active-RC low-pass filter for the IHP SG13G2 1.2 V core. It sets a 2 MHz Butterworth corner in front of the monitor ADC of an optical-link transceiver and passes 0.8 Vppd at 0.54 V common mode with unity gain. The filter is a Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier whose split Miller capacitor, with Rx from the junction of its halves to a shared centre, makes its gain fall at -40 dB/decade through the pass band. A 4-bit capacitor array trims the corner.
+Khafil is a fully differential second-order active-RC low-pass filter for the IHP SG13G2 1.2 V core. It sets a 2 MHz Butterworth corner in front of the monitor ADC of an optical-link transceiver and passes 0.8 Vppd at 0.54 V common mode with unity gain. The filter is a Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier whose split Miller capacitor, with Rx from the junction of its halves to a shared centre, makes its gain fall at -40 dB/decade through the pass band. A 4-bit capacitor array trims the corner. The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md).
 
 The circuit is hand-written SPICE on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim) and is simulated in ngspice. The core (khafil_core, one OTA with its CMFB) is drawn, passes DRC and LVS under the kit's decks, and is simulated from its extraction in every bench of the filter. The bias, the trim arrays and the resistor network of the top level are still schematics with estimated wire loads.
 
@@ -41,7 +41,7 @@ One half is drawn. The other half is its mirror image, with p and n exchanged.
 
 ## Results
 
-The extracted figures come from one run of `signoff run signoff/khafil.toml` at commit 281377d, with the worst value over the corners that each row names. The schematic figures come from `signoff sim --schematic` of each bench at each corner, at commits a934cee and 848fb93, whose circuits are the same. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt.
+The extracted figures come from one run of `signoff run signoff/khafil.toml` at commit 12957f0, which ended in SIGNOFF PASS, with the worst value over the corners that each row names. The schematic figures come from `signoff sim --schematic` of each bench at each corner, at commits a934cee and 848fb93, whose circuits are the same. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt.
 
 | row | limit | schematic | extracted core | where (extracted) | status |
 |---|---|---|---|---|---|
@@ -57,11 +57,11 @@ The extracted figures come from one run of `signoff run signoff/khafil.toml` at 
 | noise stretch | at most 120 uVrms | 115.53 uVrms | 115.61 uVrms | tt | met |
 | offset, mean + 3 sigma | within 20 mV | 7.15 mV | 5.82 mV | tt | met |
 | power | at most 2.4 mW | 2.247 mW | 2.247 mW | tt | met |
-| Python model against transistors | within 3% | not built | not built | | pending |
+| Python model against transistors, f-3dB at codes 0, 7 and 15 | within 3% | not run | +0.037% | ss_cold, code 15 | met |
 
 The shifts from the schematic to the extraction stay under 1 dB, 2 deg and 1% except in the least damping ratios of the closed-loop poles and in the mismatch rows, whose causes doc/design_review.rst gives. The schematic's trim bench at ss_cold stopped at code 0, where the operating point failed (doc/design_notes.rst).
 
-The configuration adds rows of the project's own, all met on the extracted core except the stretch row compensation_advantage (under Benches):
+The configuration adds rows of the project's own, all met on the extracted core except the stretch row compensation_advantage, which gates nothing (under Benches):
 
 | own row | limit | extracted | where |
 |---|---|---|---|
@@ -78,6 +78,7 @@ The configuration adds rows of the project's own, all met on the extracted core 
 | THD there | at most -60 dB | -79.99 dB | |
 | output swing of the THD bench | at least 0.8 Vppd | 0.822 Vppd | ss_cold |
 | THD over 30 mismatch samples | at most -60 dB | -87.35 dB | tt |
+| OTA gain at 2 MHz over a Miller-compensated OTA of the same tt margin (stretch) | at least 10 dB | 1.50 dB, unmet | ss_hot |
 
 | device group, least vds - vdsat at ss_hot | extracted |
 |---|---|
@@ -94,7 +95,7 @@ The configuration adds rows of the project's own, all met on the extracted core 
 
 ![0.82 Vppd sine at tt](doc/sine.png)
 
-`make plots` draws these and the datasheet's plots with doc/plots.py, all on the extracted core. Each PNG names its run (the `signoff sim` command and the commit) in its Source text, and the figures in its legend come from that run. The plots in doc/ come from the runs at commit a894e86, which took 24 minutes and 41 CPU-minutes on two cores.
+`make plots` draws these and the datasheet's plots with doc/plots.py and doc/model_plots.py, all on the extracted core. Each PNG names its run (the `signoff sim` command and the commit) in its Source text, and the figures in its legend come from that run. The transistor plots in doc/ come from the runs at commit a894e86, which took 24 minutes and 41 CPU-minutes on two cores, and the model's from the model bench at every corner at commit 40ef6a6 (8.7 CPU-minutes). No circuit changed between them.
 
 | plot | shows | bench and corners |
 |---|---|---|
@@ -105,6 +106,9 @@ The configuration adds rows of the project's own, all met on the extracted core 
 | doc/loops.png | loop gain and phase of the differential and CMFB loops of both OTAs by injection, code 15, with the phase moved by whole turns so that the margin is read above -180 deg | loop at tt and ff_cold |
 | doc/thd.png | THD against output swing, 0.1 to 1.0 Vppd out at 400 kHz | thd_sweep at tt and ss_hot |
 | doc/noise.png | output noise density and its integral from 1 kHz | noise at tt |
+| doc/model_vs_transistors.png | the model's magnitude against the transistors', code 7, and their difference | model at every corner |
+| doc/model_spectrum.png | the model's spectrum of a 2^16-point record at 0.8 Vppd and 400 kHz, with its noise | model at tt |
+| doc/model_sndr.png | the model's SNDR against output level, with the dynamic range | model at tt and ss_hot |
 
 The THD sweep (benches/thd_sweep.sp) is not part of CI. It lives in signoff/plots/khafil_plots.toml, which adds that bench to the filter's configuration, and its post script (benches/measure.py thd_sweep) prints swing_vppd and thd_db for each of its seven runs.
 
@@ -146,7 +150,7 @@ The row core_gain_2mhz asks for at least 32 dB at every corner.
 
 ## Use
 
-The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Until the model exists, signoff/khafil.toml ends in SIGNOFF OPEN, with the one unbuilt row, model_f3db, on that list. signoff/khafil_core.toml, the drawn core's configuration, ends in SIGNOFF PASS. ngspice, KLayout and the IHP SG13G2 kit under PDK_ROOT are needed as well.
+The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Both configurations, signoff/khafil.toml and the drawn core's signoff/khafil_core.toml, end in SIGNOFF PASS (runs at commit 12957f0). signoff/pending still lists the unmet stretch aim of the Miller comparison, the own rule script that is not written and one listed test miss, each with its reason. ngspice, KLayout and the IHP SG13G2 kit under PDK_ROOT are needed as well.
 
     make sim          # the Bode and sine benches at typical
     make gds          # the drawn core, build/gds/khafil_core.gds
@@ -157,6 +161,31 @@ The checks need `signoff`, the project's sign-off command, which is installed on
 
 `bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit f550c3c, with an empty HOME, it took 11 min 25 s of wall time and 72 CPU-minutes on 8 cores. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
+## Model
+
+model/khafil_model.py is the filter's model in numpy and scipy. It solves the Tow-Thomas equations of the differential half circuit for the two virtual grounds and the two outputs, with each OTA written as out = -A(jω)(vg - e):
+
+    Y1 vg1 - (GQ + Yc1) o1 + G3 out = Gin vin + i1        o1 = -A1 (vg1 - e1)
+    Y2 vg2 - G2 o1 - Yc2 out = i2                         out = -A2 (vg2 - e2)
+
+Y1 and Y2 hold every admittance at each virtual ground (the resistors, the lift, the trim array's capacitance from its output and from its switches and plates, the OTA's input and the wiring). With vg = -o/A each enters the loop as Y/A, the negative conductance that raises Q and f-3dB when A at 2 MHz is nearly a negative real number. The sources i1 and i2 carry the resistors' noise currents and e1 and e2 each OTA's input noise or its third harmonic, k3 o³/4, so the same equations give the response, the output noise and HD3.
+
+Its parameters come from runs that the model bench (benches/model.py) makes at each corner through signoff's header and netlist, with the extracted core:
+
+| parameter | block run |
+|---|---|
+| each resistor's value and the capacitance at its ends | one kit rppd of each size in the filter, DC and 2 MHz |
+| Yc and the switch and plate capacitance of each code | khafil_trim alone at each of the 16 codes, its virtual ground at its operating level, Y parameters at 2 MHz |
+| A1(jω), A2(jω) at codes 0, 7 and 15, and each OTA's input capacitance | each integrator cut from the filter with its core, trim arrays, resistors, wire loads, ADC load and the filter's own bias, AC from 1 kHz to 1 GHz; A is fitted by a rational function (AAA) within 1e-5 |
+| each OTA's input noise, white level and 1/f corner | the same block with its virtual grounds held, .noise referred to the input |
+| each OTA's k3 at 400 kHz | the same block driven so that its output swings 0.8 Vppd at 400 kHz, transient, from the third harmonic at the virtual ground |
+
+The bench then simulates the transistor filter at codes 0, 7 and 15 and prints f3db_err_pct, the worst of the model's three errors in f-3dB, which the locked row model_f3db holds within ±3%. It also prints, at code 7, the model's noise, HD3 at full scale, dynamic range and the SNDR of a coherent record of 2^16 points with the model's noise drawn from a fixed seed (model_noise_uvrms, model_hd3_db, model_dynamic_range_db, model_sndr_db), and leaves the fitted model in model.json of its run folder for doc/model_plots.py. tests/test_model.py checks the model against known answers: an ideal Butterworth biquad, the finite-gain DC gain in closed form, the noise gains of the design review (R3 ΣG at vg1 and (1 + R2/Rlift2) R3/RQ), a white-noise record and integral, a pure third-order term, and the trim's admittance, and it checks that a missing or garbled run file fails.
+
+Across the four corners the model's f-3dB stays within 0.04% of the transistors' at codes 0, 7 and 15 (worst +0.037% at ss_cold, code 15, in the run at commit 12957f0), against the ±3% of the row model_f3db. Its noise at tt is 115.8 uVrms against the noise bench's 115.6, and its HD3 at full scale lies 0.9 to 1.6 dB below the transistors' THD at every corner (-79.4 against -78.3 dB at ss_hot). Under the planted trim fault it moves with the transistors (doc/design_review.rst, R6). The datasheet gives its figures at each corner.
+
+Our first model took its blocks' bias from 10 uA bench sources and came out 0.93% high at code 0, since khafil_bias hands each core 11.1 uA (doc/design_notes.rst).
+
 ## Benches
 
 Each bench includes benches/fixture.sp. The fixture feeds the input from 200 Ohm per side, loads each output with 100 Ohm and 2 pF, feeds vcm through 1 kOhm and the trim bits through 1 kOhm, and sinks 10 uA into ibias from a current source. The CPU times were taken with `signoff sim` of each bench alone at tt on the extracted core, with the extraction and the fast-hot runs of the rows with `at` included.
@@ -164,13 +193,14 @@ Each bench includes benches/fixture.sp. The fixture feeds the input from 200 Ohm
 | bench | prints | CPU time at tt |
 |---|---|---|
 | ac | f3db_hz, gain_dc_db at code 7, cm_error_mv | 8 s |
-| trim | f3db_hz at the best of the 16 codes | 67 s |
+| trim | f3db_hz at the best of the 16 codes, and each code's f-3dB and the best code's response for the plots | 85 s |
 | loop | ota_gain_db, pm_dm_deg, pm_cm_deg, zeta_dm, zeta_cm for each OTA at codes 0 and 15 | 23 s a run, three runs at tt |
 | thd | thd_db of the last four periods at 400 kHz, swing_v | 77 s a run, two runs at tt |
 | noise | vn_uvrms, and vn_resistors_uvrms from the resistors alone | 14 s |
 | offset | vos_mv of one mismatch sample, cm_error_mv | 178 s for 30 samples |
 | power | p_mw after a supply ramp from zero, startup_cm_mv | 8 s |
 | headroom | least vds - vdsat of each device group over a period at 0.84 Vppd in | 55 s a run, two runs at tt |
+| model | f3db_err_pct, the worst error of the model's f-3dB against the transistors' at codes 0, 7 and 15, and the model's noise, HD3, dynamic range and SNDR at code 7 | 105 s |
 | miller | khafil_gain_db, miller_gain_db and advantage_db, the least OTA gain at 2 MHz of the filter around Khafil's core and around a Miller-compensated OTA, with each one's least differential margin | 17 s |
 
 The loop and headroom benches are commands (benches/run.py) that write their deck for whichever netlist stands in the core, schematic or extracted. The loop bench opens each loop with a series voltage source and a current source (Middlebrook's method), at each OTA's outputs for the differential loop and at the CMFB output for the common-mode loop. benches/probe.py writes the probed copy of the filter in the run's folder, with the core opened at cmc: between the OTA and CMFB instances of the schematic, or in the flat extraction at the gates of the OTA's PMOS loads, found by the devices. At OTA1's output the open loop has a pole in the right half-plane, because the loop through R2, OTA2, R3 and RQ does not pass the probe, so a phase margin there proves nothing alone. The bench therefore also fits one rational model (AAA) to the responses of each current injection run, whose poles are the closed loop's, and prints the least damping ratio of the poles up to 300 MHz, negative for a pole in the right half-plane: zeta_dm for the differential runs and zeta_cm for the common-mode runs. A fit that misses the responses by more than 1e-3 fails the bench.
