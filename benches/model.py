@@ -3,7 +3,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -93,14 +92,9 @@ class Netlist:
 # Runs
 
 def spice_run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / f"{name}.log").read_text()
-    errors = [line for line in output.splitlines() if line.startswith("Error")]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed on {name}.sp ({errors[0] if errors else done.returncode}); see {name}.log")
-    return output
+    """The log of ngspice on the deck text, written as NAME.sp in folder."""
+    (Path(folder) / f"{name}.sp").write_text(text)
+    return run.simulate(folder, name)
 
 
 def printed_values(output, names):

@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 from scipy.optimize import brentq  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from measure import MeasureError, fit_poles, read_wrdata  # noqa: E402
+from measure import MeasureError, fit_poles, last_periods  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -155,14 +155,9 @@ def harmonic_phasors(time, signal, fundamental, periods, orders):
     """Complex phasors X of the harmonics in the last whole periods of a uniformly sampled signal,
     with x(t) = Re(X exp(j k 2 pi f t)) referred to t = 0."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    step = np.diff(time)
-    if len(time) < 16 or np.ptp(step) > 1e-6 * step.mean():
-        raise ModelError("the signal is not uniformly sampled")
-    per_period = 1 / (fundamental * step.mean())
-    count = int(round(per_period * periods))
-    if abs(per_period - round(per_period)) > 1e-6 or count > len(signal):
-        raise ModelError("the record does not hold the whole periods asked for")
-    spectrum = np.fft.rfft(signal[-count:]) * 2 / count
+    record = last_periods(time, signal, fundamental, periods)
+    count = len(record)
+    spectrum = np.fft.rfft(record) * 2 / count
     start = time[-count]
     if max(orders) * periods >= len(spectrum):
         raise ModelError("a harmonic lies above the Nyquist frequency")
