@@ -159,7 +159,7 @@ The checks need `signoff`, the project's sign-off command, which is installed on
     make crossings    # loop, trim, THD and headroom at five crossings outside the locked corners
     make plots        # the plots in doc/, about 41 CPU-minutes
 
-`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit f550c3c, with an empty HOME, it took 11 min 25 s of wall time and 72 CPU-minutes on 8 cores. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
+`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit 33f8be6, with an empty HOME, it took 17 min 46 s of wall time and 112 CPU-minutes on 8 cores, and both configurations ended in SIGNOFF PASS. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
 ## Model
 
@@ -209,6 +209,6 @@ The headroom bench copies the terminal voltages of each signal-path device of bo
 
 The margins, the damping ratios, the OTA gain at 2 MHz (of both benches), the THD and the resistor-only noise are computed by benches/measure.py, which tests/test_measure.py checks against known answers, the damping ratios also on macromodel loops in ngspice: one stable although its open loop at the probe has a pole in the right half-plane, and two unstable ones, one of them a positive loop to which the phase margin gives +118.7 deg. tests/test_probe.py checks the probed copies and the decks that benches/run.py writes.
 
-The miller bench (benches/miller/run.py) is a comparison and not part of the IP. It runs the loop bench's differential injections twice, on the filter around Khafil's core and around khafil_core_miller, which is khafil_cmfb with an OTA of the same devices and currents compensated by a plain Miller capacitor and a nulling resistor. That OTA is sized for Khafil's least differential margin at tt. Khafil's side is the extracted core and the Miller side a schematic. The stretch row compensation_advantage asks for 10 dB more gain at 2 MHz than the Miller OTA gives, and it is not met: the advantage is 1.50 dB at ss_hot and 5.03 dB at best, at ff_cold (doc/design_notes.rst).
+The miller bench (benches/miller/run.py) is a comparison and not part of the IP. It runs the loop bench's differential injections twice, on the filter around Khafil's core and around khafil_core_miller, which is khafil_cmfb with an OTA of the same devices and currents compensated by a plain Miller capacitor and a nulling resistor. That OTA is sized for Khafil's least differential margin at tt. Khafil's side is the extracted core and the Miller side a schematic. The stretch row compensation_advantage asks for 10 dB more gain at 2 MHz than the Miller OTA gives, and it is not met: the advantage is 1.50 dB at ss_hot and 5.03 dB at best, at ff_cold. Three attempts with smaller Cc halves and a larger Rx, recorded in doc/design_notes.rst, reach 10 dB only where both loop margins fall below 45 deg at ff_cold, so the row stays unmet and listed in signoff/pending.
 
 The core bench (benches/core.sp, in signoff/khafil_core.toml) stands apart. It simulates the extracted core alone, as described under Layout, and prints ota_gain_db.

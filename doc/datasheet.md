@@ -144,6 +144,6 @@ These are listed in signoff/pending with their reasons.
 
 | item | state |
 |---|---|
-| compensation advantage over Miller compensation | own stretch aim of 10 dB, unmet: 1.5 dB at ss_hot, 3.2 dB at tt (miller bench) |
+| compensation advantage over Miller compensation | own stretch aim of 10 dB, unmet after three recorded attempts: 1.5 dB at ss_hot, 3.2 dB at tt (miller bench) |
 | own script for LU.b and wide-metal spacing | not written, since the kit's DRC deck that signoff runs checks both rules |
 | phase margin of a positive-feedback loop | listed test miss, so stability is judged by the closed-loop poles |
