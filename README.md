@@ -176,7 +176,7 @@ Its parameters come from runs that the model bench (benches/model.py) makes at e
 |---|---|
 | each resistor's value and the capacitance at its ends | one kit rppd of each size in the filter, DC and 2 MHz |
 | Yc and the switch and plate capacitance of each code | khafil_trim alone at each of the 16 codes, its virtual ground at its operating level, Y parameters at 2 MHz |
-| A1(jω), A2(jω) at codes 0, 7 and 15, and each OTA's input capacitance | each integrator cut from the filter with its core, trim arrays, resistors, wire loads, ADC load and the filter's own bias, AC from 1 kHz to 1 GHz; A is fitted by a rational function (AAA) within 1e-5 |
+| A1(jω), A2(jω) at codes 0, 7 and 15, and each OTA's input capacitance | each integrator cut from the filter with its core, trim arrays, resistors, wire loads, ADC load and the filter's own bias, AC from 1 kHz to 1 GHz; A is fitted by a rational function (AAA), with 7 to 11 poles and within 1e-5 of every sample in the run at commit 12957f0, and a fit that misses by more than 1e-3 fails the bench |
 | each OTA's input noise, white level and 1/f corner | the same block with its virtual grounds held, .noise referred to the input |
 | each OTA's k3 at 400 kHz | the same block driven so that its output swings 0.8 Vppd at 400 kHz, transient, from the third harmonic at the virtual ground |
 
