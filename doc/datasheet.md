@@ -103,7 +103,7 @@ The dynamic range is a 0.8 Vppd sine against the output noise from 1 kHz to 4 MH
 
 ## Trim
 
-The best code at each corner is the one whose f-3dB lies nearest 2 MHz. The integrating capacitance runs from 0.75 to 1.29 of its code-7 value in binary steps of 0.18 pF (3.75, 5.02 and 6.46 pF at codes 0, 7 and 15, trim runs of the model bench at tt), so each step moves f-3dB by 3.0% near code 15 to 5.5% near code 0, and the best code can leave up to half a step of error. In the run above the trim bench chose code 7 at tt, 2 at ss_cold, 3 at ss_hot and 13 at ff_cold, and the worst of them is 2.045 MHz (+2.25%) at ss_cold.
+The best code at each corner is the one whose f-3dB lies nearest 2 MHz. The integrating capacitance runs from 0.75 to 1.29 of its code-7 value in binary steps of 0.18 pF (3.75, 5.02 and 6.46 pF at codes 0, 7 and 15, from the trim runs of the model bench at tt in the run at commit 12957f0), so each step moves f-3dB by 3.0% near code 15 to 5.5% near code 0, and the best code can leave up to half a step of error. In the run above the trim bench chose code 7 at tt, 2 at ss_cold, 3 at ss_hot and 13 at ff_cold, and the worst of them is 2.045 MHz (+2.25%) at ss_cold.
 
 ## Typical curves
 
@@ -135,7 +135,7 @@ khafil_core, one OTA with its CMFB, split Cc, Rx and sense dividers, is drawn by
 
 - vcm must come from a source of 1 kOhm or less, since the CMFB's replica dividers draw about 1.3 uA from it.
 - ibias takes 10 uA from a current source. The bias has no start-up circuit, since it is not self-biased, and the filter settles within 10 mV of its output common mode 6 us after a 1 us supply ramp from zero.
-- The outputs are meant to drive an ADC input of about 100 Ohm and 2 pF per side. Heavier loads lower the differential loop margin.
+- The outputs are meant to drive an ADC input of about 100 Ohm and 2 pF per side, the load of every figure here. Other loads have not been simulated.
 - Noise figures come from ngspice's .noise. THD and swing come from transients of the transistors.
 
 ## Open items
