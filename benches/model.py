@@ -30,17 +30,8 @@ class BenchError(Exception):
 
 # Netlist reading
 
-def element(line):
-    """(name, nodes, rest) of an element line of a subcircuit body."""
-    words = line.split()
-    if words[0][0].lower() == "x":
-        names = [word for word in words[1:] if "=" not in word]
-        return words[0], names[:-1], words[1 + len(names) - 1:]
-    return words[0], words[1:3], words[3:]
-
-
 def elements(lines):
-    return [element(line) for line in lines if line.strip() and not line.lstrip().startswith(("*", "."))]
+    return [probe.element(line) for line in lines if line.strip() and not line.lstrip().startswith(("*", "."))]
 
 
 def value(text):

@@ -33,6 +33,16 @@ def is_flat(text, ota="khafil_ota"):
     return not any(instance_of(line.split()) == ota for line in subcircuit(text, "khafil_core")[1])
 
 
+def element(line):
+    """(name, nodes, rest) of an element line: for an instance the rest is its subcircuit or model
+    and its parameters, for a two-terminal element its value."""
+    words = line.split()
+    if words[0][0].lower() == "x":
+        names = [word for word in words[1:] if "=" not in word]
+        return words[0], names[:-1], words[len(names):]
+    return words[0], words[1:3], words[3:]
+
+
 def instance_of(words):
     """The subcircuit or model that an element line names, or '' for a plain element."""
     if not words or words[0][0].lower() != "x":

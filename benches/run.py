@@ -55,8 +55,7 @@ def instance(body, name):
     for line in body:
         words = line.split()
         if words and words[0] == name:
-            nodes = [word for word in words[1:] if "=" not in word]
-            return nodes[:-1], [nodes[-1]] + [word for word in words[1:] if "=" in word]
+            return probe.element(line)[1:]
     raise ValueError(f"no instance {name}")
 
 

@@ -16,17 +16,11 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 import khafil_model as km  # noqa: E402
 from measure import read_wrdata  # noqa: E402
-from plots import Runs  # noqa: E402
+from plots import Runs, save  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 FULL_SCALE = 0.8
-
-
-def save(figure, runs, target, name, title):
-    figure.tight_layout()
-    note = {"Title": title, "Software": "doc/model_plots.py (make plots)", "Source": runs.source("model")}
-    figure.savefig(target / name, dpi=90, metadata=note)
-    plt.close(figure)
+SOFTWARE = "doc/model_plots.py (make plots)"
 
 
 def load(runs, corner):
@@ -55,7 +49,7 @@ def against_transistors(runs, target):
     error.set_ylabel("model less transistors (dB)")
     error.set_xlabel("frequency (Hz)")
     error.grid(True, which="both", linewidth=0.3)
-    save(figure, runs, target, "model_vs_transistors.png", "Model against transistors")
+    save(figure, runs, target, "model_vs_transistors.png", "Model against transistors", "model", software=SOFTWARE)
 
 
 def spectrum(runs, target):
@@ -76,7 +70,7 @@ def spectrum(runs, target):
     axis.set_ylabel("dBFS per bin")
     axis.set_title(f"Model, 0.8 Vppd at {frequency / 1e3:.2f} kHz, tt, 2^16 points: SNDR {sndr:.1f} dB", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
-    save(figure, runs, target, "model_spectrum.png", "Model spectrum at full scale")
+    save(figure, runs, target, "model_spectrum.png", "Model spectrum at full scale", "model", software=SOFTWARE)
 
 
 def sndr_curve(runs, target):
@@ -98,7 +92,7 @@ def sndr_curve(runs, target):
     axis.set_title("Model, 400 kHz, code 7, 2^16-point records", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(True, linewidth=0.3)
-    save(figure, runs, target, "model_sndr.png", "Model SNDR against output level")
+    save(figure, runs, target, "model_sndr.png", "Model SNDR against output level", "model", software=SOFTWARE)
 
 
 if __name__ == "__main__":

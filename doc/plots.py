@@ -37,11 +37,18 @@ class Runs:
         return "; ".join(f"{self.read(self.root / run / 'command')} at commit {self.commit}" for run in runs)
 
 
-def save(figure, runs, folder, name, title, *sources):
+def save(figure, runs, folder, name, title, *sources, software="doc/plots.py (make plots)"):
     figure.tight_layout()
-    note = {"Title": title, "Software": "doc/plots.py (make plots)", "Source": runs.source(*sources)}
+    note = {"Title": title, "Software": software, "Source": runs.source(*sources)}
     figure.savefig(folder / name, dpi=90, metadata=note)
     plt.close(figure)
+
+
+def limit(axis, value, x, label, style="--", **placement):
+    """A horizontal line of the specification (dashed) or its stretch goal (dotted), labelled at x."""
+    axis.axhline(value, color="black", linestyle=style, linewidth=0.8)
+    if label:
+        axis.text(x, value, label, va="bottom", fontsize=8, **placement)
 
 
 def printed(log, name):
@@ -124,9 +131,8 @@ def trim(runs, folder):
     for corner in CORNERS:
         code, (f3db,) = read_wrdata(runs.bench("trim", "trim", corner) / "trim_codes.txt", 1)
         axis.plot(code, f3db / 1e6, "o-", markersize=3, color=COLOURS[corner], label=corner)
-    for limit in (1.9, 2.1):
-        axis.axhline(limit, color="black", linestyle="--", linewidth=0.8)
-    axis.text(15, 2.1, "specification's limits, 1.9 and 2.1 MHz", ha="right", va="bottom", fontsize=8)
+    limit(axis, 1.9, 15, "")
+    limit(axis, 2.1, 15, "specification's limits, 1.9 and 2.1 MHz", ha="right")
     axis.set_xticks(range(16))
     axis.set_xlabel("trim code")
     axis.set_ylabel("f-3dB (MHz)")
@@ -169,11 +175,9 @@ def distortion(runs, folder, corners=("tt", "ss_hot")):
     for corner in corners:
         swing, value = np.loadtxt(runs.bench("thd_sweep", "thd_sweep", corner) / "thd_sweep.txt", unpack=True, ndmin=2)
         axis.plot(swing, value, "o-", markersize=3, color=COLOURS[corner], label=corner)
-    axis.axhline(-60, color="black", linestyle="--", linewidth=0.8)
-    axis.axhline(-70, color="black", linestyle=":", linewidth=0.8)
+    limit(axis, -60, 0.1, "specification's limit")
+    limit(axis, -70, 0.1, "stretch", ":")
     axis.axvline(0.8, color="grey", linewidth=0.5)
-    axis.text(0.1, -60, "specification's limit", va="bottom", fontsize=8)
-    axis.text(0.1, -70, "stretch", va="bottom", fontsize=8)
     axis.set_xlabel("output swing (Vppd)")
     axis.set_ylabel("THD (dB)")
     axis.grid(True, linewidth=0.3)
@@ -193,10 +197,8 @@ def noise(runs, folder):
     upper.set_ylabel("density (nV/rtHz)")
     upper.grid(True, which="both", linewidth=0.3)
     lower.semilogx(frequency, total * 1e6, label=f"{total[-1] * 1e6:.1f} uVrms at {frequency[-1] / 1e6:.2f} MHz")
-    lower.axhline(180, color="black", linestyle="--", linewidth=0.8)
-    lower.axhline(120, color="black", linestyle=":", linewidth=0.8)
-    lower.text(frequency[0], 180, "specification's limit", va="bottom", fontsize=8)
-    lower.text(frequency[0], 120, "stretch", va="bottom", fontsize=8)
+    limit(lower, 180, frequency[0], "specification's limit")
+    limit(lower, 120, frequency[0], "stretch", ":")
     lower.set_ylim(0, 200)
     lower.set_ylabel("integrated (uVrms)")
     lower.set_xlabel("frequency (Hz)")

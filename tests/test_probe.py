@@ -124,3 +124,11 @@ def test_flat_only_for_an_extracted_core():
 def test_printed_figures_only():
     log = "tail_mv = 8.5e+01\nleast_tail          =  8.5e-02 at=  6.1e-06\nError: none\npair_mv = 6.2e+01\n"
     assert run.printed(log) == ["tail_mv = 8.5e+01", "pair_mv = 6.2e+01"]
+
+
+def test_element_splits_instances_and_two_terminal_lines():
+    assert probe.element("xrqp o1p vg1n vss rppd w=2u l=82.9u") == (
+        "xrqp", ["o1p", "vg1n", "vss"], ["rppd", "w=2u", "l=82.9u"])
+    assert probe.element("xcore1 vg1p vg1n o1p o1n vcm ibt1 ibs1 vdd vss khafil_core") == (
+        "xcore1", ["vg1p", "vg1n", "o1p", "o1n", "vcm", "ibt1", "ibs1", "vdd", "vss"], ["khafil_core"])
+    assert probe.element("cw_vg1p vg1p vss 20f") == ("cw_vg1p", ["vg1p", "vss"], ["20f"])
