@@ -126,8 +126,8 @@ def generate(core_text, ota="khafil_ota"):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: probe.py NETLIST OUTPUT")
-    cells = Path(sys.argv[1]).read_text()
-    if not has_subcircuit(cells, "khafil_core"):
-        cells = (ROOT / "spice" / "khafil_core.sp").read_text()
-    Path(sys.argv[2]).write_text(generate(cells))
+        raise SystemExit("usage: python3 -m benches.probe NETLIST OUTPUT")
+    try:
+        Path(sys.argv[2]).write_text(generate(Path(sys.argv[1]).read_text()))
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"error: {error}")

@@ -11,8 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import measure
-import probe
+from benches import measure, probe
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,13 +23,36 @@ GROUPS = {"tail": ("xota", ["xmt"]), "pair": ("xota", ["xm1", "xm2"]), "load": (
 BLOCKS = {"xota": "khafil_ota", "xcmfb": "khafil_cmfb"}
 
 
-def deck(name, header, netlist, cells):
-    """benches/NAME.sp with the corner's header and cells, the fixture inline and the probe copy."""
+def handed_over():
+    """The run folder, the corner's header and the netlist of cells that signoff hands over, with
+    the netlist's text. The core must be among the cells, extracted or under --schematic as its
+    schematic, so a netlist without it stops the bench: the schematic core never stands in for it.
+    """
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SystemExit(f"error: {missing} is not set; signoff runs this bench")
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SystemExit(f"error: {path} does not exist")
+    cells = netlist.read_text()
+    if not probe.has_subcircuit(cells, "khafil_core"):
+        raise SystemExit(f"error: {netlist} holds no khafil_core; signoff hands the core over as a cell")
+    return folder, header, netlist, cells
+
+
+def deck(name, header, netlist, cells=None):
+    """benches/NAME.sp with the corner's header and cells, the fixture inline and the probe copy.
+
+    The fixture's include of the schematic core is dropped, since the core comes with the cells
+    (handed_over() has checked that), so cells is not read here.
+    """
     fixture = []
     for line in (ROOT / "benches" / "fixture.sp").read_text().splitlines()[1:]:
         if line.strip() == ".include spice/khafil_core.sp":
-            line = "" if probe.has_subcircuit(cells, "khafil_core") else f".include {ROOT}/spice/khafil_core.sp"
-        elif line.lower().startswith(".include spice/"):
+            continue
+        if line.lower().startswith(".include spice/"):
             line = f".include {ROOT}/{line.split()[1]}"
         fixture.append(line)
     lines = []
@@ -100,10 +122,9 @@ def replicas(top, flat):
 
 
 def write_probe(folder, cells, ota="khafil_ota"):
-    """loop_probe.sp in folder: the filter opened at cmc, with the core of cells or else the schematic's."""
-    core = cells if probe.has_subcircuit(cells, "khafil_core") else spice("khafil_core")
+    """loop_probe.sp in folder: the filter opened at cmc, with the core of cells."""
     try:
-        (Path(folder) / "loop_probe.sp").write_text(probe.generate(core, ota))
+        (Path(folder) / "loop_probe.sp").write_text(probe.generate(cells, ota))
     except ValueError as error:
         raise SystemExit(f"error: {error}")
 
@@ -127,14 +148,9 @@ def printed(log):
 
 def main(argv):
     if len(argv) != 1 or argv[0] not in ("loop", "headroom"):
-        raise SystemExit("usage: run.py loop|headroom")
+        raise SystemExit("usage: python3 -m benches.run loop|headroom")
     name = argv[0]
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise SystemExit(f"error: {missing} is not set; signoff runs this bench")
-    cells = Path(netlist).read_text()
+    folder, header, netlist, cells = handed_over()
     if name == "headroom":
         deck_text = (ROOT / "benches" / "headroom.sp").read_text()
         words = next(line.split() for line in deck_text.splitlines() if line.startswith("xdut "))

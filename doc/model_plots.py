@@ -9,14 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "doc"))
-
 import khafil_model as km  # noqa: E402
-from measure import read_wrdata  # noqa: E402
-from plots import Runs, save  # noqa: E402
+from benches.measure import read_wrdata  # noqa: E402
+from doc.plots import Runs, save  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 FULL_SCALE = 0.8
@@ -97,7 +92,7 @@ def sndr_curve(runs, target):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: model_plots.py RUNS FOLDER")
+        raise SystemExit("usage: python3 -m doc.model_plots RUNS FOLDER")
     runs, target = Runs(sys.argv[1]), Path(sys.argv[2])
     for draw in (against_transistors, spectrum, sndr_curve):
         draw(runs, target)

@@ -9,8 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from measure import loop_gains, read_wrdata, running_noise  # noqa: E402
+from benches.measure import loop_gains, read_wrdata, running_noise  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_cold": "tab:green"}
@@ -211,7 +210,7 @@ def noise(runs, folder):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: plots.py RUNS FOLDER")
+        raise SystemExit("usage: python3 -m doc.plots RUNS FOLDER")
     runs, folder = Runs(sys.argv[1]), Path(sys.argv[2])
     for draw in (bode, sine, corners, trim, loops, distortion, noise):
         draw(runs, folder)

@@ -1,11 +1,6 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
-
-import characteristics  # noqa: E402
+from doc import characteristics
 
 HEADER = "row,where,value,unit,netlist\n"
 

@@ -1,17 +1,15 @@
 import math
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+from benches import measure
+from benches.measure import MeasureError
 
-import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def two_pole(frequency, gain, first, second):
@@ -442,7 +440,7 @@ def least_damping(polynomials):
 
 def run_deck(name, folder):
     deck = ROOT / "tests" / "cases" / name
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
 
@@ -488,7 +486,7 @@ def test_closed_loop_damping_of_unstable_loops(tmp_path):
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_core_figure_of_a_macromodel_integrator(tmp_path):
     deck = ROOT / "tests" / "cases" / "core_macromodel.sp"
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     (line,) = measure.core_figure(tmp_path)
     name, value = line.split(" = ")

@@ -1,17 +1,11 @@
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import khafil_model as km  # noqa: E402
-import model as bench  # noqa: E402
-from measure import MeasureError  # noqa: E402
+import khafil_model as km
+from benches.model import blocks, compare, fitting, netlist
+from benches.model.netlist import BenchError
 
 def approx(expected, rel=1e-6, abs=0.0):
     """pytest.approx with no absolute floor, which would pass any noise density or capacitance."""
@@ -116,11 +110,11 @@ def test_record_noise_has_the_density_asked_for():
 
 def test_fit_noise_recovers_white_and_corner():
     frequency = np.geomspace(1e3, 1e7, 50)
-    white, corner = km.fit_noise(frequency, 6.8e-17 * (1 + 2.2e5 / frequency))
+    white, corner = fitting.fit_noise(frequency, 6.8e-17 * (1 + 2.2e5 / frequency))
     assert white == approx(6.8e-17, rel=1e-9)
     assert corner == approx(2.2e5, rel=1e-9)
-    with pytest.raises(MeasureError):
-        km.fit_noise(frequency, -np.ones_like(frequency))
+    with pytest.raises(BenchError):
+        fitting.fit_noise(frequency, -np.ones_like(frequency))
 
 
 # HD3
@@ -133,11 +127,11 @@ def test_third_order_term_from_a_pure_cubic():
     cube = np.real(k3 * phasor ** 3 / 4 * np.exp(6j * np.pi * fundamental * time)) + np.real(
         3 * k3 * abs(phasor) ** 2 * phasor / 4 * np.exp(2j * np.pi * fundamental * time))
     ground = -output / gain + cube
-    outputs = km.harmonic_phasors(time, output, fundamental, periods=2, orders=(1, 3))
-    grounds = km.harmonic_phasors(time, ground, fundamental, periods=2, orders=(3,))
+    outputs = fitting.harmonic_phasors(time, output, fundamental, periods=2, orders=(1, 3))
+    grounds = fitting.harmonic_phasors(time, ground, fundamental, periods=2, orders=(3,))
     assert outputs[1] == approx(phasor, rel=1e-9)
     assert outputs[3] == approx(harmonic, rel=1e-9)
-    assert km.third_order(outputs[1], outputs[3], grounds[3], gain) == approx(k3, rel=1e-9)
+    assert fitting.third_order(outputs[1], outputs[3], grounds[3], gain) == approx(k3, rel=1e-9)
 
 
 def test_hd3_rises_40_db_a_decade_of_amplitude():
@@ -170,7 +164,7 @@ def test_rational_fit_of_a_two_pole_amplifier():
 
     def amplifier(f):
         return 1e4 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 30e6))
-    fitted = km.fit_rational(frequency, amplifier(frequency))
+    fitted = fitting.fit_rational(frequency, amplifier(frequency))
     between = np.geomspace(1.5e3, 0.9e9, 37)
     assert np.max(np.abs(fitted(between) / amplifier(between) - 1)) < 1e-4
 
@@ -179,27 +173,27 @@ def test_trim_from_admittance():
     frequency, capacitance, resistance, ground = 2e6, 5.3e-12, 70.0, 4.9e-14
     jwc = 2j * np.pi * frequency * capacitance
     through = jwc / (1 + jwc * resistance)
-    trim = km.trim_from_admittance(frequency, through + 2j * np.pi * frequency * ground, through)
+    trim = fitting.trim_from_admittance(frequency, through + 2j * np.pi * frequency * ground, through)
     assert trim.c_through == approx(capacitance, rel=1e-9)
     assert trim.r_switch == approx(resistance, rel=1e-6)
     assert trim.c_ground == approx(ground, rel=1e-6)
-    with pytest.raises(MeasureError):
-        km.trim_from_admittance(frequency, -through, -through)
+    with pytest.raises(BenchError):
+        fitting.trim_from_admittance(frequency, -through, -through)
 
 
 def test_crossing_of_a_one_pole_response():
     frequency = np.geomspace(1e3, 1e8, 501)
     magnitude = 1 / np.sqrt(1 + (frequency / 2e6) ** 2)
-    assert km.crossing(frequency, magnitude, 1 / math.sqrt(2)) == approx(2e6, rel=1e-4)
-    with pytest.raises(MeasureError):
-        km.crossing(frequency, magnitude, 1e-9)
-    with pytest.raises(MeasureError):
-        km.crossing(frequency, -magnitude, 0.5)
+    assert compare.crossing(frequency, magnitude, 1 / math.sqrt(2)) == approx(2e6, rel=1e-4)
+    with pytest.raises(BenchError):
+        compare.crossing(frequency, magnitude, 1e-9)
+    with pytest.raises(BenchError):
+        compare.crossing(frequency, -magnitude, 0.5)
 
 
 def test_sndr_needs_a_coherent_record():
     time = np.arange(2 ** 12) / 16.384e6
-    with pytest.raises(MeasureError):
+    with pytest.raises(km.ModelError):
         km.sndr_db(np.cos(2 * np.pi * 400.1e3 * time), 16.384e6, 400.1e3)
 
 
@@ -207,58 +201,56 @@ def test_description_round_trip():
     model = biquad(gain=1e4, k3=0.2 - 0.1j, noise=1e-16)
     again = km.from_description(km.describe(model, {}))
     assert again.f3db(7) == approx(model.f3db(7), rel=1e-12)
-    with pytest.raises(MeasureError):
+    with pytest.raises(km.ModelError):
         km.from_description({"passives": {}})
 
 
 def test_worst_error_in_both_orders():
-    assert bench.worst([-2.0, 1.0]) == -2.0
-    assert bench.worst([1.0, -2.0]) == -2.0
-    assert bench.worst([0.5, 2.5, -1.0]) == 2.5
-    with pytest.raises(bench.BenchError):
-        bench.worst([])
+    assert compare.worst([-2.0, 1.0]) == -2.0
+    assert compare.worst([1.0, -2.0]) == -2.0
+    assert compare.worst([0.5, 2.5, -1.0]) == 2.5
+    with pytest.raises(BenchError):
+        compare.worst([])
 
 
 def test_trim_file_must_be_whole(tmp_path):
     path = tmp_path / "trims.txt"
-    with pytest.raises(bench.BenchError):
-        bench.read_trims(path)
+    with pytest.raises(BenchError):
+        fitting.read_trims(path)
     lines = [f"trim {code} {number} {port} 1e-9 6.3e-05" for code in range(16) for number in (1, 2) for port in "go"]
     path.write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(bench.BenchError):
-        bench.read_trims(path)
+    with pytest.raises(BenchError):
+        fitting.read_trims(path)
     path.write_text("\n".join(lines + ["trim 3 1 g 1e-9"]) + "\n")
-    with pytest.raises(bench.BenchError):
-        bench.read_trims(path)
+    with pytest.raises(BenchError):
+        fitting.read_trims(path)
     path.write_text("\n".join(lines) + "\n")
-    trims = bench.read_trims(path)
+    trims = fitting.read_trims(path)
     assert sorted(trims[2]) == list(range(16))
 
 
 def test_printed_values_each_once():
-    assert bench.printed_values("r_0 = 1.5e4\nother = 2\n", ["r_0"]) == {"r_0": 1.5e4}
-    with pytest.raises(bench.BenchError):
-        bench.printed_values("r_0 = 1.5e4\nr_0 = 1.6e4\n", ["r_0"])
-    with pytest.raises(bench.BenchError):
-        bench.printed_values("r_1 = 1.5e4\n", ["r_0"])
+    assert netlist.printed_values("r_0 = 1.5e4\nother = 2\n", ["r_0"]) == {"r_0": 1.5e4}
+    with pytest.raises(BenchError):
+        netlist.printed_values("r_0 = 1.5e4\nr_0 = 1.6e4\n", ["r_0"])
+    with pytest.raises(BenchError):
+        netlist.printed_values("r_1 = 1.5e4\n", ["r_0"])
 
 
 def test_values_with_scale():
-    assert bench.value("20f") == approx(20e-15)
-    assert bench.value("1.5meg") == approx(1.5e6)
-    assert bench.value("200") == 200.0
-    with pytest.raises(bench.BenchError):
-        bench.value("twenty")
+    assert netlist.value("20f") == approx(20e-15)
+    assert netlist.value("1.5meg") == approx(1.5e6)
+    assert netlist.value("200") == 200.0
+    with pytest.raises(BenchError):
+        netlist.value("twenty")
 
 
 def test_blocks_are_cut_from_the_filter(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt khafil_core inp inn outp outn vcm ib_tail ib_sink vdd vss\n.ends khafil_core\n")
     written = {}
-    monkeypatch.setattr(bench, "spice_run", lambda folder, name, text: written.setdefault(name, text))
-    run = bench.Bench(tmp_path, "header.spice", str(cells))
+    monkeypatch.setattr(blocks, "spice_run", lambda folder, name, text: written.setdefault(name, text))
+    run = blocks.Blocks(tmp_path, "header.spice", str(cells), 1.2)
     levels = {1: 0.62, 2: 0.62}
     run.block(2, levels, "ac")
     deck = written["ota2_ac"].splitlines()

@@ -1,14 +1,11 @@
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+from benches import probe, run
 
-import probe  # noqa: E402
-import run  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 SCHEMATIC = (ROOT / "spice" / "khafil_core.sp").read_text()
 FLAT = (ROOT / "tests" / "cases" / "flat_core.sp").read_text()
@@ -72,11 +69,13 @@ def test_probe_refuses_a_filter_wired_otherwise():
 
 
 def test_loop_deck_holds_the_corner_and_the_probe_copy():
-    text = run.deck("loop", "/run/header.spice", "/run/cells.spice", "").splitlines()
+    text = run.deck("loop", "/run/header.spice", "/run/cells.spice").splitlines()
     assert text[0].startswith("* khafil loop")
     assert text[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert ".include loop_probe.sp" in text
-    assert f".include {ROOT}/spice/khafil_core.sp" in text and f".include {ROOT}/spice/khafil_lpf.sp" in text
+    # the core comes with the cells, never from its schematic
+    assert f".include {ROOT}/spice/khafil_lpf.sp" in text
+    assert not any("khafil_core.sp" in line for line in text)
     assert not any(line.startswith(".include spice/") or line.startswith(".include benches/") for line in text)
     assert any(line.startswith("vsup vdd 0") for line in text)
 
@@ -118,7 +117,7 @@ def test_headroom_control_prints_every_group():
 def test_flat_only_for_an_extracted_core():
     listed = SCHEMATIC + run.spice("khafil_ota") + run.spice("khafil_cmfb")
     assert probe.is_flat(FLAT) and not probe.is_flat(listed) and not probe.is_flat("")
-    assert "spice/khafil_core.sp" not in run.deck("headroom", "h", "c", listed)
+    assert "spice/khafil_core.sp" not in run.deck("headroom", "h", "c")
 
 
 def test_printed_figures_only():

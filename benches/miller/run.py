@@ -1,16 +1,11 @@
 """Miller bench: the OTA gain at 2 MHz of Khafil against a Miller-compensated OTA in the same filter."""
 import math
-import os
 import re
-import sys
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent))
+from benches import measure, probe, run
 
-import measure  # noqa: E402
-import probe  # noqa: E402
-import run  # noqa: E402
+HERE = Path(__file__).resolve().parent
 
 CODES = (0, 15)
 OTAS = (1, 2)
@@ -75,7 +70,7 @@ def differential(folder, header, netlist, ota="khafil_ota"):
     folder.mkdir(parents=True, exist_ok=True)
     cells = Path(netlist).read_text()
     run.write_probe(folder, cells, ota)
-    (folder / "loop.sp").write_text(differential_only(run.deck("loop", header, netlist, cells)))
+    (folder / "loop.sp").write_text(differential_only(run.deck("loop", header, netlist)))
     run.simulate(folder, "loop")
     return {(code, number): measure.differential_figures(folder / f"loop_c{code}_ota{number}")
             for code in CODES for number in OTAS}
@@ -107,18 +102,14 @@ def comparison(khafil, miller):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise SystemExit(f"error: {missing} is not set; signoff runs this bench")
-    header, netlist = str(Path(header).resolve()), Path(netlist).resolve()
+    folder, header, netlist, cells = run.handed_over()
+    folder, header, netlist = folder.resolve(), str(header.resolve()), netlist.resolve()
 
     # Khafil's side is the core that signoff hands over, extracted in a signoff run; the Miller
     # side is a schematic with estimated wire loads
     try:
         miller_netlist = folder / "cells_miller.spice"
-        miller_netlist.write_text(miller_cells(netlist.read_text()))
+        miller_netlist.write_text(miller_cells(cells))
         khafil = differential(folder / "khafil", header, str(netlist))
         miller = differential(folder / "miller", header, str(miller_netlist), MILLER_OTA)
         lines = comparison(khafil, miller)

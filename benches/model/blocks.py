@@ -1,123 +1,40 @@
-"""Model bench: fits model/khafil_model.py at this corner and holds it against the transistor filter."""
-import json
-import math
-import os
-import re
-import sys
+"""Fitting the model's blocks: the filter's resistors, the trim arrays and each OTA in its place."""
+from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+import numpy as np
 
-import numpy as np  # noqa: E402
+from benches.measure import read_wrdata
+from benches.model import CODES, FULL_SCALE, THD_HZ
+from benches.model.fitting import fit_noise, fit_rational, harmonic_phasors, read_trims, third_order
+from benches.model.netlist import INTEGRATORS, BenchError, Netlist, printed_values, spice_run, value
+from khafil_model import Ota, Passives
 
-import khafil_model as km  # noqa: E402
-import probe  # noqa: E402
-import run  # noqa: E402
-from measure import MeasureError, read_wrdata  # noqa: E402
-
-CODES = (0, 7, 15)
-THD_HZ = 400e3
-FULL_SCALE = 0.4          # peak differential output, V (0.8 Vppd)
-INTEGRATORS = {1: {"core": "xcore1", "drive": ("inp", "inn")},
-               2: {"core": "xcore2", "drive": ("o1p", "o1n")}}
 ROLES = {"rin": "xrinp", "r2": "xr2p", "r3": "xr3p", "rq": "xrqp", "rlift1": "xrl1p", "rlift2": "xrl2p"}
 
 
-class BenchError(Exception):
-    pass
+@dataclass
+class Fitted:
+    """Every block's parameters at one corner: trims and OTAs by integrator, the OTAs also by code."""
+    passives: Passives
+    trims: dict
+    otas: dict
 
 
-# Netlist reading
+class Blocks:
+    """Runs of the filter's blocks through the corner's header and the cells that signoff hands over."""
 
-def elements(lines):
-    return [probe.element(line) for line in lines if line.strip() and not line.lstrip().startswith(("*", "."))]
-
-
-def value(text):
-    """A SPICE number with its scale suffix."""
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkgt])?", text.lower())
-    if not match:
-        raise BenchError(f"can't read the value {text!r}")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-    return float(match[1]) * scale.get(match[2], 1.0)
-
-
-class Netlist:
-    """The filter's elements, the fixture's, and the ports of the cores."""
-
-    def __init__(self):
-        self.ports, body = probe.subcircuit(run.spice("khafil_lpf"), "khafil_lpf")
-        self.lpf = elements(body)
-        self.fixture_text = (ROOT / "benches" / "fixture.sp").read_text().splitlines()[1:]
-        self.fixture = elements(self.fixture_text)
-        core_ports = probe.subcircuit(run.spice("khafil_core"), "khafil_core")[0]
-        self.cores = {}
-        for number, integrator in INTEGRATORS.items():
-            name, nodes, _ = self.find(integrator["core"])
-            self.cores[number] = dict(zip(core_ports, nodes))
-        self.common_mode = value(self.fixture_source("vvcm"))
-
-    def find(self, name):
-        for item in self.lpf:
-            if item[0] == name:
-                return item
-        raise BenchError(f"khafil_lpf has no {name}")
-
-    def fixture_source(self, name):
-        for item_name, _, rest in self.fixture:
-            if item_name == name:
-                return rest[-1]
-        raise BenchError(f"the fixture has no {name}")
-
-    def resistors(self):
-        """{name: (w, l)} of every rppd of the filter."""
-        sizes = {}
-        for name, nodes, rest in self.lpf:
-            if rest and rest[0] == "rppd":
-                parameters = dict(word.split("=") for word in rest[1:])
-                sizes[name] = (parameters["w"], parameters["l"])
-        return sizes
-
-
-# Runs
-
-def spice_run(folder, name, text):
-    """The log of ngspice on the deck text, written as NAME.sp in folder."""
-    (Path(folder) / f"{name}.sp").write_text(text)
-    return run.simulate(folder, name)
-
-
-def printed_values(output, names):
-    """Values of 'name = number' lines of an ngspice log, each name exactly once."""
-    found = {}
-    for line in output.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match and match[1] in names:
-            if match[1] in found:
-                raise BenchError(f"{match[1]} is printed twice")
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise BenchError(f"can't read {line!r}") from None
-    missing = set(names) - set(found)
-    if missing:
-        raise BenchError(f"the run printed no {', '.join(sorted(missing))}")
-    return found
-
-
-class Bench:
-    def __init__(self, folder, header, netlist):
-        self.folder, self.header, self.cells = Path(folder), header, netlist
+    def __init__(self, folder, header, cells, vdd):
+        self.folder, self.header, self.cells, self.vdd = Path(folder), header, cells, vdd
         self.netlist = Netlist()
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    def fit(self):
+        passives = self.passives()
+        levels = self.levels(passives)
+        return Fitted(passives, self.trims(levels), self.otas(levels))
 
     def head(self, title):
-        lines = [f"* {title}", f".include {self.header}", f".include {self.cells}"]
-        if not probe.has_subcircuit(Path(self.cells).read_text(), "khafil_core"):
-            lines.append(f".include {ROOT}/spice/khafil_core.sp")
-        return lines
+        return [f"* {title}", f".include {self.header}", f".include {self.cells}"]
 
     # passives: one kit resistor of each size, R at DC and the capacitance at one end at 2 MHz
     def passives(self):
@@ -148,7 +65,7 @@ class Bench:
             total += sum(value(rest[-1]) for name, nodes, rest in self.netlist.lpf
                          if name[0].lower() == "c" and node in nodes)
             capacitance[number] = total
-        return km.Passives(c_ground1=capacitance[1], c_ground2=capacitance[2], **values)
+        return Passives(c_ground1=capacitance[1], c_ground2=capacitance[2], **values)
 
     def levels(self, passives):
         """Operating levels of the virtual grounds: the lift against the resistors to the common mode."""
@@ -265,7 +182,7 @@ class Bench:
             for code in CODES:
                 frequency, (out_p, out_n, in_p, in_n, sense_p, sense_n) = read_wrdata(self.folder / f"ota{number}_c{code}.txt", 6)
                 gain = (out_p - out_n) / (in_p - in_n)
-                gains[code] = km.fit_rational(frequency, gain)
+                gains[code] = fit_rational(frequency, gain)
                 admittance = (sense_p - sense_n) / (in_p - in_n)
                 inputs.append(np.interp(2e6, frequency, admittance.imag / (2 * np.pi * frequency)))
                 if code == 7:
@@ -273,100 +190,13 @@ class Bench:
             self.block(number, levels, "noise")
             frequency, (density,) = read_wrdata(self.folder / f"noise_ota{number}.txt", 1)
             band = (frequency >= 1e3) & (frequency <= 10e6)
-            white, corner = km.fit_noise(frequency[band], density[band] ** 2)
-            otas[number] = {code: km.Ota(gains[code], float(np.mean(inputs)), white, corner) for code in CODES}
+            white, corner = fit_noise(frequency[band], density[band] ** 2)
+            otas[number] = {code: Ota(gains[code], float(np.mean(inputs)), white, corner) for code in CODES}
             self.block(number, levels, "tran", amplitude=FULL_SCALE / drive[number])
             time, (out_p, out_n, in_p, in_n) = read_wrdata(self.folder / f"tran_ota{number}.txt", 4)
-            outputs = km.harmonic_phasors(time, out_p - out_n, THD_HZ, periods=2, orders=(1, 3))
-            grounds = km.harmonic_phasors(time, in_p - in_n, THD_HZ, periods=2, orders=(3,))
-            k3 = km.third_order(outputs[1], outputs[3], grounds[3], gains[7](3 * THD_HZ))
+            outputs = harmonic_phasors(time, out_p - out_n, THD_HZ, periods=2, orders=(1, 3))
+            grounds = harmonic_phasors(time, in_p - in_n, THD_HZ, periods=2, orders=(3,))
+            k3 = third_order(outputs[1], outputs[3], grounds[3], gains[7](3 * THD_HZ))
             for ota in otas[number].values():
                 ota.k3 = k3
         return otas
-
-    # the transistor filter at the same codes
-    def transistors(self):
-        cells = Path(self.cells).read_text()
-        spice_run(self.folder, "filter", run.deck("model", self.header, self.cells, cells))
-        result = {}
-        for code in CODES:
-            frequency, (response,) = read_wrdata(self.folder / f"filter_c{code}.txt", 1)
-            result[code] = km.crossing(frequency, np.abs(response), abs(response[0]) / math.sqrt(2))
-        return result
-
-
-def read_trims(path):
-    """{integrator: {code: Trim}} from the lines that the trim run echoes."""
-    if not Path(path).is_file():
-        raise BenchError(f"{path} is missing")
-    admittances = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        try:
-            if len(words) != 6 or words[0] != "trim" or words[3] not in ("g", "o"):
-                raise ValueError
-            admittances[int(words[2]), int(words[1]), words[3]] = complex(float(words[4]), float(words[5]))
-        except ValueError:
-            raise BenchError(f"{path}: can't read {line!r}") from None
-    trims = {number: {} for number in INTEGRATORS}
-    for (number, code, port), admittance in admittances.items():
-        if port == "g":
-            if (number, code, "o") not in admittances:
-                raise BenchError(f"{path} lacks the output run of code {code}, array {number}")
-            trims[number][code] = km.trim_from_admittance(2e6, admittance, admittances[number, code, "o"])
-    for number, codes in trims.items():
-        if sorted(codes) != list(range(16)):
-            raise BenchError(f"{path} lacks codes of trim array {number}")
-    return trims
-
-
-def worst(errors):
-    """The error of largest size, with its sign."""
-    if not errors:
-        raise BenchError("no error to judge")
-    return max(errors, key=abs)
-
-
-def figures(bench):
-    passives = bench.passives()
-    levels = bench.levels(passives)
-    trims = bench.trims(levels)
-    otas = bench.otas(levels)
-    transistors = bench.transistors()
-    lines, errors, comparison = [], [], {}
-    for code in CODES:
-        model = km.Filter(passives, trims[1], trims[2], otas[1][code], otas[2][code], bench.temperature)
-        predicted = model.f3db(code)
-        errors.append(100 * (predicted / transistors[code] - 1))
-        lines.append(f"* code {code}: model {predicted:.1f} Hz, transistors {transistors[code]:.1f} Hz")
-        comparison[code] = {"model_hz": predicted, "transistor_hz": transistors[code]}
-    lines.append(f"f3db_err_pct = {worst(errors):.4f}")
-
-    # the nominal code: noise, HD3 at full scale, and a long record
-    model = km.Filter(passives, trims[1], trims[2], otas[1][7], otas[2][7], bench.temperature)
-    amplitude = FULL_SCALE / abs(model.response(THD_HZ, 7)[0])
-    time, signal, frequency = km.record(model, amplitude, 7)
-    lines += [f"model_noise_uvrms = {model.noise_rms(7) * 1e6:.3f}",
-              f"model_hd3_db = {model.hd3_db(amplitude, THD_HZ, 7):.3f}",
-              f"model_dynamic_range_db = {km.dynamic_range_db(model, 7):.3f}",
-              f"model_sndr_db = {km.sndr_db(signal, 1 / (time[1] - time[0]), frequency):.3f}"]
-    (bench.folder / "model.json").write_text(json.dumps(km.describe(model, comparison), indent=1) + "\n")
-    return lines
-
-
-def main(argv):
-    if argv:
-        raise SystemExit("usage: model.py (run by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set)")
-    try:
-        bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        raise SystemExit(f"error: {missing} is not set; signoff runs this bench")
-    try:
-        lines = figures(bench)
-    except (MeasureError, BenchError) as error:
-        raise SystemExit(f"error: {error}")
-    print("\n".join(lines))
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])
