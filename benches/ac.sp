@@ -11,6 +11,12 @@ op
 let cm_error_mv = ((v(outp)+v(outn))/2-v(vcm))*1000
 print cm_error_mv
 
+* DC pin currents, positive out of the IP: into vcm's buffer and into each input's source
+let vcm_current_ua = i(vvcm)*1e6
+let inp_current_ua = i(vinp)*1e6
+let inn_current_ua = i(vinn)*1e6
+print vcm_current_ua inp_current_ua inn_current_ua
+
 ac dec 50 1k 100meg
 let response = db(v(outp)-v(outn))
 let differential = v(outp)-v(outn)
