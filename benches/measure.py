@@ -286,6 +286,33 @@ def differential_gains(stem):
     return frequency, loop_gain(driver, load, current[4] - current[5], 1.0), driver / (voltage[6] - voltage[7])
 
 
+def ota_gain(stem):
+    """Frequencies and the OTA's own gain, from the differential voltage run alone (STEM_dm_v.txt)."""
+    frequency, voltage = read_wrdata(f"{stem}_dm_v.txt", 8)
+    return frequency, (voltage[0] - voltage[1]) / (voltage[6] - voltage[7])
+
+
+def slope(frequency, gain, low=1e6, high=10e6):
+    """The slope of the gain's magnitude from low to high in dB/decade, between its values there."""
+    ends = [abs(at_frequency(frequency, gain, target)) for target in (low, high)]
+    value = 20 * math.log10(ends[1] / ends[0]) / math.log10(high / low) if min(ends) > 0 else math.nan
+    if not math.isfinite(value):
+        raise MeasureError(f"the gain has no finite slope from {low:g} to {high:g} Hz")
+    return value
+
+
+def slope_figures(folder, codes=(0, 15), otas=(1, 2)):
+    """Lines of khafil_slope_db_dec and miller_slope_db_dec from the miller bench's differential runs
+    in folder/khafil and folder/miller: the least steep slope from 1 to 10 MHz over the OTAs and codes."""
+    lines, least = [], {}
+    for side in ("khafil", "miller"):
+        slopes = {(code, ota): slope(*ota_gain(Path(folder) / side / f"loop_c{code}_ota{ota}"))
+                  for code in codes for ota in otas}
+        lines += [f"* {side} ota{ota} code {code}: {value:.2f} dB/decade" for (code, ota), value in slopes.items()]
+        least[side] = min(slopes.values(), key=abs)
+    return lines + [f"{side}_slope_db_dec = {value:.3f}" for side, value in least.items()]
+
+
 def differential_figures(stem, at_hz=2e6):
     """The OTA gain at at_hz in dB and the differential loop's phase margin in degrees."""
     frequency, gain, ota = differential_gains(stem)

@@ -493,3 +493,75 @@ def test_core_figure_of_a_macromodel_integrator(tmp_path):
     assert name == "ota_gain_db"
     expected = 20 * math.log10(abs(two_pole(2e6, 1e5, 2e3, 20e6)))
     assert float(value) == pytest.approx(expected, abs=0.02)
+
+
+# the OTA's slope from 1 to 10 MHz, from the miller bench's differential runs
+
+LOOP_SWEEP = np.geomspace(1e3, 1e9, 241)
+
+
+def write_dm_v(stem, gain):
+    """A differential voltage run whose output drive over the OTA's inputs' difference is gain."""
+    drive, inputs = gain(LOOP_SWEEP) / 2, np.full(len(LOOP_SWEEP), 0.5 + 0j)
+    vectors = [drive, -drive, 0.9 * drive, -0.9 * drive, inputs, -inputs, inputs, -inputs]
+    np.savetxt(f"{stem}_dm_v.txt", np.column_stack([column for vector in vectors
+                                                    for column in (LOOP_SWEEP, vector.real, vector.imag)]))
+
+
+def power_law(order, level=1e4):
+    return lambda frequency: level * (1e3 / (1j * frequency)) ** order
+
+
+@pytest.mark.parametrize("order, expected", [(2, -40.0), (1, -20.0)])
+def test_slope_of_a_power_law(tmp_path, order, expected):
+    write_dm_v(tmp_path / "loop_c0_ota1", power_law(order))
+    assert measure.slope(*measure.ota_gain(tmp_path / "loop_c0_ota1")) == pytest.approx(expected, abs=1e-6)
+
+
+def test_slope_takes_the_two_ends():
+    # one pole at 1 MHz and one at 10 MHz: 20 log10(|A(10M)| / |A(1M)|) over one decade
+    def gain(frequency):
+        return 1e4 / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 1e7))
+    expected = 20 * math.log10(abs(gain(1e7)) / abs(gain(1e6)))
+    assert measure.slope(LOOP_SWEEP, gain(LOOP_SWEEP)) == pytest.approx(expected, abs=1e-3)
+    assert expected == pytest.approx(-22.92, abs=0.01)
+    with pytest.raises(MeasureError):
+        measure.slope(LOOP_SWEEP[LOOP_SWEEP < 5e6], gain(LOOP_SWEEP[LOOP_SWEEP < 5e6]))
+
+
+def write_sides(folder, khafil, miller):
+    """The miller bench's run folder, with a gain for each (code, OTA) on each side."""
+    for side, gains in (("khafil", khafil), ("miller", miller)):
+        (folder / side).mkdir()
+        for (code, ota), gain in gains.items():
+            write_dm_v(folder / side / f"loop_c{code}_ota{ota}", gain)
+
+
+KEYS = [(0, 1), (0, 2), (15, 1), (15, 2)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slope_figures_take_the_least_steep(tmp_path, order):
+    steep = [power_law(2), power_law(1.8), power_law(1.9), power_law(2.1)]
+    gentle = [power_law(1.1), power_law(1), power_law(0.9), power_law(1.2)]
+    write_sides(tmp_path, dict(zip(KEYS[::order], steep)), dict(zip(KEYS[::order], gentle)))
+    lines = measure.slope_figures(tmp_path)
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("*"))
+    assert figures.keys() == {"khafil_slope_db_dec", "miller_slope_db_dec"}
+    assert float(figures["khafil_slope_db_dec"]) == pytest.approx(-36.0, abs=1e-3)
+    assert float(figures["miller_slope_db_dec"]) == pytest.approx(-18.0, abs=1e-3)
+    assert sum(line.startswith("*") for line in lines) == 8
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "short"])
+def test_slope_figures_refuse_a_missing_or_garbled_run(tmp_path, case):
+    write_sides(tmp_path, {key: power_law(2) for key in KEYS}, {key: power_law(1) for key in KEYS})
+    path = tmp_path / "miller" / "loop_c15_ota2_dm_v.txt"
+    if case == "missing":
+        path.unlink()
+    elif case == "garbled":
+        path.write_text(path.read_text().replace("e", "x", 5))
+    else:
+        path.write_text("\n".join(path.read_text().splitlines()[:100]) + "\n")
+    with pytest.raises(MeasureError):
+        measure.slope_figures(tmp_path)

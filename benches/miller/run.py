@@ -112,7 +112,7 @@ def main():
         miller_netlist.write_text(miller_cells(cells))
         khafil = differential(folder / "khafil", header, str(netlist))
         miller = differential(folder / "miller", header, str(miller_netlist), MILLER_OTA)
-        lines = comparison(khafil, miller)
+        lines = comparison(khafil, miller) + measure.slope_figures(folder, CODES, OTAS)
     except (OSError, ValueError, measure.MeasureError) as error:
         raise SystemExit(f"error: {error}")
     print("\n".join(lines))
