@@ -10,9 +10,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 all:
 
-# Bode plot and sine at typical
-sim: all
-	signoff sim signoff/khafil.toml ac thd --corner tt
+# f-3dB and THD at typical, on the drawn core, with no mismatch samples
+sim: gds
+	signoff sim signoff/khafil.toml ac thd --corner tt --samples 0
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -25,7 +25,8 @@ check: test signoff
 	@cat signoff/pending
 
 # Datasheet plots in doc/, from the extracted core. On two cores this took 24 minutes and 41
-# CPU-minutes at commit a894e86, most of them in the THD sweep. The model runs add about 8 CPU-minutes.
+# CPU-minutes at commit a894e86, most of them in the THD sweep. The model runs add about 8 CPU-minutes
+# and the miller runs at tt and ss_hot 32 CPU-seconds (commit 654dbda).
 # Each run folder keeps the command that filled it, for the plots' metadata.
 plots: all gds
 	@mkdir -p build/plots
@@ -36,9 +37,10 @@ plots: all gds
 	run trim signoff/khafil.toml trim --corner tt,ss_cold,ss_hot,ff_cold && \
 	run loop signoff/khafil.toml loop --corner tt,ff_cold && \
 	run thd_sweep signoff/plots/khafil_plots.toml thd_sweep --corner tt,ss_hot && \
+	run miller signoff/khafil.toml miller --corner tt,ss_hot && \
 	run model signoff/khafil.toml model --corner tt,ss_cold,ss_hot,ff_cold
-	$(PYTHON) doc/plots.py build/plots doc
-	$(PYTHON) doc/model_plots.py build/plots doc
+	$(PYTHON) -m doc.plots build/plots doc
+	$(PYTHON) -m doc.model_plots build/plots doc
 
 # The drawn core, rebuilt every time since it takes seconds
 gds:

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from benches.measure import loop_gains, read_wrdata, running_noise  # noqa: E402
+from benches.measure import loop_gains, ota_gain, read_wrdata, running_noise, slope  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_cold": "tab:green"}
@@ -169,6 +169,27 @@ def loops(runs, folder, corners=("tt", "ff_cold"), code=15):
     save(figure, runs, folder, "loops.png", title, "loop")
 
 
+def ota_gains(runs, folder, corners=("tt", "ss_hot"), code=15):
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(WIDTH, 3.8))
+    for axis, ota in zip(axes, (1, 2)):
+        for corner in corners:
+            for side, style, name in (("khafil", "-", "Khafil"), ("miller", "--", "Miller")):
+                frequency, gain = ota_gain(runs.bench("miller", "miller", corner) / side / f"loop_c{code}_ota{ota}")
+                shown = (frequency >= 1e5) & (frequency <= 1e8)
+                label = f"{name}, {corner}, {slope(frequency, gain):.1f} dB/dec"
+                axis.semilogx(frequency[shown], decibels(gain[shown]), style, color=COLOURS[corner], label=label)
+        # the decade whose slope the legend gives
+        axis.axvspan(1e6, 1e7, color="grey", alpha=0.15, linewidth=0)
+        axis.set_title(f"OTA{ota}", fontsize=9)
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.legend(fontsize=6, loc="lower left")
+    axes[0].set_ylabel("OTA gain (dB)")
+    title = f"OTA gain by injection in the closed filter, code {code}, slope from 1 to 10 MHz"
+    figure.suptitle(title, fontsize=10)
+    save(figure, runs, folder, "ota_gain.png", title, "miller")
+
+
 def distortion(runs, folder, corners=("tt", "ss_hot")):
     figure, axis = plt.subplots(figsize=(WIDTH, 3.8))
     for corner in corners:
@@ -212,5 +233,5 @@ if __name__ == "__main__":
     if len(sys.argv) != 3:
         raise SystemExit("usage: python3 -m doc.plots RUNS FOLDER")
     runs, folder = Runs(sys.argv[1]), Path(sys.argv[2])
-    for draw in (bode, sine, corners, trim, loops, distortion, noise):
+    for draw in (bode, sine, corners, trim, loops, ota_gains, distortion, noise):
         draw(runs, folder)
