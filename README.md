@@ -32,12 +32,14 @@ One half is drawn. The other half is its mirror image, with p and n exchanged.
 
 | pin | use |
 |---|---|
-| inp, inn | input, 0.8 Vppd full scale at 0.54 V common mode, from 200 Ohm per side |
+| inp, inn | input, 0.8 Vppd full scale at 0.54 V common mode, from 200 Ohm per side. Each pin sources 5.1 uA into the driving stage, the lift current through Rin. |
 | outp, outn | output at 0.54 V common mode, into the ADC input (100 Ohm and 2 pF per side) |
-| vcm | 0.54 V reference through at most 1 kOhm, which the replica dividers load with about 1.3 uA |
-| ibias | 10 uA sunk into the IP |
+| vcm | 0.54 V reference through at most 1 kOhm. The CMFB's replica dividers run from vdd and push 1.38 uA into vcm, so its buffer must sink that current. |
+| ibias | 10 uA ±10% sunk into the IP |
 | trim3..trim0 | static trim code, 1.2 V CMOS levels, 0111 nominal |
 | vdd, vss | 1.08 to 1.32 V, -40 to 105 C |
+
+The DC pin currents are those that the ac bench prints at the operating point at tt (vcm_current_ua, inp_current_ua and inn_current_ua, each positive out of the IP), on the extracted core in `make sim` at commit 8ed4ab8.
 
 ## Results
 
@@ -109,6 +111,7 @@ The configuration adds rows of the project's own, all met on the extracted core 
 | doc/model_vs_transistors.png | the model's magnitude against the transistors', code 7, and their difference | model at every corner |
 | doc/model_spectrum.png | the model's spectrum of a 2^16-point record at 0.8 Vppd and 400 kHz, with its noise | model at tt |
 | doc/model_sndr.png | the model's SNDR against output level, with the dynamic range | model at tt and ss_hot |
+| doc/ota_gain.png | each OTA's gain by injection from 100 kHz to 100 MHz, code 15, against the Miller reference's, with each curve's slope from 1 to 10 MHz (drawn by `make plots`, not yet kept in doc/) | miller at tt and ss_hot |
 
 The THD sweep (benches/thd_sweep.sp) is not part of CI. It lives in signoff/plots/khafil_plots.toml, which adds that bench to the filter's configuration, and its post script (benches/measure.py thd_sweep) prints swing_vppd and thd_db for each of its seven runs.
 
@@ -150,27 +153,34 @@ The row core_gain_2mhz asks for at least 32 dB at every corner.
 
 ## Use
 
-The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Both configurations, signoff/khafil.toml and the drawn core's signoff/khafil_core.toml, end in SIGNOFF PASS (runs at commit 12957f0). signoff/pending still lists the unmet stretch aim of the Miller comparison, the own rule script that is not written and one listed test miss, each with its reason. ngspice, KLayout and the IHP SG13G2 kit under PDK_ROOT are needed as well.
+The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Both configurations, signoff/khafil.toml and the drawn core's signoff/khafil_core.toml, end in SIGNOFF PASS (runs at commit 12957f0). signoff/pending still lists the unmet stretch aim of the Miller comparison, the own rule script that is not written and one listed test miss, each with its reason. ngspice, KLayout and the IHP SG13G2 kit under PDK_ROOT are needed as well, and a python3 with the packages of requirements.txt first on the PATH, for example from a virtual environment:
 
-    make sim          # the Bode and sine benches at typical
+    python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
+    export PATH=$PWD/build/venv/bin:$PATH
+
+The make targets run from the project's root:
+
+    make sim          # the GDS, then f-3dB and THD at typical (ac and thd benches, no mismatch samples)
     make gds          # the drawn core, build/gds/khafil_core.gds
     make layout-plot  # doc/layout.png from it
     make check        # the pytest suite, the GDS, then signoff run on each configuration in signoff/
     make crossings    # loop, trim, THD and headroom at five crossings outside the locked corners
     make plots        # the plots in doc/, about 41 CPU-minutes
 
+On a fresh clone at commit 8ed4ab8, `make sim` built the GDS, extracted the core and ran the ac and thd benches in 186 CPU-seconds (user and system) and 105 s of wall time on two of the machine's eight cores. It printed f3db_hz = 1.9956e+06 and thd_db = -87.585 at tt. It also runs the thd bench at 105 C and 1.08 V, because `--corner tt` moves the fast-hot THD row to tt with its own temperature and supply.
+
 `bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit 33f8be6, with an empty HOME, it took 17 min 46 s of wall time and 112 CPU-minutes on 8 cores, and both configurations ended in SIGNOFF PASS. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
 ## Model
 
-model/khafil_model.py is the filter's model in numpy and scipy. It solves the Tow-Thomas equations of the differential half circuit for the two virtual grounds and the two outputs, with each OTA written as out = -A(jω)(vg - e):
+The package khafil_model is the filter's model in numpy and scipy. It solves the Tow-Thomas equations of the differential half circuit for the two virtual grounds and the two outputs, with each OTA written as out = -A(jω)(vg - e):
 
     Y1 vg1 - (GQ + Yc1) o1 + G3 out = Gin vin + i1        o1 = -A1 (vg1 - e1)
     Y2 vg2 - G2 o1 - Yc2 out = i2                         out = -A2 (vg2 - e2)
 
 Y1 and Y2 hold every admittance at each virtual ground (the resistors, the lift, the trim array's capacitance from its output and from its switches and plates, the OTA's input and the wiring). With vg = -o/A each enters the loop as Y/A, the negative conductance that raises Q and f-3dB when A at 2 MHz is nearly a negative real number. The sources i1 and i2 carry the resistors' noise currents and e1 and e2 each OTA's input noise or its third harmonic, k3 o³/4, so the same equations give the response, the output noise and HD3.
 
-Its parameters come from runs that the model bench (benches/model.py) makes at each corner through signoff's header and netlist, with the extracted core:
+Its parameters come from runs that the model bench (the package benches/model, run as `python3 -m benches.model`) makes at each corner through signoff's header and netlist, with the extracted core:
 
 | parameter | block run |
 |---|---|
@@ -184,6 +194,15 @@ The bench then simulates the transistor filter at codes 0, 7 and 15 and prints f
 
 Across the four corners the model's f-3dB stays within 0.04% of the transistors' at codes 0, 7 and 15 (worst +0.037% at ss_cold, code 15, in the run at commit 12957f0), against the ±3% of the row model_f3db. Its noise at tt is 115.8 uVrms against the noise bench's 115.6, and its HD3 at full scale lies 0.9 to 1.6 dB below the transistors' THD at every corner (-79.4 against -78.3 dB at ss_hot). Under the planted trim fault it moves with the transistors (doc/design_review.rst, R6). The datasheet gives its figures at each corner.
 
+The bench has three parts. blocks.py runs the blocks and fits them (the fits themselves are in fitting.py), predict.py gives the fitted model's f-3dB at each code and its figures at code 7, and compare.py runs the transistor filter and takes the error.
+
+The benches, the tests and the plot scripts import the model as `import khafil_model` from the project's root, and an integrator does the same from a clone, with its root on PYTHONPATH and no install step. A model bench run leaves model.json in its folder, which gives the fitted model at that corner:
+
+    export PYTHONPATH=/path/to/khafil
+    python3 -c 'import json, khafil_model; m = khafil_model.from_description(json.load(open("model.json"))); print(m.f3db(7))'
+
+Filter.response, noise_density and hd3_db then give the response, the output noise density and HD3 at any frequency and code, and khafil_model.record a coherent long record.
+
 Our first model took its blocks' bias from 10 uA bench sources and came out 0.93% high at code 0, since khafil_bias hands each core 11.1 uA (doc/design_notes.rst).
 
 ## Benches
@@ -192,7 +211,7 @@ Each bench includes benches/fixture.sp. The fixture feeds the input from 200 Ohm
 
 | bench | prints | CPU time at tt |
 |---|---|---|
-| ac | f3db_hz, gain_dc_db at code 7, cm_error_mv | 8 s |
+| ac | f3db_hz, gain_dc_db at code 7, cm_error_mv, and the DC currents out of the IP at vcm and each input pin, vcm_current_ua, inp_current_ua and inn_current_ua | 8 s |
 | trim | f3db_hz at the best of the 16 codes, and each code's f-3dB and the best code's response for the plots | 85 s |
 | loop | ota_gain_db, pm_dm_deg, pm_cm_deg, zeta_dm, zeta_cm for each OTA at codes 0 and 15 | 23 s a run, three runs at tt |
 | thd | thd_db of the last four periods at 400 kHz, swing_v | 77 s a run, two runs at tt |
@@ -201,14 +220,16 @@ Each bench includes benches/fixture.sp. The fixture feeds the input from 200 Ohm
 | power | p_mw after a supply ramp from zero, startup_cm_mv | 8 s |
 | headroom | least vds - vdsat of each device group over a period at 0.84 Vppd in | 55 s a run, two runs at tt |
 | model | f3db_err_pct, the worst error of the model's f-3dB against the transistors' at codes 0, 7 and 15, and the model's noise, HD3, dynamic range and SNDR at code 7 | 105 s |
-| miller | khafil_gain_db, miller_gain_db and advantage_db, the least OTA gain at 2 MHz of the filter around Khafil's core and around a Miller-compensated OTA, with each one's least differential margin | 17 s |
+| miller | khafil_gain_db, miller_gain_db and advantage_db, the least OTA gain at 2 MHz of the filter around Khafil's core and around a Miller-compensated OTA, with each one's least differential margin, and khafil_slope_db_dec and miller_slope_db_dec, the least steep slope of each side's OTA gain from 1 to 10 MHz | 17 s |
 
-The loop and headroom benches are commands (benches/run.py) that write their deck for whichever netlist stands in the core, schematic or extracted. The loop bench opens each loop with a series voltage source and a current source (Middlebrook's method), at each OTA's outputs for the differential loop and at the CMFB output for the common-mode loop. benches/probe.py writes the probed copy of the filter in the run's folder, with the core opened at cmc: between the OTA and CMFB instances of the schematic, or in the flat extraction at the gates of the OTA's PMOS loads, found by the devices. At OTA1's output the open loop has a pole in the right half-plane, because the loop through R2, OTA2, R3 and RQ does not pass the probe, so a phase margin there proves nothing alone. The bench therefore also fits one rational model (AAA) to the responses of each current injection run, whose poles are the closed loop's, and prints the least damping ratio of the poles up to 300 MHz, negative for a pole in the right half-plane: zeta_dm for the differential runs and zeta_cm for the common-mode runs. A fit that misses the responses by more than 1e-3 fails the bench.
+The loop and headroom benches are commands (benches/run.py) that write their deck for whichever netlist stands in the core, schematic or extracted. Every command bench (loop, headroom, model and miller) stops with an error when the netlist that signoff hands over is missing or holds no khafil_core, so the schematic core never stands in for a missing extraction (tests/test_netlist_lookup.py). The loop bench opens each loop with a series voltage source and a current source (Middlebrook's method), at each OTA's outputs for the differential loop and at the CMFB output for the common-mode loop. benches/probe.py writes the probed copy of the filter in the run's folder, with the core opened at cmc: between the OTA and CMFB instances of the schematic, or in the flat extraction at the gates of the OTA's PMOS loads, found by the devices. At OTA1's output the open loop has a pole in the right half-plane, because the loop through R2, OTA2, R3 and RQ does not pass the probe, so a phase margin there proves nothing alone. The bench therefore also fits one rational model (AAA) to the responses of each current injection run, whose poles are the closed loop's, and prints the least damping ratio of the poles up to 300 MHz, negative for a pole in the right half-plane: zeta_dm for the differential runs and zeta_cm for the common-mode runs. A fit that misses the responses by more than 1e-3 fails the bench.
 
 The headroom bench copies the terminal voltages of each signal-path device of both cores onto a replica of the same size through ideal controlled sources, which load nothing, and takes vds and vdsat from the replica's operating point, since the extraction renumbers the devices themselves. benches/run.py writes the replicas from the schematic's devices and sizes, with the names of the nets in whichever netlist stands in the core.
 
 The margins, the damping ratios, the OTA gain at 2 MHz (of both benches), the THD and the resistor-only noise are computed by benches/measure.py, which tests/test_measure.py checks against known answers, the damping ratios also on macromodel loops in ngspice: one stable although its open loop at the probe has a pole in the right half-plane, and two unstable ones, one of them a positive loop to which the phase margin gives +118.7 deg. tests/test_probe.py checks the probed copies and the decks that benches/run.py writes.
 
 The miller bench (benches/miller/run.py) is a comparison and not part of the IP. It runs the loop bench's differential injections twice, on the filter around Khafil's core and around khafil_core_miller, which is khafil_cmfb with an OTA of the same devices and currents compensated by a plain Miller capacitor and a nulling resistor. That OTA is sized for Khafil's least differential margin at tt. Khafil's side is the extracted core and the Miller side a schematic. The stretch row compensation_advantage asks for 10 dB more gain at 2 MHz than the Miller OTA gives, and it is not met: the advantage is 1.50 dB at ss_hot and 5.03 dB at best, at ff_cold. Three attempts with smaller Cc halves and a larger Rx, recorded in doc/design_notes.rst, reach 10 dB only where both loop margins fall below 45 deg at ff_cold, so the row stays unmet and listed in signoff/pending.
+
+The miller bench also prints the slope of each OTA's gain from 1 to 10 MHz, taken between its values at the two ends of that decade (benches/measure.py), and the least steep over both OTAs and codes 0 and 15 on each side. The runs `signoff sim signoff/khafil.toml miller --corner tt -j 1` and the same at ss_hot, at commit 654dbda, gave -35.0 dB/decade for Khafil's OTA against -19.7 for the Miller OTA at tt, and -34.8 against -19.8 at ss_hot.
 
 The core bench (benches/core.sp, in signoff/khafil_core.toml) stands apart. It simulates the extracted core alone, as described under Layout, and prints ota_gain_db.

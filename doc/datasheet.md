@@ -39,13 +39,15 @@ R3 takes the opposite output, which closes the outer loop with negative feedback
 
 | pin | direction | description |
 |---|---|---|
-| inp, inn | input | differential input, 0.8 Vppd full scale at 0.54 V common mode |
+| inp, inn | input | differential input, 0.8 Vppd full scale at 0.54 V common mode. Each pin sources 5.1 uA DC into the driving stage. |
 | outp, outn | output | differential output at 0.54 V common mode |
-| vcm | input | 0.54 V common-mode reference, drawn on by about 1.3 uA |
-| ibias | input | 10 uA sunk into the IP |
+| vcm | input | 0.54 V common-mode reference. The IP pushes 1.38 uA DC into it, which its buffer must sink. |
+| ibias | input | 10 uA ±10% sunk into the IP |
 | trim3..trim0 | input | static trim code, 1.2 V CMOS levels, 0111 nominal |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
+
+Each input pin sources the share of the lift current (from vdd through Rlift1) that leaves the first virtual ground through Rin. The vcm current comes from the CMFB's replica dividers, which run from vdd. Both are the operating point at tt of the ac bench (vcm_current_ua, inp_current_ua and inn_current_ua), on the extracted core in `make sim` at commit 8ed4ab8.
 
 ## Operating conditions
 
@@ -88,7 +90,7 @@ The offset row gives the mean less and plus three sigma of 30 mismatch samples, 
 
 ## The model
 
-model/khafil_model.py is a Python model of the filter: the Tow-Thomas equations around each OTA's measured gain A(jω), with the negative conductance of the finite gain at each virtual ground, each trim array's capacitance per code with its switch resistance and plate capacitance, the resistors at the corner, the noise of every resistor and of each OTA, and each OTA's third-order term at 400 kHz. The model bench fits it at each corner from runs of its blocks, each cut from the filter's netlist (benches/model.py), and holds its f-3dB against the transistor filter's at codes 0, 7 and 15. The model then runs the records that are too long for transistors.
+The Python package khafil_model is a model of the filter: the Tow-Thomas equations around each OTA's measured gain A(jω), with the negative conductance of the finite gain at each virtual ground, each trim array's capacitance per code with its switch resistance and plate capacitance, the resistors at the corner, the noise of every resistor and of each OTA, and each OTA's third-order term at 400 kHz. The model bench fits it at each corner from runs of its blocks, each cut from the filter's netlist (benches/model), and holds its f-3dB against the transistor filter's at codes 0, 7 and 15. The model then runs the records that are too long for transistors. To use it, put the root of a clone of the project on PYTHONPATH and read the model.json that a model bench run leaves in its folder with khafil_model.from_description. The model's response, output noise and HD3 are then available at any frequency and code.
 
 | corner | f-3dB error, codes 0, 7 and 15 (%) | noise (uVrms) | HD3, model (dB) | THD, transistors (dB) | dynamic range (dB) | SNDR at full scale (dB) |
 |---|---|---|---|---|---|---|
@@ -133,7 +135,8 @@ khafil_core, one OTA with its CMFB, split Cc, Rx and sense dividers, is drawn by
 
 ## Integration
 
-- vcm must come from a source of 1 kOhm or less, since the CMFB's replica dividers draw about 1.3 uA from it.
+- vcm must come from a source of 1 kOhm or less that can sink the current given under Pins.
+- The stage that drives inp and inn must sink the current that each pin sources (Pins).
 - ibias takes 10 uA from a current source. The bias has no start-up circuit, since it is not self-biased, and the filter settles within 10 mV of its output common mode 6 us after a 1 us supply ramp from zero.
 - The outputs are meant to drive an ADC input of about 100 Ohm and 2 pF per side, the load of every figure here. Other loads have not been simulated.
 - Noise figures come from ngspice's .noise. THD and swing come from transients of the transistors.
