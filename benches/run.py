@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # signal-path devices of each core, by group, for the headroom bench
 GROUPS = {"tail": ("xota", ["xmt"]), "pair": ("xota", ["xm1", "xm2"]), "load": ("xota", ["xm3", "xm4"]),
           "driver": ("xota", ["xm6", "xm7"]), "sink": ("xota", ["xm8", "xm9"]),
-          "dda_tail": ("xcmfb", ["xmta", "xmtb"]), "dda_sense": ("xcmfb", ["xma1", "xmb1"]),
-          "dda_ref": ("xcmfb", ["xma2", "xmb2"])}
+          "dda_tail": ("xcmfb", ["xmta1", "xmta2", "xmtb1", "xmtb2"]),
+          "dda_sense": ("xcmfb", ["xma1", "xmb1"]), "dda_ref": ("xcmfb", ["xma2", "xmb2"])}
 BLOCKS = {"xota": "khafil_ota", "xcmfb": "khafil_cmfb"}
 
 

@@ -2,7 +2,7 @@
 .subckt khafil_trim vg out t0 t1 t2 t3 vdd vss
 
 * top plate on the virtual ground, bottom plate's parasitic on the output
-xcf vg out cap_cmim w=49.95u l=49.95u
+xcf vg out cap_cmim w=48.64u l=48.64u
 
 * units 0.18, 0.36, 0.72, 1.44 pF
 xc0 u0 out cap_cmim w=10.95u l=10.95u

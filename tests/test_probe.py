@@ -89,8 +89,8 @@ def test_headroom_replicas_name_the_inner_nets_of_either_core():
     schematic, flat = "\n".join(run.replicas(TOP, False)), "\n".join(run.replicas(TOP, True))
     assert "xxmt_xcore1 xdut.xcore1.xota.tail xdut.ibt1 0 0 replica_nmos " in schematic
     assert "xxmt_xcore1 xdut.xcore1.xota_tail xdut.ibt1 0 0 replica_nmos " in flat
-    assert "xxma1_xcore2 xdut.xcore2.cmc xdut.xcore2.xcmfb.sp xdut.xcore2.xcmfb.ta 0 replica_nmos " in schematic
-    assert "xxma1_xcore2 xdut.xcore2.cmc xdut.xcore2.xcmfb_sp xdut.xcore2.xcmfb_ta 0 replica_nmos " in flat
+    assert "xxma1_xcore2 xdut.xcore2.cmc xdut.xcore2.xcmfb.sp xdut.xcore2.xcmfb.ta1 0 replica_nmos " in schematic
+    assert "xxma1_xcore2 xdut.xcore2.cmc xdut.xcore2.xcmfb_sp xdut.xcore2.xcmfb_ta1 0 replica_nmos " in flat
     assert "xxm6_xcore2 outp xdut.xcore2.xota.x1p vdd vdd replica_pmos " in schematic
     assert "xxm6_xcore1 xdut.o1p xdut.xcore1.xota.x1p vdd vdd replica_pmos " in schematic
     assert not any(".xota." in line or ".xcmfb." in line for line in flat.splitlines())

@@ -3,24 +3,24 @@
 
 * devices and currents as in khafil_ota
 xmbt ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=2u ng=2
-xmt tail ib_tail vss vss sg13_lv_nmos w=88u l=2u ng=22
-xm1 x1p inp tail vss sg13_lv_nmos w=64u l=2u ng=8
-xm2 x1n inn tail vss sg13_lv_nmos w=64u l=2u ng=8
-xm3 x1p cmc vdd vdd sg13_lv_pmos w=66u l=1u ng=11
-xm4 x1n cmc vdd vdd sg13_lv_pmos w=66u l=1u ng=11
-xm6 outp x1p vdd vdd sg13_lv_pmos w=132u l=0.5u ng=12
-xm7 outn x1n vdd vdd sg13_lv_pmos w=132u l=0.5u ng=12
+xmt tail ib_tail vss vss sg13_lv_nmos w=144u l=2u ng=36
+xm1 x1p inp tail vss sg13_lv_nmos w=96u l=2u ng=12
+xm2 x1n inn tail vss sg13_lv_nmos w=96u l=2u ng=12
+xm3 x1p cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18
+xm4 x1n cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18
+xm6 outp x1p vdd vdd sg13_lv_pmos w=77u l=0.5u ng=7
+xm7 outn x1n vdd vdd sg13_lv_pmos w=77u l=0.5u ng=7
 xmbs ib_sink ib_sink vss vss sg13_lv_nmos w=2u l=1u ng=1
-xm8 outp ib_sink vss vss sg13_lv_nmos w=60u l=1u ng=30
-xm9 outn ib_sink vss vss sg13_lv_nmos w=60u l=1u ng=30
+xm8 outp ib_sink vss vss sg13_lv_nmos w=40u l=1u ng=20
+xm9 outn ib_sink vss vss sg13_lv_nmos w=40u l=1u ng=20
 
 * Miller Cc 0.85 pF with a 1.42 kOhm nulling resistor, for Khafil's least differential margin
 * at tt. The tt margin peaks near 1.65 kOhm with 0.84 pF, but there OTA1's margin at code 15
 * falls fast with Rz and reads 43.7 deg at ff_cold, so Rz sits lower and Cc was raised.
-xrzp x1p zp vss rppd w=2u l=10.7u
-xrzn x1n zn vss rppd w=2u l=10.7u
-xccp zp outp cap_cmim w=23.8u l=23.8u
-xccn zn outn cap_cmim w=23.8u l=23.8u
+xrzp x1p zp vss rppd w=2u l=12.88u
+xrzn x1n zn vss rppd w=2u l=12.88u
+xccp zp outp cap_cmim w=28.81u l=28.81u
+xccn zn outn cap_cmim w=28.81u l=28.81u
 
 * estimated wire loads, as khafil_ota carried before it was drawn
 cw_x1p x1p vss 15f
