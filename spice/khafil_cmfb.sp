@@ -12,31 +12,31 @@ xrur sr vdd vss rhigh w=1u l=504.5u
 * 100k across the sense points cuts the differential swing there from 0.78 to 0.18 of the output's,
 * so that the pairs stay in saturation at full swing. No current flows in it for common mode.
 xrx sp sn vss rhigh w=0.5u l=36.75u
-* divider compensation, Rs*Cs = Ru*(Cu + Cnode)
-xcsp outp sp cap_cmim w=16u l=16u
+* divider compensation, a little above Rs*Cs = Ru*(Cu + Cnode): its lead helps the CM margin
+xcsp outp sp cap_cmim w=18u l=18u
 xcup sp vdd cap_cmim w=6.6u l=6.6u
-xcsn outn sn cap_cmim w=16u l=16u
+xcsn outn sn cap_cmim w=18u l=18u
 xcun sn vdd cap_cmim w=6.6u l=6.6u
-xcsr vcm sr cap_cmim w=16u l=16u
+xcsr vcm sr cap_cmim w=18u l=18u
 xcur sr vdd cap_cmim w=6.6u l=6.6u
 
-* tails: 4 x 20 uA, each 2 x the OTA's tail reference
-xmta1 ta1 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=4
-xmta2 ta2 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=4
-xmtb1 tb1 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=4
-xmtb2 tb2 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=4
-* 3 kOhm between the split tails of each pair lowers the pairs' gm and so the common-mode
-* crossover; the differential path never passes the CMFB
+* tails: 4 x 30 uA, each 3 x the OTA's tail reference
+xmta1 ta1 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=6
+xmta2 ta2 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=6
+xmtb1 tb1 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=6
+xmtb2 tb2 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=6
+* 3 kOhm between the split tails of each pair lowers the pairs' gm and the common-mode crossover;
+* more of it spreads the output common mode under mismatch
 xrda ta1 ta2 vss rppd w=2u l=22.95u
 xrdb tb1 tb2 vss rppd w=2u l=22.95u
 
-* pairs: outp and outn against vcm, drains summed; 32 um2 each for the common-mode offset
-xma1 cmc sp ta1 vss sg13_lv_nmos w=16u l=2u ng=4
-xma2 nr sr ta2 vss sg13_lv_nmos w=16u l=2u ng=4
-xmb1 cmc sn tb1 vss sg13_lv_nmos w=16u l=2u ng=4
-xmb2 nr sr tb2 vss sg13_lv_nmos w=16u l=2u ng=4
-* diode loads: cmc carries 40 uA and mirrors into each OTA load, 8 against 18 fingers; L=0.5 um
-* for the pole at cmc. 3.05 um fingers against the loads' 3 um trim out the loads' higher vsd.
-xmd cmc cmc vdd vdd sg13_lv_pmos w=24.4u l=0.5u ng=8
-xmr nr nr vdd vdd sg13_lv_pmos w=24.4u l=0.5u ng=8
+* pairs: outp and outn against vcm, drains summed; 40 um2 each for the common-mode offset
+xma1 cmc sp ta1 vss sg13_lv_nmos w=20u l=2u ng=5
+xma2 nr sr ta2 vss sg13_lv_nmos w=20u l=2u ng=5
+xmb1 cmc sn tb1 vss sg13_lv_nmos w=20u l=2u ng=5
+xmb2 nr sr tb2 vss sg13_lv_nmos w=20u l=2u ng=5
+* diode loads: cmc carries 60 uA and mirrors into each OTA load, 12 against 18 fingers; the current
+* and L=0.6 um set the pole at cmc. 3.03 um fingers against the loads' 3 um trim out the loads' vsd.
+xmd cmc cmc vdd vdd sg13_lv_pmos w=36.36u l=0.6u ng=12
+xmr nr nr vdd vdd sg13_lv_pmos w=36.36u l=0.6u ng=12
 .ends khafil_cmfb

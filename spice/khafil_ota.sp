@@ -6,22 +6,22 @@ xmbt ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=2u ng=2
 * tail 180 uA, 18 x the reference
 xmt tail ib_tail vss vss sg13_lv_nmos w=144u l=2u ng=36
 
-* input pair: 90 uA each, gm near 1.5 mS; WL=192 um2 keeps sigma(dVt) below 0.5 mV
+* input pair: 90 uA each, gm near 1.4 mS; WL=192 um2 keeps sigma(dVt) near 0.4 mV
 xm1 x1p inp tail vss sg13_lv_nmos w=96u l=2u ng=12
 xm2 x1n inn tail vss sg13_lv_nmos w=96u l=2u ng=12
-* loads: gates from the CMFB, 18 x 3 um against the diode's 8 x 3.05 um; L=0.5 um keeps the pole
-* at cmc above the common-mode crossover
-xm3 x1p cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18
-xm4 x1n cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18
+* loads: gates from the CMFB, 18 x 3 um against its diode's 12 x 3.03 um. L=0.6 um keeps the pole
+* at cmc above the common-mode crossover; at 0.5 um their flicker noise gave 121 uVrms.
+xm3 x1p cmc vdd vdd sg13_lv_pmos w=54u l=0.6u ng=18
+xm4 x1n cmc vdd vdd sg13_lv_pmos w=54u l=0.6u ng=18
 
-* second stage: PMOS drivers, so x1 sits at vdd-Vsg and the pair keeps its drain headroom;
-* gm2 held by width at 200 uA
+* second stage: PMOS drivers, so x1 sits at vdd-Vsg and the pair keeps its drain headroom.
+* Wider drivers damp the pole pair near 300 MHz that Rz closes around this stage less.
 xm6 outp x1p vdd vdd sg13_lv_pmos w=77u l=0.5u ng=7
 xm7 outn x1n vdd vdd sg13_lv_pmos w=77u l=0.5u ng=7
-* sink reference and NMOS loads 200 uA, 20 x
+* sink reference and NMOS loads 180 uA, 18 x
 xmbs ib_sink ib_sink vss vss sg13_lv_nmos w=2u l=1u ng=1
-xm8 outp ib_sink vss vss sg13_lv_nmos w=40u l=1u ng=20
-xm9 outn ib_sink vss vss sg13_lv_nmos w=40u l=1u ng=20
+xm8 outp ib_sink vss vss sg13_lv_nmos w=36u l=1u ng=18
+xm9 outn ib_sink vss vss sg13_lv_nmos w=36u l=1u ng=18
 
 * split Cc: 2.5 pF halves, Rx 3.3 kOhm to the centre, zero 1/(2*pi*2*Cc*Rx) near 10 MHz
 xcap x1p jp cap_cmim w=40.77u l=40.77u
@@ -30,7 +30,7 @@ xcan x1n jn cap_cmim w=40.77u l=40.77u
 xcbn zn outn cap_cmim w=40.77u l=40.77u
 xrxp jp centre vss rppd w=2u l=25.27u
 xrxn jn centre vss rppd w=2u l=25.27u
-* Rz 1.8 kOhm, above 1/gm2, moves the zero gm2/Cb of the output-side half into the left half-plane
+* Rz 1.8 kOhm, well above 1/gm2, moves the zero gm2/Cb of the output-side half into the left half-plane
 xrzp jp zp vss rppd w=2u l=13.66u
 xrzn jn zn vss rppd w=2u l=13.66u
 * centre to vss for DC only, 500 kOhm

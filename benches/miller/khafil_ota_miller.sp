@@ -6,13 +6,13 @@ xmbt ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=2u ng=2
 xmt tail ib_tail vss vss sg13_lv_nmos w=144u l=2u ng=36
 xm1 x1p inp tail vss sg13_lv_nmos w=96u l=2u ng=12
 xm2 x1n inn tail vss sg13_lv_nmos w=96u l=2u ng=12
-xm3 x1p cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18
-xm4 x1n cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18
+xm3 x1p cmc vdd vdd sg13_lv_pmos w=54u l=0.6u ng=18
+xm4 x1n cmc vdd vdd sg13_lv_pmos w=54u l=0.6u ng=18
 xm6 outp x1p vdd vdd sg13_lv_pmos w=77u l=0.5u ng=7
 xm7 outn x1n vdd vdd sg13_lv_pmos w=77u l=0.5u ng=7
 xmbs ib_sink ib_sink vss vss sg13_lv_nmos w=2u l=1u ng=1
-xm8 outp ib_sink vss vss sg13_lv_nmos w=40u l=1u ng=20
-xm9 outn ib_sink vss vss sg13_lv_nmos w=40u l=1u ng=20
+xm8 outp ib_sink vss vss sg13_lv_nmos w=36u l=1u ng=18
+xm9 outn ib_sink vss vss sg13_lv_nmos w=36u l=1u ng=18
 
 * Miller Cc 0.85 pF with a 1.42 kOhm nulling resistor, for Khafil's least differential margin
 * at tt. The tt margin peaks near 1.65 kOhm with 0.84 pF, but there OTA1's margin at code 15
