@@ -21,10 +21,10 @@ xcsr vcm sr cap_cmim w=18u l=18u
 xcur sr vdd cap_cmim w=6.6u l=6.6u
 
 * tails: 4 x 30 uA, each 3 x the OTA's tail reference
-xmta1 ta1 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=6
-xmta2 ta2 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=6
-xmtb1 tb1 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=6
-xmtb2 tb2 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=6
+xmta1 ta1 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=3
+xmta2 ta2 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=3
+xmtb1 tb1 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=3
+xmtb2 tb2 ib_tail vss vss sg13_lv_nmos w=24u l=2u ng=3
 * 3 kOhm between the split tails of each pair lowers the pairs' gm and the common-mode crossover;
 * more of it spreads the output common mode under mismatch
 xrda ta1 ta2 vss rppd w=2u l=22.95u
@@ -35,8 +35,8 @@ xma1 cmc sp ta1 vss sg13_lv_nmos w=20u l=2u ng=5
 xma2 nr sr ta2 vss sg13_lv_nmos w=20u l=2u ng=5
 xmb1 cmc sn tb1 vss sg13_lv_nmos w=20u l=2u ng=5
 xmb2 nr sr tb2 vss sg13_lv_nmos w=20u l=2u ng=5
-* diode loads: cmc carries 60 uA and mirrors into each OTA load, 12 against 18 fingers; the current
-* and L=0.6 um set the pole at cmc. 3.03 um fingers against the loads' 3 um trim out the loads' vsd.
-xmd cmc cmc vdd vdd sg13_lv_pmos w=36.36u l=0.6u ng=12
-xmr nr nr vdd vdd sg13_lv_pmos w=36.36u l=0.6u ng=12
+* diode loads: cmc carries 60 uA and mirrors into each OTA load, 6 against 9 fingers; the current
+* and L=0.6 um set the pole at cmc. 6.05 um fingers against the loads' 6 um trim out the loads' vsd.
+xmd cmc cmc vdd vdd sg13_lv_pmos w=36.3u l=0.6u ng=6
+xmr nr nr vdd vdd sg13_lv_pmos w=36.3u l=0.6u ng=6
 .ends khafil_cmfb
