@@ -9,7 +9,7 @@ xmt tail ib_tail vss vss sg13_lv_nmos w=144u l=2u ng=18
 * input pair: 90 uA each, gm near 1.4 mS; WL=192 um2 keeps sigma(dVt) near 0.4 mV
 xm1 x1p inp tail vss sg13_lv_nmos w=96u l=2u ng=12
 xm2 x1n inn tail vss sg13_lv_nmos w=96u l=2u ng=12
-* loads: gates from the CMFB, 9 x 6 um against its diode's 6 x 6.05 um. L=0.55 um keeps the pole
+* loads: gates from the CMFB, 9 x 6 um against its diode's 6 x 6.08 um. L=0.55 um keeps the pole
 * at cmc above the common-mode crossover; at 0.5 um their flicker noise gave 121 uVrms.
 xm3 x1p cmc vdd vdd sg13_lv_pmos w=54u l=0.55u ng=9
 xm4 x1n cmc vdd vdd sg13_lv_pmos w=54u l=0.55u ng=9
