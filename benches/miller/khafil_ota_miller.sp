@@ -14,9 +14,9 @@ xmbs ib_sink ib_sink vss vss sg13_lv_nmos w=2u l=1u ng=1
 xm8 outp ib_sink vss vss sg13_lv_nmos w=36u l=1u ng=18
 xm9 outn ib_sink vss vss sg13_lv_nmos w=36u l=1u ng=18
 
-* Miller Cc 0.85 pF with a 1.42 kOhm nulling resistor, for Khafil's least differential margin
-* at tt. The tt margin peaks near 1.65 kOhm with 0.84 pF, but there OTA1's margin at code 15
-* falls fast with Rz and reads 43.7 deg at ff_cold, so Rz sits lower and Cc was raised.
+* Miller Cc 1.25 pF with a 1.7 kOhm nulling resistor, for Khafil's least differential margin at
+* tt (56.3 deg). That margin peaks near 1.9 kOhm, but at ff_cold the peak lies near 1.7 kOhm and
+* OTA1's margin at code 15 falls fast past it, so Rz sits at the lower of the two.
 xrzp x1p zp vss rppd w=2u l=12.88u
 xrzn x1n zn vss rppd w=2u l=12.88u
 xccp zp outp cap_cmim w=28.81u l=28.81u
