@@ -12,7 +12,7 @@ xrur sr vdd vss rhigh w=1u l=465u
 * 119k across the sense points (tt) cuts their differential swing from 0.77 to 0.21 of the output's,
 * so that the pairs stay in saturation at full swing. No current flows in it for common mode.
 xrx sp sn vss rhigh w=0.5u l=36.75u
-* divider compensation, a little above Rs*Cs = Ru*(Cu + Cnode): its lead helps the CM margin
+* divider compensation, a little above Rs*Cs = Ru*(Cu + Cnode): its phase lead helps the CM margin
 xcsp outp sp cap_cmim w=18u l=18u
 xcup sp vdd cap_cmim w=6.6u l=6.6u
 xcsn outn sn cap_cmim w=18u l=18u
