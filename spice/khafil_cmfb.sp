@@ -36,7 +36,7 @@ xma2 nr sr ta2 vss sg13_lv_nmos w=20u l=2u ng=5
 xmb1 cmc sn tb1 vss sg13_lv_nmos w=20u l=2u ng=5
 xmb2 nr sr tb2 vss sg13_lv_nmos w=20u l=2u ng=5
 * diode loads: cmc carries 60 uA and mirrors into each OTA load, 6 against 9 fingers; the current
-* and L=0.55 um set the pole at cmc. 6.08 um fingers against the loads' 6 um trim out the loads' vsd.
+* and L=0.55 um set the pole at cmc. Fingers of 6.08 um against the loads' 6 um trim their vsd out.
 xmd cmc cmc vdd vdd sg13_lv_pmos w=36.48u l=0.55u ng=6
 xmr nr nr vdd vdd sg13_lv_pmos w=36.48u l=0.55u ng=6
 .ends khafil_cmfb

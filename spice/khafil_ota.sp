@@ -1,4 +1,4 @@
-* khafil_ota: two-stage OTA, split Miller capacitor with Rx to a shared centre and Rz on the output side
+* khafil_ota: two-stage OTA, split Miller capacitor with Rx to a shared centre, Rz in the outer halves
 .subckt khafil_ota inp inn outp outn cmc ib_tail ib_sink vdd vss
 
 * tail reference, shared with the CMFB tails so that its error cancels in their ratio
@@ -6,7 +6,7 @@ xmbt ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=2u ng=1
 * tail 180 uA, 18 x the reference
 xmt tail ib_tail vss vss sg13_lv_nmos w=144u l=2u ng=18
 
-* input pair: 90 uA each, gm near 1.4 mS; WL=192 um2 keeps sigma(dVt) near 0.4 mV
+* input pair: 90 uA each, gm near 1.35 mS; WL=192 um2 keeps sigma(dVt) near 0.4 mV
 xm1 x1p inp tail vss sg13_lv_nmos w=96u l=2u ng=12
 xm2 x1n inn tail vss sg13_lv_nmos w=96u l=2u ng=12
 * loads: gates from the CMFB, 9 x 6 um against its diode's 6 x 6.08 um. L=0.55 um keeps the pole
@@ -15,7 +15,7 @@ xm3 x1p cmc vdd vdd sg13_lv_pmos w=54u l=0.55u ng=9
 xm4 x1n cmc vdd vdd sg13_lv_pmos w=54u l=0.55u ng=9
 
 * second stage: PMOS drivers, so x1 sits at vdd-Vsg and the pair keeps its drain headroom.
-* Wider drivers damp the pole pair near 300 MHz that Rz closes around this stage less.
+* Rz closes this stage on itself near 270 MHz; wider drivers or more current damp that pair less.
 xm6 outp x1p vdd vdd sg13_lv_pmos w=77u l=0.5u ng=7
 xm7 outn x1n vdd vdd sg13_lv_pmos w=77u l=0.5u ng=7
 * sink reference and NMOS loads 180 uA, 18 x
@@ -30,7 +30,8 @@ xcan x1n jn cap_cmim w=40.77u l=40.77u
 xcbn zn outn cap_cmim w=40.77u l=40.77u
 xrxp jp centre vss rppd w=2u l=25.27u
 xrxn jn centre vss rppd w=2u l=25.27u
-* Rz 1.8 kOhm, well above 1/gm2, moves the zero gm2/Cb of the output-side half into the left half-plane
+* Rz 1.8 kOhm, well above 1/gm2 (0.54 kOhm), moves the zero gm2/Cb of the output-side half
+* into the left half-plane
 xrzp jp zp vss rppd w=2u l=13.66u
 xrzn jn zn vss rppd w=2u l=13.66u
 * centre to vss for DC only, 500 kOhm
