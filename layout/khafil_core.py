@@ -240,34 +240,54 @@ tie("ntap1", "vdd")
 rect("nwell", -HALF - 1, well, HALF + 1, Y - 0.5)
 Y += 1.5
 
-# Sense dividers: the p, r and n chains interleaved unit by unit, joined alternately at the top and the bottom
+# Sense dividers, common-centroid: the p, r and n units in the order p r n n r p, so that the three
+# chains share one centroid. Each chain starts at its middle with the four sense units, then runs out
+# to one end and jumps back to run out to the other, so that its sense part and its upper part share
+# that centroid too and a gradient along the row leaves every divider's ratio alone. Series units are
+# joined alternately at the top and the bottom.
 PITCH = 2.0
 units = SENSE_UNITS + UPPER_UNITS
-order = ["p", "r", "n"] * units
+order = ["p", "r", "n", "n", "r", "p"] * (units // 2)
 STARTS = dict(p="outp", r="vcm", n="outn")
 MIDDLES = dict(p="sp", r="sr", n="sn")
-LEVELS = dict(outp=3, outn=3, sp=4, sn=4, vcm=5, sr=6, vdd=7)
+LEVELS = dict(outp=3, outn=4, sp=5, sn=6, vcm=7, sr=8, vdd=9)
+first = UPPER_UNITS // 2
+series = list(range(first, units)) + list(range(first - 1, -1, -1))
+jump = units - first - 1
+assert jump % 2 == 0, "the jump back must be a top join"
 lengths = [grid(SENSE[1] / SENSE_UNITS)] * SENSE_UNITS + [grid(UPPER[1] / UPPER_UNITS)] * UPPER_UNITS
 base = Y + 3 + 1.1 + 0.8 * max(LEVELS.values())
 ceiling = base + max(lengths) + 1.1
+
+
+def bottom_level(net, index):
+    return base - 1.1 - 0.8 * LEVELS.get(net, index)
+
+
 for index, name in enumerate("prn"):
     chain = [i for i, other in enumerate(order) if other == name]
-    for j, i in enumerate(chain[::-1] if name == "n" else chain):
-        x = (i - (len(order) - 1) / 2) * PITCH
-        place("rhigh", x - 0.5, base, w=um(SENSE[0]), l=um(lengths[j]))
-        jumper = j if j % 2 else j - 1
-        bottom = MIDDLES[name] if jumper == SENSE_UNITS - 1 else f"{name}{jumper}"
-        bottom = {0: STARTS[name], units - 1: "vdd"}.get(j, bottom)
-        joins = [(f"{name}{j - j % 2}", base + lengths[j] + 0.28, ceiling + 0.8 * index),
-                 (bottom, base - 0.28, base - 1.1 - 0.8 * LEVELS.get(bottom, index))]
+    for step, position in enumerate(series):
+        x = (chain[position] - (len(order) - 1) / 2) * PITCH
+        place("rhigh", x - 0.5, base, w=um(SENSE[0]), l=um(lengths[step]))
+        ends = {}
+        for join in (step - 1, step):
+            if 0 <= join < units - 1:
+                net = MIDDLES[name] if join == SENSE_UNITS - 1 else f"{name}{join}"
+                ends["top" if join % 2 == 0 else "bottom"] = net
+        free = "bottom" if "top" in ends else "top"
+        if len(ends) == 1:
+            ends[free] = STARTS[name] if step == 0 else "vdd"
+        top_level = ceiling + 0.8 * (index + (3 if step in (jump, jump + 1) else 0))
+        joins = [(ends["top"], base + lengths[step] + 0.28, top_level),
+                 (ends["bottom"], base - 0.28, bottom_level(ends["bottom"], index))]
         for net, head, y in joins:
             rect("m1", x - 0.1, head, x + 0.1, y)
             track(net, x, y)
 
 # xrx across the sense points, below the dividers
 for net, x in (("sp", -SPLIT[1] / 2 - 0.28), ("sn", SPLIT[1] / 2 + 0.28)):
-    rect("m1", x - 0.1, Y + 0.25, x + 0.1, base - 1.1 - 0.8 * LEVELS[net])
-    track(net, x, base - 1.1 - 0.8 * LEVELS[net])
+    rect("m1", x - 0.1, Y + 0.25, x + 0.1, bottom_level(net, 0))
+    track(net, x, bottom_level(net, 0))
 place("rhigh", SPLIT[1] / 2, Y, rotation=90, w=um(SPLIT[0]), l=um(SPLIT[1]))
 
 # Split Cc over the dividers: on each side the cap from x1 to j stands on the one from j to out,
