@@ -8,17 +8,19 @@ OUT = "build/gds/khafil_core.gds"
 
 # device sizes as in the schematic: MOS (w, l, ng), resistors (w, l), caps side, all in um
 TAIL_REF = (8, 2, 2)      # xmbt
-TAIL = (88, 2, 22)        # xmt
-PAIR = (64, 2, 8)         # xm1, xm2
-LOAD = (66, 1, 11)        # xm3, xm4
-DRIVER = (132, 0.5, 12)   # xm6, xm7
+TAIL = (144, 2, 36)       # xmt
+PAIR = (96, 2, 12)        # xm1, xm2
+LOAD = (54, 0.5, 18)      # xm3, xm4
+DRIVER = (77, 0.5, 7)     # xm6, xm7
 SINK_REF = (2, 1, 1)      # xmbs
-SINK = (60, 1, 30)        # xm8, xm9
-CM_TAIL = (32, 2, 8)      # xmta, xmtb
+SINK = (40, 1, 20)        # xm8, xm9
+CM_TAIL = (16, 2, 4)      # xmta1, xmta2, xmtb1, xmtb2
 CM_PAIR = (16, 2, 4)      # xma1, xma2, xmb1, xmb2
-CM_LOAD = (48.8, 1, 8)     # xmd, xmr
-CC = 57.74                # xcap, xcbp, xcan, xcbn
-RX = (2, 12.5)            # xrxp, xrxn, rppd
+CM_LOAD = (24.4, 0.5, 8)  # xmd, xmr
+CC = 40.77                # xcap, xcbp, xcan, xcbn
+RX = (2, 25.27)           # xrxp, xrxn, rppd
+RZ = (2, 13.66)           # xrzp, xrzn, rppd
+DEGENERATION = (2, 22.95) # xrda, xrdb, rppd
 RC = (0.5, 154)           # xrc, rhigh
 SENSE = (1, 139.6)        # xrsp, xrsn, xrsr, rhigh
 UPPER = (1, 504.5)        # xrup, xrun, xrur, rhigh
@@ -93,15 +95,16 @@ GAP = 0.5
 HALF = 56.0
 DEVICES = dict(  # size, gate, source, drain; a dummy lies wholly on vss, so LVS drops it
     xmbt=(TAIL_REF, "ib_tail", "vss", "ib_tail"), xmt=(TAIL, "ib_tail", "vss", "tail"),
-    xmta=(CM_TAIL, "ib_tail", "vss", "ta"), xmtb=(CM_TAIL, "ib_tail", "vss", "tb"),
+    xmta1=(CM_TAIL, "ib_tail", "vss", "ta1"), xmta2=(CM_TAIL, "ib_tail", "vss", "ta2"),
+    xmtb1=(CM_TAIL, "ib_tail", "vss", "tb1"), xmtb2=(CM_TAIL, "ib_tail", "vss", "tb2"),
     xm1=(PAIR, "inp", "tail", "x1p"), xm2=(PAIR, "inn", "tail", "x1n"), dummy=(PAIR, "vss", "vss", "vss"),
-    xma1=(CM_PAIR, "sp", "ta", "cmc"), xma2=(CM_PAIR, "sr", "ta", "nr"), cm_dummy=(CM_PAIR, "vss", "vss", "vss"),
-    xmb1=(CM_PAIR, "sn", "tb", "cmc"), xmb2=(CM_PAIR, "sr", "tb", "nr"),
+    xma1=(CM_PAIR, "sp", "ta1", "cmc"), xma2=(CM_PAIR, "sr", "ta2", "nr"), cm_dummy=(CM_PAIR, "vss", "vss", "vss"),
+    xmb1=(CM_PAIR, "sn", "tb1", "cmc"), xmb2=(CM_PAIR, "sr", "tb2", "nr"),
     xmbs=(SINK_REF, "ib_sink", "vss", "ib_sink"), xm8=(SINK, "ib_sink", "vss", "outp"),
     xm9=(SINK, "ib_sink", "vss", "outn"), xm3=(LOAD, "cmc", "vdd", "x1p"), xm4=(LOAD, "cmc", "vdd", "x1n"),
     xmd=(CM_LOAD, "cmc", "vdd", "cmc"), xmr=(CM_LOAD, "nr", "vdd", "nr"),
     xm6=(DRIVER, "x1p", "vdd", "outp"), xm7=(DRIVER, "x1n", "vdd", "outn"))
-TWINS = [("xmta", "xmtb"), ("xm1", "xm2"), ("xma1", "xmb1"), ("xma2", "xmb2"), ("xm8", "xm9"),
+TWINS = [("xmta1", "xmtb1"), ("xmta2", "xmtb2"), ("xm1", "xm2"), ("xma1", "xmb1"), ("xma2", "xmb2"), ("xm8", "xm9"),
          ("xm3", "xm4"), ("xm6", "xm7")]
 TWIN = {a: b for pair in TWINS for a, b in (pair, pair[::-1])}
 Y = 0.0
@@ -163,8 +166,8 @@ def tie(kind, net):
 
 
 # Metal3 spines: shared nets near the axis, the halves' nets and the supplies beside the rows
-for net, x in (("tail", 0), ("cmc", 0), ("ta", -0.8), ("tb", 0.8), ("inp", -1.6), ("inn", 1.6), ("nr", -2.4),
-               ("ib_tail", 2.4), ("sr", -3.2), ("vcm", 3.2), ("ib_sink", -4.0)):
+for net, x in (("tail", 0), ("cmc", 0), ("ta1", -0.8), ("tb1", 0.8), ("inp", -1.6), ("inn", 1.6), ("nr", -2.4),
+               ("ib_tail", 2.4), ("sr", -3.2), ("vcm", 3.2), ("ib_sink", -4.0), ("tb2", 4.0), ("ta2", -4.8)):
     SPINES[net].append(x)
 for k, (left, right) in enumerate((("sp", "sn"), ("outp", "outn"), ("x1p", "x1n"), ("vdd", "vdd"), ("vss", "vss"))):
     SPINES[left].append(-HALF - 1 - 0.8 * k)
@@ -193,9 +196,9 @@ STACKED = 4.6
 cm_units, first = CM_TAIL[2] // 2, TAIL[2] // 4
 tie("ptap1", "vss")
 band("nmos", [
-    mirrored(1, spread(("xmta", cm_units), ("xmt", first)), ["xmbt"] * TAIL_REF[2]),
-    mirrored(1, spread(("xmta", cm_units), ("xmt", TAIL[2] // 2 - first)))],
-    ["vss", "tail", "ib_tail", "ta", "tb"], ["ib_tail"])
+    mirrored(1, spread(("xmta1", cm_units), ("xmta2", cm_units), ("xmt", first)), ["xmbt"] * TAIL_REF[2]),
+    mirrored(1, spread(("xmta2", cm_units), ("xmta1", cm_units), ("xmt", TAIL[2] // 2 - first)))],
+    ["vss", "tail", "ib_tail", "ta1", "ta2", "tb1", "tb2"], ["ib_tail"])
 tie("ptap1", "vss")
 quad = PAIR[2] // 4
 beside = Y
@@ -204,8 +207,19 @@ band("nmos", [mirrored(quad, ["dummy", "xm1", "xm2"], swap=False),
      ["tail", "x1p", "x1n", "vss"], ["inp", "inn", "vss"])
 tie("ptap1", "vss")
 pair = CM_PAIR[2] // 2
+drains = ["ta1", "ta2", "tb1", "tb2", "cmc", "nr", "vss"]
+first_row = Y + 0.8 * len(drains) + 0.5
 band("nmos", [mirrored(pair, ["cm_dummy", "xma1", "xma2"]), mirrored(pair, ["cm_dummy", "xmb1", "xmb2"])],
-     ["ta", "tb", "cmc", "nr", "vss"], ["sp", "sr", "sn", "vss"])
+     drains, ["sp", "sr", "sn", "vss"])
+
+# degeneration beside the pairs, each across its own pair's split tails
+for sign, inner, outer in ((-1, "ta1", "ta2"), (1, "tb1", "tb2")):
+    middle = sign * 36
+    place("rppd", middle + DEGENERATION[1] / 2, first_row, rotation=90, w=um(DEGENERATION[0]), l=um(DEGENERATION[1]))
+    for net, x in ((inner, middle - sign * (DEGENERATION[1] / 2 + 0.28)), (outer, middle + sign * (DEGENERATION[1] / 2 + 0.28))):
+        level = first_row - 0.7 - 0.8 * drains.index(net)
+        rect("m1", x - 0.1, level, x + 0.1, first_row + DEGENERATION[0] / 2)
+        track(net, x, level)
 tie("ptap1", "vss")
 
 # CMFB caps beside the input quad, the p and n ones mirrored: each compensation cap lands on the bottom
@@ -235,7 +249,12 @@ band("pmos", [mirrored(1, spread(("xm3", (load + 1) // 2), ("xm4", load // 2)), 
 tie("ntap1", "vdd")
 band("pmos", [mirrored(2, spread(("xmd", CM_LOAD[2] // 4), ("xmr", CM_LOAD[2] // 4)), swap=False)],
      ["vdd", "cmc", "nr"], ["cmc", "nr"])
-band("pmos", [mirrored(2, ["xm6"] * (DRIVER[2] // 2))], ["vdd", "outp", "outn"], ["x1p", "x1n"])
+driver, odd = divmod(DRIVER[2], 2)
+band("pmos", [mirrored(1, spread(("xm6", (driver + 1) // 2), ("xm7", driver // 2)), ["xm6"] * odd)],
+     ["vdd", "outp", "outn"], ["x1p", "x1n"])
+tie("ntap1", "vdd")
+band("pmos", [mirrored(1, spread(("xm7", (driver + 1) // 2), ("xm6", driver // 2)), ["xm7"] * odd)],
+     ["vdd", "outp", "outn"], ["x1p", "x1n"])
 tie("ntap1", "vdd")
 rect("nwell", -HALF - 1, well, HALF + 1, Y - 0.5)
 Y += 1.5
@@ -251,9 +270,9 @@ order = ["p", "r", "n", "n", "r", "p"] * (units // 2)
 STARTS = dict(p="outp", r="vcm", n="outn")
 MIDDLES = dict(p="sp", r="sr", n="sn")
 LEVELS = dict(outp=3, outn=4, sp=5, sn=6, vcm=7, sr=8, vdd=9)
-first = UPPER_UNITS // 2
-series = list(range(first, units)) + list(range(first - 1, -1, -1))
-jump = units - first - 1
+start = UPPER_UNITS // 2
+series = list(range(start, units)) + list(range(start - 1, -1, -1))
+jump = units - start - 1
 assert jump % 2 == 0, "the jump back must be a top join"
 lengths = [grid(SENSE[1] / SENSE_UNITS)] * SENSE_UNITS + [grid(UPPER[1] / UPPER_UNITS)] * UPPER_UNITS
 base = Y + 3 + 1.1 + 0.8 * max(LEVELS.values())
@@ -290,15 +309,21 @@ for net, x in (("sp", -SPLIT[1] / 2 - 0.28), ("sn", SPLIT[1] / 2 + 0.28)):
     track(net, x, bottom_level(net, 0))
 place("rhigh", SPLIT[1] / 2, Y, rotation=90, w=um(SPLIT[0]), l=um(SPLIT[1]))
 
-# Split Cc over the dividers: on each side the cap from x1 to j stands on the one from j to out,
-# with Rx and xrc between the two sides
+# Split Cc over the dividers: on each side the cap from x1 to j stands on the one from z to out, with
+# Rz rising from z to j in the gap between the two sides, and Rx from j to xrc between them
 for sign, first, out in ((-1, "x1p", "outp"), (1, "x1n", "outn")):
-    x = -5.6 - CC if sign < 0 else 5.6
-    low, _ = cap(x, Y + 3, CC, island=False)
-    hook(out, SPINES[out][0], low, 5)
-    junction, high = cap(x, Y + 3 + CC + STACKED, CC)
-    hook(first, SPINES[first][0], high, 5)
-    rect("m5", sign * 5, junction - 1, sign * 3.3, junction + 1)
+    x = -8.6 - CC if sign < 0 else 8.6
+    edge = x if sign < 0 else x + CC
+    low, island = cap(x, max(Y + 3, ceiling + 0.8 * 6 + 1.5 - CC - 2.8), CC)
+    hook(out, edge, low, 5)
+    rect("m5", sign * 8.6, island - 1, sign * 6.3, island + 1)
+    stack(sign * 6.3, island, 1, 5)
+    place("rppd", sign * 6.3 - RZ[0] / 2, island + 0.28, w=um(RZ[0]), l=um(RZ[1]))
+    junction = island + RZ[1] + 0.56
+    _, high = cap(x, junction + 1.8, CC)
+    hook(first, edge, high, 5)
+    rect("m5", sign * 8.6, junction - 1, sign * 3.3, junction + 1)
+    stack(sign * 6.3, junction, 1, 5)
     stack(sign * 3.3, junction, 1, 5)
     place("rppd", sign * 3.3 - RX[0] / 2, junction + 0.28, w=um(RX[0]), l=um(RX[1]))
 centre = junction + RX[1] + 0.56
