@@ -7,16 +7,16 @@ import klayout.db as db
 OUT = "build/gds/khafil_core.gds"
 
 # device sizes as in the schematic: MOS (w, l, ng), resistors (w, l), caps side, all in um
-TAIL_REF = (8, 2, 2)      # xmbt
-TAIL = (144, 2, 36)       # xmt
+TAIL_REF = (8, 2, 1)      # xmbt
+TAIL = (144, 2, 18)       # xmt
 PAIR = (96, 2, 12)        # xm1, xm2
-LOAD = (54, 0.5, 18)      # xm3, xm4
+LOAD = (54, 0.5, 9)       # xm3, xm4
 DRIVER = (77, 0.5, 7)     # xm6, xm7
 SINK_REF = (2, 1, 1)      # xmbs
 SINK = (40, 1, 20)        # xm8, xm9
-CM_TAIL = (16, 2, 4)      # xmta1, xmta2, xmtb1, xmtb2
+CM_TAIL = (16, 2, 2)      # xmta1, xmta2, xmtb1, xmtb2
 CM_PAIR = (16, 2, 4)      # xma1, xma2, xmb1, xmb2
-CM_LOAD = (24.4, 0.5, 8)  # xmd, xmr
+CM_LOAD = (24.4, 0.5, 4)  # xmd, xmr
 CC = 40.77                # xcap, xcbp, xcan, xcbn
 RX = (2, 25.27)           # xrxp, xrxn, rppd
 RZ = (2, 13.66)           # xrzp, xrzn, rppd

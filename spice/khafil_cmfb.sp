@@ -21,10 +21,10 @@ xcsr vcm sr cap_cmim w=16u l=16u
 xcur sr vdd cap_cmim w=6.6u l=6.6u
 
 * tails: 4 x 20 uA, each 2 x the OTA's tail reference
-xmta1 ta1 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=4
-xmta2 ta2 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=4
-xmtb1 tb1 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=4
-xmtb2 tb2 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=4
+xmta1 ta1 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=2
+xmta2 ta2 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=2
+xmtb1 tb1 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=2
+xmtb2 tb2 ib_tail vss vss sg13_lv_nmos w=16u l=2u ng=2
 * 3 kOhm between the split tails of each pair lowers the pairs' gm and so the common-mode
 * crossover; the differential path never passes the CMFB
 xrda ta1 ta2 vss rppd w=2u l=22.95u
@@ -35,8 +35,8 @@ xma1 cmc sp ta1 vss sg13_lv_nmos w=16u l=2u ng=4
 xma2 nr sr ta2 vss sg13_lv_nmos w=16u l=2u ng=4
 xmb1 cmc sn tb1 vss sg13_lv_nmos w=16u l=2u ng=4
 xmb2 nr sr tb2 vss sg13_lv_nmos w=16u l=2u ng=4
-* diode loads: cmc carries 40 uA and mirrors into each OTA load, 8 against 18 fingers; L=0.5 um
-* for the pole at cmc. 3.05 um fingers against the loads' 3 um trim out the loads' higher vsd.
-xmd cmc cmc vdd vdd sg13_lv_pmos w=24.4u l=0.5u ng=8
-xmr nr nr vdd vdd sg13_lv_pmos w=24.4u l=0.5u ng=8
+* diode loads: cmc carries 40 uA and mirrors into each OTA load, 4 against 9 fingers; L=0.5 um
+* for the pole at cmc. 6.1 um fingers against the loads' 6 um trim out the loads' higher vsd.
+xmd cmc cmc vdd vdd sg13_lv_pmos w=24.4u l=0.5u ng=4
+xmr nr nr vdd vdd sg13_lv_pmos w=24.4u l=0.5u ng=4
 .ends khafil_cmfb

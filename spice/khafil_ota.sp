@@ -2,17 +2,17 @@
 .subckt khafil_ota inp inn outp outn cmc ib_tail ib_sink vdd vss
 
 * tail reference, shared with the CMFB tails so that its error cancels in their ratio
-xmbt ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=2u ng=2
+xmbt ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=2u ng=1
 * tail 180 uA, 18 x the reference
-xmt tail ib_tail vss vss sg13_lv_nmos w=144u l=2u ng=36
+xmt tail ib_tail vss vss sg13_lv_nmos w=144u l=2u ng=18
 
 * input pair: 90 uA each, gm near 1.5 mS; WL=192 um2 keeps sigma(dVt) below 0.5 mV
 xm1 x1p inp tail vss sg13_lv_nmos w=96u l=2u ng=12
 xm2 x1n inn tail vss sg13_lv_nmos w=96u l=2u ng=12
-* loads: gates from the CMFB, 18 x 3 um against the diode's 8 x 3.05 um; L=0.5 um keeps the pole
+* loads: gates from the CMFB, 9 x 6 um against the diode's 4 x 6.1 um; L=0.5 um keeps the pole
 * at cmc above the common-mode crossover
-xm3 x1p cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18
-xm4 x1n cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18
+xm3 x1p cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=9
+xm4 x1n cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=9
 
 * second stage: PMOS drivers, so x1 sits at vdd-Vsg and the pair keeps its drain headroom;
 * gm2 held by width at 200 uA

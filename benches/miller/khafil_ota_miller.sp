@@ -2,12 +2,12 @@
 .subckt khafil_ota_miller inp inn outp outn cmc ib_tail ib_sink vdd vss
 
 * devices and currents as in khafil_ota
-xmbt ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=2u ng=2
-xmt tail ib_tail vss vss sg13_lv_nmos w=144u l=2u ng=36
+xmbt ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=2u ng=1
+xmt tail ib_tail vss vss sg13_lv_nmos w=144u l=2u ng=18
 xm1 x1p inp tail vss sg13_lv_nmos w=96u l=2u ng=12
 xm2 x1n inn tail vss sg13_lv_nmos w=96u l=2u ng=12
-xm3 x1p cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18
-xm4 x1n cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18
+xm3 x1p cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=9
+xm4 x1n cmc vdd vdd sg13_lv_pmos w=54u l=0.5u ng=9
 xm6 outp x1p vdd vdd sg13_lv_pmos w=77u l=0.5u ng=7
 xm7 outn x1n vdd vdd sg13_lv_pmos w=77u l=0.5u ng=7
 xmbs ib_sink ib_sink vss vss sg13_lv_nmos w=2u l=1u ng=1
