@@ -10,13 +10,13 @@ OUT = "build/gds/khafil_core.gds"
 TAIL_REF = (8, 2, 1)      # xmbt
 TAIL = (144, 2, 18)       # xmt
 PAIR = (96, 2, 12)        # xm1, xm2
-LOAD = (54, 0.5, 9)       # xm3, xm4
+LOAD = (54, 0.6, 9)       # xm3, xm4
 DRIVER = (77, 0.5, 7)     # xm6, xm7
 SINK_REF = (2, 1, 1)      # xmbs
-SINK = (40, 1, 20)        # xm8, xm9
-CM_TAIL = (16, 2, 2)      # xmta1, xmta2, xmtb1, xmtb2
-CM_PAIR = (16, 2, 4)      # xma1, xma2, xmb1, xmb2
-CM_LOAD = (24.4, 0.5, 4)  # xmd, xmr
+SINK = (36, 1, 18)        # xm8, xm9
+CM_TAIL = (24, 2, 3)      # xmta1, xmta2, xmtb1, xmtb2
+CM_PAIR = (20, 2, 5)      # xma1, xma2, xmb1, xmb2
+CM_LOAD = (36.3, 0.6, 6)  # xmd, xmr
 CC = 40.77                # xcap, xcbp, xcan, xcbn
 RX = (2, 25.27)           # xrxp, xrxn, rppd
 RZ = (2, 13.66)           # xrzp, xrzn, rppd
@@ -25,7 +25,7 @@ RC = (0.5, 154)           # xrc, rhigh
 SENSE = (1, 139.6)        # xrsp, xrsn, xrsr, rhigh
 UPPER = (1, 504.5)        # xrup, xrun, xrur, rhigh
 SPLIT = (0.5, 36.75)      # xrx, rhigh
-CS = 16                   # xcsp, xcsn, xcsr
+CS = 18                   # xcsp, xcsn, xcsr
 CU = 6.6                  # xcup, xcun, xcur
 
 # series units of the dividers, bends of xrc
@@ -193,11 +193,11 @@ def cap(x, y, side, island=True):
 STACKED = 4.6
 
 # NMOS: tail mirror, input quad, CMFB pairs, sink mirror, with substrate ties between
-cm_units, first = CM_TAIL[2] // 2, TAIL[2] // 4
+more, fewer, first = (CM_TAIL[2] + 1) // 2, CM_TAIL[2] // 2, TAIL[2] // 4
 tie("ptap1", "vss")
 band("nmos", [
-    mirrored(1, spread(("xmta1", cm_units), ("xmta2", cm_units), ("xmt", first)), ["xmbt"] * TAIL_REF[2]),
-    mirrored(1, spread(("xmta2", cm_units), ("xmta1", cm_units), ("xmt", TAIL[2] // 2 - first)))],
+    mirrored(1, spread(("xmta1", more), ("xmta2", fewer), ("xmt", first)), ["xmbt"] * TAIL_REF[2]),
+    mirrored(1, spread(("xmta2", more), ("xmta1", fewer), ("xmt", TAIL[2] // 2 - first)))],
     ["vss", "tail", "ib_tail", "ta1", "ta2", "tb1", "tb2"], ["ib_tail"])
 tie("ptap1", "vss")
 quad = PAIR[2] // 4
@@ -206,10 +206,10 @@ band("nmos", [mirrored(quad, ["dummy", "xm1", "xm2"], swap=False),
               mirrored(quad, ["dummy", "xm2", "xm1"], swap=False)],
      ["tail", "x1p", "x1n", "vss"], ["inp", "inn", "vss"])
 tie("ptap1", "vss")
-pair = CM_PAIR[2] // 2
 drains = ["ta1", "ta2", "tb1", "tb2", "cmc", "nr", "vss"]
 first_row = Y + 0.8 * len(drains) + 0.5
-band("nmos", [mirrored(pair, ["cm_dummy", "xma1", "xma2"]), mirrored(pair, ["cm_dummy", "xmb1", "xmb2"])],
+band("nmos", [mirrored((CM_PAIR[2] + 1) // 2, ["cm_dummy", "xma1", "xma2"]),
+              mirrored(CM_PAIR[2] // 2, ["cm_dummy", "xmb1", "xmb2"])],
      drains, ["sp", "sr", "sn", "vss"])
 
 # degeneration beside the pairs, each across its own pair's split tails
@@ -222,15 +222,21 @@ for sign, inner, outer in ((-1, "ta1", "ta2"), (1, "tb1", "tb2")):
         track(net, x, level)
 tie("ptap1", "vss")
 
-# CMFB caps beside the input quad, the p and n ones mirrored: each compensation cap lands on the bottom
-# plate of the sense cap above it
-for column, top_net, sense in ((-46, "outp", "sp"), (46, "outn", "sn"), (-27, "vcm", "sr")):
+
+
+def divider_caps(column, bottom, top_net, sense):
+    # the compensation cap lands on the bottom plate of the sense cap above it
     inner = column - 7 * (1 if column > 0 else -1)
-    supply, _ = cap(column - CU / 2, beside + 3, CU, island=False)
-    low, high = cap(column - CS / 2, beside + 3 + CU + STACKED, CS)
+    supply, _ = cap(column - CU / 2, bottom, CU, island=False)
+    low, high = cap(column - CS / 2, bottom + CU + STACKED, CS)
     hook("vdd", column, supply, 5)
     hook(sense, inner, low, 5)
     hook(top_net, inner, high, 5)
+
+
+# CMFB caps of the outputs beside the input quad, mirrored
+for column, top_net, sense in ((-46, "outp", "sp"), (46, "outn", "sn")):
+    divider_caps(column, beside + 3, top_net, sense)
 
 sink = SINK[2] // 2
 band("nmos", [mirrored(1, spread(("xm8", (sink + 1) // 2), ("xm9", sink // 2))),
@@ -241,13 +247,14 @@ tie("ptap1", "vss")
 # PMOS in one well: first-stage loads, CMFB loads, drivers
 Y += 1.5
 well = Y
+divider_caps(-30, well + 3, "vcm", "sr")
 tie("ntap1", "vdd")
 load, odd = divmod(LOAD[2], 2)
 band("pmos", [mirrored(1, spread(("xm3", (load + 1) // 2), ("xm4", load // 2)), ["xm3"] * odd),
               mirrored(1, spread(("xm4", (load + 1) // 2), ("xm3", load // 2)), ["xm4"] * odd)],
      ["vdd", "x1p", "x1n"], ["cmc"])
 tie("ntap1", "vdd")
-band("pmos", [mirrored(2, spread(("xmd", CM_LOAD[2] // 4), ("xmr", CM_LOAD[2] // 4)), swap=False)],
+band("pmos", [mirrored(1, spread(("xmd", CM_LOAD[2] // 2), ("xmr", CM_LOAD[2] // 2)), swap=False)],
      ["vdd", "cmc", "nr"], ["cmc", "nr"])
 driver, odd = divmod(DRIVER[2], 2)
 band("pmos", [mirrored(1, spread(("xm6", (driver + 1) // 2), ("xm7", driver // 2)), ["xm6"] * odd)],
