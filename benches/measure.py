@@ -193,7 +193,7 @@ def damping(pole):
     return -pole.real / abs(pole) if abs(pole) > 0 else 0.0
 
 
-def closed_loop_poles(frequency, responses, up_to=300e6, allowed=1e-3):
+def closed_loop_poles(frequency, responses, up_to=500e6, allowed=1e-3):
     """The closed-loop poles in Hz up to up_to that the responses need, least damped first.
 
     A fit whose relative error exceeds allowed fails. Poles above up_to are left out: they stand for
@@ -230,7 +230,7 @@ def closed_loop_poles(frequency, responses, up_to=300e6, allowed=1e-3):
     return judged
 
 
-def closed_loop_damping(stem, up_to=300e6):
+def closed_loop_damping(stem, up_to=500e6):
     """The least damping ratio of the closed-loop poles, from the differential and the common-mode
     current injection runs of one probe point (files STEM_dm_i.txt and STEM_cm_i.txt).
 

@@ -17,9 +17,9 @@ SINK = (36, 1, 18)        # xm8, xm9
 CM_TAIL = (24, 2, 3)      # xmta1, xmta2, xmtb1, xmtb2
 CM_PAIR = (20, 2, 5)      # xma1, xma2, xmb1, xmb2
 CM_LOAD = (36.48, 0.55, 6) # xmd, xmr
-CC = 40.77                # xcap, xcbp, xcan, xcbn
-RX = (2, 25.27)           # xrxp, xrxn, rppd
-RZ = (2, 13.66)           # xrzp, xrzn, rppd
+CC = 43.6                 # xcap, xcbp, xcan, xcbn
+RX = (2, 16.8)            # xrxp, xrxn, rppd
+RZ = (2, 11.4)            # xrzp, xrzn, rppd
 DEGENERATION = (2, 22.95) # xrda, xrdb, rppd
 RC = (0.5, 154)           # xrc, rhigh
 SENSE = (1, 139.6)        # xrsp, xrsn, xrsr, rhigh
@@ -169,9 +169,14 @@ def tie(kind, net):
 for net, x in (("tail", 0), ("cmc", 0), ("ta1", -0.8), ("tb1", 0.8), ("inp", -1.6), ("inn", 1.6), ("nr", -2.4),
                ("ib_tail", 2.4), ("sr", -3.2), ("vcm", 3.2), ("ib_sink", -4.0), ("tb2", 4.0), ("ta2", -4.8)):
     SPINES[net].append(x)
-for k, (left, right) in enumerate((("sp", "sn"), ("outp", "outn"), ("x1p", "x1n"), ("vdd", "vdd"), ("vss", "vss"))):
+for k, (left, right) in enumerate((("sp", "sn"), ("outp", "outn"), ("vdd", "vdd"), ("vss", "vss"))):
     SPINES[left].append(-HALF - 1 - 0.8 * k)
     SPINES[right].append(HALF + 1 + 0.8 * k)
+
+# The first-stage outputs carry the second pole, so their spines run just outside the rows, clear of
+# the other spines: at the outer edge beside outp and vdd they carried 35 fF more.
+SPINES["x1p"].append(-25)
+SPINES["x1n"].append(25)
 
 
 def cap(x, y, side, island=True):

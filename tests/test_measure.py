@@ -149,11 +149,18 @@ def test_closed_loop_poles_share_one_denominator():
     found(poles, [-2e7] + list(np.roots([1, 0.8 * 3e6, 9e12])))
 
 
-def test_closed_loop_poles_above_300_mhz_are_left_out():
+def test_closed_loop_poles_above_500_mhz_are_left_out():
     s = 1j * SWEEP
-    response = 1e7 * (s + 1e5) / (pair(s, 2e6, 0.5) * pair(s, 600e6, 0.05))
+    response = 1e7 * (s + 1e5) / (pair(s, 2e6, 0.5) * pair(s, 700e6, 0.05))
     assert measure.damping(measure.closed_loop_poles(SWEEP, [response])[0]) == pytest.approx(0.5, abs=1e-6)
     assert measure.damping(measure.closed_loop_poles(SWEEP, [response], up_to=1e9)[0]) == pytest.approx(0.05, abs=1e-6)
+
+
+def test_closed_loop_poles_judge_a_pair_near_350_mhz():
+    # the second stage closed on itself through Rz rings near 300 to 350 MHz
+    s = 1j * SWEEP
+    response = 1e7 * (s + 1e5) / (pair(s, 2e6, 0.5) * pair(s, 350e6, 0.3))
+    assert measure.damping(measure.closed_loop_poles(SWEEP, [response])[0]) == pytest.approx(0.3, abs=1e-6)
 
 
 @pytest.mark.parametrize("share, least", [(1e-7, 0.5), (1e-3, -1.0)])

@@ -14,13 +14,13 @@ xmbs ib_sink ib_sink vss vss sg13_lv_nmos w=2u l=1u ng=1
 xm8 outp ib_sink vss vss sg13_lv_nmos w=36u l=1u ng=18
 xm9 outn ib_sink vss vss sg13_lv_nmos w=36u l=1u ng=18
 
-* Miller Cc 1.25 pF with a 1.7 kOhm nulling resistor, for Khafil's least differential margin at
-* tt (56.3 deg). That margin peaks near 1.9 kOhm, but at ff_cold the peak lies near 1.7 kOhm and
-* OTA1's margin at code 15 falls fast past it, so Rz sits at the lower of the two.
+* Miller Cc 1.15 pF with a 1.7 kOhm nulling resistor, for Khafil's least differential margin at
+* tt on the extracted core (53.4 deg). That margin peaks near 1.9 kOhm, but at ff_cold the peak
+* lies near 1.7 kOhm and OTA1's margin at code 15 falls fast past it, so Rz sits at the lower one.
 xrzp x1p zp vss rppd w=2u l=12.88u
 xrzn x1n zn vss rppd w=2u l=12.88u
-xccp zp outp cap_cmim w=28.81u l=28.81u
-xccn zn outn cap_cmim w=28.81u l=28.81u
+xccp zp outp cap_cmim w=27.7u l=27.7u
+xccn zn outn cap_cmim w=27.7u l=27.7u
 
 * estimated wire loads, as khafil_ota carried before it was drawn
 cw_x1p x1p vss 15f
