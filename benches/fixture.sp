@@ -7,10 +7,13 @@
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
-* supply and bench current, ramped from zero where a deck sets supply_start=0
+* supply and bench current. Where a deck sets supply_start=0, the supply ramps from zero and
+* the bench current follows bias_delay after the supply has reached its value.
 .param supply_start=1 ramp=1u
+.param bench_current=10u bias_delay=0 bias_ramp=1u
 vsup vdd 0 pwl(0 {vdd*supply_start} {ramp} {vdd})
-ibias vdd ibias pwl(0 {10u*supply_start} {ramp} 10u)
+ibias vdd ibias pwl(0 {bench_current*supply_start} {ramp+bias_delay} {bench_current*supply_start}
++ {ramp+bias_delay+bias_ramp} {bench_current})
 
 * vcm from the ADC's reference buffer
 vvcm vcm_source 0 0.54

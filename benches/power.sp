@@ -6,7 +6,8 @@ vinn in_source_n 0 0.54
 
 xdut inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 vdd 0 khafil_lpf
 
-* the supply rises from zero in 1 us, so the run also shows the filter's start-up
+* the supply rises from zero in 1 us and the bench current follows in the next 1 us, so the run
+* also shows the filter's start-up
 .param supply_start=0
 
 .control
