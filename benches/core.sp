@@ -1,12 +1,19 @@
 * khafil core: OTA gain at 2 MHz of the core alone, closed as the lossless integrator, by injection
+.include spice/khafil_bias.sp
 
 * the first integrator's virtual ground, which its lift holds above the common mode
 .param parallel = {1 / (2 / 122.2 + 1 / 82.9)}
 .param next_level = {0.54 + (vdd - 0.54) * parallel / (parallel + 255.1)}
 
 vsup vdd 0 {vdd}
-itail vdd ib_tail 10u
-isink vdd ib_sink 10u
+
+* the filter's own bias from the 10 uA bench current; the second core's references load the
+* other two outputs, which reach the first two only through their shared gates
+ibias vdd ibias 10u
+xbias ibias ib_tail ib_sink ib_tail2 ib_sink2 vdd 0 khafil_bias
+xtail2 ib_tail2 ib_tail2 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xsink2 ib_sink2 ib_sink2 0 0 sg13_lv_nmos w=2u l=1u ng=1
+
 vvcm vcm_source 0 0.54
 rvcm vcm_source vcm 1k
 
