@@ -2,10 +2,6 @@
 .include benches/fixture.sp
 .include benches/loop_probe.sp
 
-* With the probes in place the operating point at code 0 does not converge when the transistors are
-* slow and cold and the passives fast; 1 TOhm from every node to ground lets it, and loads nothing.
-.option rshunt=1e12
-
 vinp in_source_p 0 0.54
 vinn in_source_n 0 0.54
 
