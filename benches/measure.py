@@ -236,8 +236,9 @@ def closed_loop_damping(stem, up_to=500e6):
 
     Each run's responses share the closed loop's poles: the voltage at the injection node, the
     current through the probe and, for the differential loop, the voltage at the OTA's inputs. The
-    300 MHz of up_to is more than five times the highest unity crossing of the filter's loops, 53 MHz
-    (differential, ff_cold, code 15, loop bench).
+    500 MHz of up_to lies 4.5 times above the highest unity crossing of the filter's loops, 112 MHz
+    (differential, ff_cold, code 15, loop bench), and takes in the pole pair near 300 MHz where Rz
+    closes the OTA's second stage on itself.
     """
     frequency, dm = read_wrdata(f"{stem}_dm_i.txt", 8)
     differential = [dm[2] - dm[3], dm[4] - dm[5], dm[6] - dm[7]]
