@@ -24,10 +24,9 @@ check: test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Datasheet plots in doc/, from the extracted core. On two cores this took 24 minutes and 41
-# CPU-minutes at commit a894e86, most of them in the THD sweep. The model runs add about 8 CPU-minutes
-# and the miller runs at tt and ss_hot 32 CPU-seconds (commit 654dbda).
-# Each run folder keeps the command that filled it, for the plots' metadata.
+# Datasheet plots in doc/, from the extracted core. On revision 1 this took 41 CPU-minutes at
+# commit a894e86, most of them in the THD sweep, and the model runs about 8 more; the runs of
+# revision 2 were not timed. Each run folder keeps the command that filled it, for the plots' metadata.
 plots: all gds
 	@mkdir -p build/plots
 	git describe --always --dirty > build/plots/commit

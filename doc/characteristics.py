@@ -16,10 +16,16 @@ ROWS = [
     ("output_common_mode", "output common mode less vcm", "vcm through 1 kOhm", 2),
     ("output_common_mode_mismatch", "output common mode less vcm, mismatch", "tt, 30 samples", 2),
     ("startup", "output common mode less vcm after start-up", "6 us after a 1 us ramp", 2),
+    ("startup_common_mode", "output common mode less vcm after start-up", "vdd over 100 us, ibias 20 us later, codes 0 and 15", 2),
     ("power", "supply power, bias current included", "tt, 1.2 V, 27 C", 3),
+    ("power_high_bench_current", "supply power, bias current included", "tt, 11 uA at ibias", 3),
+    ("bias_tail1", "current into core 1's tail diode", "10 uA at ibias", 3),
+    ("bias_sink2", "current into core 2's sink diode", "10 uA at ibias", 3),
     ("ota_gain_2mhz", "OTA gain at 2 MHz, by injection", "codes 0 and 15, each OTA", 1),
     ("pm_differential", "differential loop phase margin", "codes 0 and 15, each OTA", 1),
     ("pm_common_mode", "CMFB loop phase margin", "codes 0 and 15, each OTA", 1),
+    ("stability_differential", "least damping of the closed-loop poles up to 500 MHz, differential", "codes 0 and 15, each OTA", 3),
+    ("stability_common_mode", "least damping of the closed-loop poles up to 500 MHz, common mode", "codes 0 and 15, each OTA", 3),
     ("model_f3db", "model against transistors, f-3dB", "codes 0, 7 and 15", 3),
 ]
 SCALES = {"Hz": (1e-6, "MHz")}

@@ -1,21 +1,14 @@
-import importlib.util
 import math
 import re
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
+from benches import probe, run
+from benches.miller import run as miller
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import probe  # noqa: E402
-import run  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("miller_run", ROOT / "benches" / "miller" / "run.py")
-miller = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(miller)
 
 FLAT = (ROOT / "tests" / "cases" / "flat_core.sp").read_text()
 LEAVES = run.spice("khafil_bias") + run.spice("khafil_trim")

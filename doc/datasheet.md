@@ -1,8 +1,8 @@
 # Khafil datasheet
 
-Khafil is a fully differential second-order low-pass filter for the IHP SG13G2 1.2 V core. It sets a 2 MHz Butterworth corner with unity gain in front of a monitor ADC, and it passes a 0.8 Vppd differential signal at 0.54 V common mode with THD below -78 dB at 400 kHz over process, supply and temperature. A 4-bit code on four static pins trims the corner, so that the best code puts it within 2.5% of 2 MHz at every corner.
+Khafil is a fully differential second-order low-pass filter for the IHP SG13G2 1.2 V core. It sets a 2 MHz Butterworth corner with unity gain in front of a monitor ADC, and it passes a 0.8 Vppd differential signal at 0.54 V common mode with THD below -80 dB at 400 kHz over process, supply and temperature. A 4-bit code on four static pins trims the corner, so that the best code puts it within 2.3% of 2 MHz at every corner.
 
-The filter is an active-RC Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier whose split Miller capacitor, with a resistor Rx from the junction of its halves to a shared centre, makes its gain fall at -40 dB/decade through the pass band. At 2 MHz that leaves 1.5 to 5.0 dB more gain than a Miller-compensated OTA with the same devices, currents and margin gives (miller bench, run at commit 12957f0), less than the 10 dB we aimed at. Each OTA has its own continuous-time CMFB, and a mirror tree hands both cores their bias from one 10 uA bench current. Resistors are the kit's rppd, the CMFB sense resistors rhigh and every capacitor cap_cmim.
+The filter is an active-RC Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier with a split Miller capacitor: a resistor Rx runs from the junction of its halves to a shared centre, and a nulling resistor Rz sits in series with each output-side half. In the closed filter the OTA's gain is flat near 54.5 dB up to 1 MHz, since it drives the filter's resistors, and falls at about -37 dB/decade from 2 to 5 MHz, -29 dB/decade across 1 to 10 MHz (doc/ota_gain.png). At 2 MHz it gives 45.2 to 53.8 dB over the corners, 10.1 to 12.4 dB more than a Miller-compensated OTA with the same devices, currents and margin (miller bench). Each OTA has its own continuous-time CMFB, and a cascoded mirror tree hands each core 10 uA from the 10 uA at ibias. Resistors are the kit's rppd, the CMFB sense resistors rhigh and every capacitor cap_cmim.
 
 Every figure below comes from ngspice on the kit's models with the core (one OTA and its CMFB) simulated from its extracted layout, and the bias, the trim arrays and the resistor network from their schematics with estimated wire loads.
 
@@ -10,11 +10,12 @@ Every figure below comes from ngspice on the kit's models with the core (one OTA
 
 - 2 MHz second-order Butterworth low-pass, unity passband gain
 - f-3dB within 1.9 to 2.1 MHz at every corner with the best of 16 trim codes
-- THD of -78.3 dB or better at 0.8 Vppd and 400 kHz, -87.6 dB at typical
-- 115.6 uVrms of output noise from 1 kHz to 4 MHz at typical, for 67.8 dB of dynamic range (model)
-- 2.25 mW from 1.2 V, bias included
+- THD of -80.6 dB or better at 0.8 Vppd and 400 kHz, -89.0 dB at typical
+- 118.3 uVrms of output noise from 1 kHz to 4 MHz at typical, for 67.5 dB of dynamic range (model)
+- 1.72 mW from 1.2 V, bias included
+- OTA gain of at least 45.2 dB at 2 MHz at every corner, the 44 dB that a corner calibration of R·C alone needs
 - 1.08 to 1.32 V supply, -40 to 105 C
-- core drawn in 35,913 um², DRC and LVS clean under the kit's decks
+- core drawn in 36,840 um², DRC and LVS clean under the kit's decks
 
 ## Block diagram
 
@@ -39,15 +40,15 @@ R3 takes the opposite output, which closes the outer loop with negative feedback
 
 | pin | direction | description |
 |---|---|---|
-| inp, inn | input | differential input, 0.8 Vppd full scale at 0.54 V common mode. Each pin sources 5.1 uA DC into the driving stage. |
+| inp, inn | input | differential input, 0.8 Vppd full scale at 0.54 V common mode. Each pin sources 5.08 uA DC into the driving stage. |
 | outp, outn | output | differential output at 0.54 V common mode |
-| vcm | input | 0.54 V common-mode reference. The IP pushes 1.38 uA DC into it, which its buffer must sink. |
+| vcm | input | 0.54 V common-mode reference. The IP pushes 1.47 uA DC into it, which its buffer must sink. |
 | ibias | input | 10 uA ±10% sunk into the IP |
 | trim3..trim0 | input | static trim code, 1.2 V CMOS levels, 0111 nominal |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 
-Each input pin sources the share of the lift current (from vdd through Rlift1) that leaves the first virtual ground through Rin. The vcm current comes from the CMFB's replica dividers, which run from vdd. Both are the operating point at tt of the ac bench (vcm_current_ua, inp_current_ua and inn_current_ua), on the extracted core in `make sim` at commit 8ed4ab8.
+Each input pin sources the share of the lift current (from vdd through Rlift1) that leaves the first virtual ground through Rin. The vcm current comes from the CMFB's replica dividers, which run from vdd. Both are the operating point at tt of the ac bench (vcm_current_ua, inp_current_ua and inn_current_ua), on the extracted core in `make sim` on a fresh clone at commit 0642ae0.
 
 ## Operating conditions
 
@@ -58,33 +59,39 @@ Each input pin sources the share of the lift current (from vdd through Rlift1) t
 | input common mode | | 0.54 | | V |
 | source impedance per side | | 200 | | Ohm |
 | vcm source impedance | | | 1 | kOhm |
-| bias current into ibias | | 10 | | uA |
+| bias current into ibias | 9 | 10 | 11 | uA |
 | load per side (ADC input) | | 100 Ohm and 2 pF | | |
 
 The trim code must be static. The corners of the figures are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with rppd, rhigh and cap_cmim at their slow (wcs) corners with the slow transistors and at their fast (bcs) corners with the fast ones.
 
 ## Electrical characteristics
 
-The figures come from one run of `signoff run signoff/khafil.toml` at commit 12957f0 (SIGNOFF PASS), with the core extracted. Min and max are taken over the four corners, or over the samples or runs that the conditions name, and typ is the value at tt. The table is written from that run's spec/values.csv by doc/characteristics.py.
+The figures come from one run of `signoff run signoff/khafil.toml` at commit 0642ae0, with the core extracted. The run ended in SIGNOFF OPEN, whose open rows are those of the corner calibration, which is not built yet (Open items). Min and max are taken over the four corners, or over the samples or runs that the conditions name, and typ is the value at tt. The table is written from that run's spec/values.csv by doc/characteristics.py.
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| f-3dB, code 7 | tt | 1.9956 | 1.9956 | 1.9956 | MHz |
-| f-3dB, best trim code | every corner | 1.9646 | 1.9958 | 2.0450 | MHz |
-| passband gain at 1 kHz | code 7 | -0.150 | -0.145 | -0.135 | dB |
-| THD, 0.8 Vppd at 400 kHz | code 7 | -93.1 | -87.6 | -78.3 | dB |
-| THD, 30 mismatch samples | tt, code 7 | -87.9 | -87.6 | -87.3 | dB |
-| output swing of the THD bench | 0.84 Vppd in | 0.822 | 0.824 | 0.824 | Vppd |
-| output noise, 1 kHz to 4 MHz | tt, code 7 | 115.6 | 115.6 | 115.6 | uVrms |
-| output offset, mean and 3 sigma | tt, 30 samples | -5.37 |  | 5.82 | mV |
-| output common mode less vcm | vcm through 1 kOhm | -0.87 | 0.72 | 2.94 | mV |
-| output common mode less vcm, mismatch | tt, 30 samples | -4.05 | 0.97 | 4.50 | mV |
-| output common mode less vcm after start-up | 6 us after a 1 us ramp | -0.46 | 1.24 | 3.60 | mV |
-| supply power, bias current included | tt, 1.2 V, 27 C | 2.247 | 2.247 | 2.247 | mW |
-| OTA gain at 2 MHz, by injection | codes 0 and 15, each OTA | 35.4 | 40.5 | 45.7 | dB |
-| differential loop phase margin | codes 0 and 15, each OTA | 51.6 | 62.3 | 68.3 | deg |
-| CMFB loop phase margin | codes 0 and 15, each OTA | 54.2 | 60.8 | 64.9 | deg |
-| model against transistors, f-3dB | codes 0, 7 and 15 | -0.005 | -0.005 | 0.037 | % |
+| f-3dB, code 7 | tt | 2.0021 | 2.0021 | 2.0021 | MHz |
+| f-3dB, best trim code | every corner | 1.9542 | 2.0026 | 2.0386 | MHz |
+| passband gain at 1 kHz | code 7 | -0.163 | -0.157 | -0.145 | dB |
+| THD, 0.8 Vppd at 400 kHz | code 7 | -93.1 | -89.0 | -80.6 | dB |
+| THD, 30 mismatch samples | tt, code 7 | -89.0 | -89.0 | -88.9 | dB |
+| output swing of the THD bench | 0.84 Vppd in | 0.819 | 0.822 | 0.823 | Vppd |
+| output noise, 1 kHz to 4 MHz | tt, code 7 | 118.3 | 118.3 | 118.3 | uVrms |
+| output offset, mean and 3 sigma | tt, 30 samples | -8.17 |  | 9.95 | mV |
+| output common mode less vcm | vcm through 1 kOhm | -3.02 | 0.05 | 4.12 | mV |
+| output common mode less vcm, mismatch | tt, 30 samples | -7.04 | 0.26 | 4.83 | mV |
+| output common mode less vcm after start-up | 6 us after a 1 us ramp | -2.78 | 0.39 | 4.54 | mV |
+| output common mode less vcm after start-up | vdd over 100 us, ibias 20 us later, codes 0 and 15 | -3.02 | 0.05 | 4.12 | mV |
+| supply power, bias current included | tt, 1.2 V, 27 C | 1.718 | 1.718 | 1.718 | mW |
+| supply power, bias current included | tt, 11 uA at ibias | 1.878 | 1.878 | 1.878 | mW |
+| current into core 1's tail diode | 10 uA at ibias | 9.955 | 10.006 | 10.032 | uA |
+| current into core 2's sink diode | 10 uA at ibias | 9.953 | 10.005 | 10.032 | uA |
+| OTA gain at 2 MHz, by injection | codes 0 and 15, each OTA | 45.2 | 49.8 | 53.8 | dB |
+| differential loop phase margin | codes 0 and 15, each OTA | 50.3 | 67.8 | 82.5 | deg |
+| CMFB loop phase margin | codes 0 and 15, each OTA | 52.7 | 62.8 | 73.3 | deg |
+| least damping of the closed-loop poles up to 500 MHz, differential | codes 0 and 15, each OTA | 0.537 | 0.617 | 0.748 |  |
+| least damping of the closed-loop poles up to 500 MHz, common mode | codes 0 and 15, each OTA | 0.674 | 0.852 | 0.958 |  |
+| model against transistors, f-3dB | codes 0, 7 and 15 | 0.145 | 0.242 | 0.364 | % |
 
 The offset row gives the mean less and plus three sigma of 30 mismatch samples, with the trim untouched, since the trim does not act on offset. The output common mode over mismatch gives the extremes of the 30 samples. The OTA gain and the loop margins are taken by current and voltage injection inside the closed filter at codes 0 and 15, never by cutting a loop.
 
@@ -94,28 +101,30 @@ The Python package khafil_model is a model of the filter: the Tow-Thomas equatio
 
 | corner | f-3dB error, codes 0, 7 and 15 (%) | noise (uVrms) | HD3, model (dB) | THD, transistors (dB) | dynamic range (dB) | SNDR at full scale (dB) |
 |---|---|---|---|---|---|---|
-| tt | -0.002, -0.005, -0.001 | 115.8 | -88.5 | -87.6 | 67.8 | 67.8 |
-| ss_cold | -0.004, -0.005, +0.037 | 95.5 | -85.8 | -84.2 | 69.4 | 69.4 |
-| ss_hot | +0.022, +0.004, 0.000 | 134.0 | -79.4 | -78.3 | 66.5 | 66.3 |
-| ff_cold | +0.004, +0.011, +0.017 | 99.7 | -94.1 | -93.1 | 69.1 | 69.1 |
+| tt | +0.242, +0.100, +0.060 | 118.8 | -89.6 | -89.0 | 67.5 | 67.6 |
+| ss_cold | +0.145, +0.074, +0.090 | 98.2 | -87.3 | -86.1 | 69.2 | 69.2 |
+| ss_hot | +0.172, +0.054, +0.025 | 137.7 | -81.7 | -80.6 | 66.3 | 66.2 |
+| ff_cold | +0.365, +0.161, +0.086 | 102.1 | -93.6 | -93.1 | 68.8 | 68.9 |
 
-The model's figures come from the model bench of the same run, and the transistors' THD from its thd bench. The row model_f3db allows ±3%. The transistors' noise at tt is 115.6 uVrms.
+The model's figures come from the model bench of the same run, and the transistors' THD from its thd bench. The row model_f3db allows ±3%. Every error is positive, and at each corner the largest is at code 0; the cause of that lean has not been traced. The transistors' noise at tt is 118.3 uVrms.
 
 The dynamic range is a 0.8 Vppd sine against the output noise from 1 kHz to 4 MHz. The SNDR comes from a coherent record of 2^16 points at 16.384 MHz with the model's noise drawn from a fixed seed. The model gives HD3 alone, and the transistors give THD over nine harmonics.
 
 ## Trim
 
-The best code at each corner is the one whose f-3dB lies nearest 2 MHz. The integrating capacitance runs from 0.75 to 1.29 of its code-7 value in binary steps of 0.18 pF (3.75, 5.02 and 6.46 pF at codes 0, 7 and 15, from the trim runs of the model bench at tt in the run at commit 12957f0), so each step moves f-3dB by 3.0% near code 15 to 5.5% near code 0, and the best code can leave up to half a step of error. In the run above the trim bench chose code 7 at tt, 2 at ss_cold, 3 at ss_hot and 13 at ff_cold, and the worst of them is 2.045 MHz (+2.25%) at ss_cold.
+The best code at each corner is the one whose f-3dB lies nearest 2 MHz. The integrating capacitance runs from 0.74 to 1.30 of its code-7 value in binary steps of about 0.18 pF (3.56, 4.82 and 6.27 pF at codes 0, 7 and 15, from the trim runs of the model bench at tt at commit 0642ae0), so each step moves f-3dB by 3.1% near code 15 to 5.7 to 6.0% near code 0, and the best code can leave up to half a step of error. In the run above the trim bench chose code 7 at tt (2.0026 MHz), 3 at ss_cold (1.9542 MHz, -2.29%), 2 at ss_hot (2.0386 MHz, +1.93%) and 13 at ff_cold (2.0243 MHz, +1.21%). At ss_cold the codes on either side of 2 MHz give 2.0570 and 1.9542 MHz.
 
 ## Typical curves
 
-All curves come from `make plots`, each PNG naming its run in its metadata. The transistor curves were drawn from runs at commit a894e86 and the model's from runs at commit 40ef6a6, whose circuits are the same as those of the table above.
+All curves come from `make plots` at commit 0642ae0, the circuits of the table above, each PNG naming its run in its metadata.
 
 ![Magnitude at every corner with its best code](corners.png)
 
 ![f-3dB against trim code at every corner](trim.png)
 
 ![Loop gain and phase of both loops by injection](loops.png)
+
+![OTA gain by injection against the Miller reference, tt and ss_hot](ota_gain.png)
 
 ![THD against output swing at tt and ss_hot](thd.png)
 
@@ -131,13 +140,13 @@ All curves come from `make plots`, each PNG naming its run in its metadata. The 
 
 ## Layout
 
-khafil_core, one OTA with its CMFB, split Cc, Rx and sense dividers, is drawn by layout/khafil_core.py and takes 35,913 um² (`signoff run signoff/khafil_core.toml` at commit 12957f0, SIGNOFF PASS). The input pair is a common-centroid quad with dummies and the mirrors are interdigitated. The filter holds two cores. The trim arrays, the bias and the resistor network are not drawn yet, and their figures use estimated wire loads.
+khafil_core, one OTA with its CMFB, split Cc, Rx, Rz and sense dividers, is drawn by layout/khafil_core.py and takes 36,840 um² (`signoff run signoff/khafil_core.toml` at commit 0642ae0, SIGNOFF PASS). The input pair is a common-centroid quad with dummies, the three sense dividers are interleaved common-centroid, the mirrors are interdigitated and the second-stage drivers are interleaved in two rows. The filter holds two cores. The trim arrays, the bias and the resistor network are not drawn yet, and their figures use estimated wire loads.
 
 ## Integration
 
 - vcm must come from a source of 1 kOhm or less that can sink the current given under Pins.
 - The stage that drives inp and inn must sink the current that each pin sources (Pins).
-- ibias takes 10 uA from a current source. The bias has no start-up circuit, since it is not self-biased, and the filter settles within 10 mV of its output common mode 6 us after a 1 us supply ramp from zero.
+- ibias takes 10 uA ±10% from a current source. Each core receives 9.95 to 10.06 uA of it at every corner (bias bench), and the power at tt is 1.878 mW with 11 uA at ibias. The bias has no start-up circuit, since it is not self-biased. With vdd ramped over 100 us and ibias arriving 20 us later, the filter ends within 4.2 mV of vcm in common mode at codes 0 and 15 at every corner, with its differential output at its operating point (startup bench); after a 1 us supply ramp it is within 4.6 mV of vcm 6 us later.
 - The outputs are meant to drive an ADC input of about 100 Ohm and 2 pF per side, the load of every figure here. Other loads have not been simulated.
 - Noise figures come from ngspice's .noise. THD and swing come from transients of the transistors.
 
@@ -147,6 +156,9 @@ These are listed in signoff/pending with their reasons.
 
 | item | state |
 |---|---|
-| compensation advantage over Miller compensation | own stretch aim of 10 dB, unmet after three recorded attempts: 1.5 dB at ss_hot, 3.2 dB at tt (miller bench) |
+| corner calibration: khafil_cal, khafil_cal_ctrl, the top khafil_lpf_cal, the cal, logic and flow benches and their locked rows, and the planted logic fault | not built; comes after revision 2 of the core, whose OTA gain of at least 44 dB at 2 MHz it needs |
+| fourth-order cascade | not built |
+| power aimed at 1.6 mW | own stretch aim, unmet after three recorded attempts: 1.718 mW at tt |
+| differential margin of 50 deg at the fast process and 105 C | own stretch aim, unmet after three recorded attempts: 48.8 deg at 1.32 V, 49.3 deg at 1.08 V (the specification's 45 deg is met) |
 | own script for LU.b and wide-metal spacing | not written, since the kit's DRC deck that signoff runs checks both rules |
 | phase margin of a positive-feedback loop | listed test miss, so stability is judged by the closed-loop poles |
