@@ -8,7 +8,12 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all sim check test signoff plots gds layout-plot plan-case crossings clean
 
-all:
+all: build/rtl/khafil_cal_ctrl
+
+# the calibration logic compiled for d_cosim in the cal bench
+build/rtl/khafil_cal_ctrl: rtl/khafil_cal_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 # f-3dB and THD at typical, on the drawn core, with no mismatch samples
 sim: gds

@@ -454,6 +454,56 @@ def noise_figure(folder):
     return [f"vn_resistors_uvrms = {noise_of(values, RESISTORS) * 1e6:.3f}"]
 
 
+def tone_phasors(time, signal, frequencies, start):
+    """The complex amplitude of each tone in a uniformly sampled signal from start on. The samples
+    from start, or all but the last of them, must span a whole number of periods of every tone."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    step = np.diff(time)
+    if len(time) < 16 or np.ptp(step) > 1e-6 * step.mean():
+        raise MeasureError("the signal is not uniformly sampled")
+    first = int(np.searchsorted(time, start - step.mean() / 2))
+    for count in (len(time) - first, len(time) - first - 1):
+        periods = count * step.mean() * np.asarray(frequencies, dtype=float)
+        if count >= 16 and np.all(np.abs(periods - np.round(periods)) < 1e-3) and np.all(np.round(periods) >= 1):
+            break
+    else:
+        raise MeasureError("the window after start holds no whole number of periods of every tone")
+    window, moments = signal[first:first + count], time[first:first + count]
+    return [2 * np.mean(window * np.exp(-2j * np.pi * frequency * moments)) for frequency in frequencies]
+
+
+def lowpass_from_gains(frequencies, gains):
+    """Passband gain, f0, Q and f-3dB of a second-order low-pass from its gain magnitudes at three
+    frequencies. 1/|H|^2 = a + b f^2 + c f^4, with a = 1/H0^2 and c = 1/(H0^2 f0^4)."""
+    frequencies, gains = np.asarray(frequencies, dtype=float), np.asarray(gains, dtype=float)
+    if len(frequencies) != 3 or len(gains) != 3 or np.any(gains <= 0) or len(set(frequencies)) != 3:
+        raise MeasureError("a second-order fit needs three distinct frequencies with positive gains")
+    squares = frequencies ** 2
+    a, b, c = np.linalg.solve(np.column_stack([np.ones(3), squares, squares ** 2]), 1 / gains ** 2)
+    if a <= 0 or c <= 0:
+        raise MeasureError("the gains do not fit a second-order low-pass")
+    f0 = (a / c) ** 0.25
+    inverse_q2 = b / a * f0 ** 2 + 2
+    if inverse_q2 <= 0:
+        raise MeasureError("the gains give no real Q")
+    corner = (-b + math.sqrt(b * b + 4 * a * c)) / (2 * c)
+    return 1 / math.sqrt(a), f0, 1 / math.sqrt(inverse_q2), math.sqrt(corner)
+
+
+CAL_TONES = (250e3, 1.5e6, 2.5e6)
+
+
+def cal_figures(folder, start=8e-6):
+    """f-3dB, f0 and Q of the calibrated filter from the three tones of the cal bench."""
+    time, (source, output) = read_wrdata(Path(folder) / "cal_tones.txt", 2)
+    inputs = tone_phasors(time, source, CAL_TONES, start)
+    outputs = tone_phasors(time, output, CAL_TONES, start)
+    gains = [abs(out / into) for out, into in zip(outputs, inputs)]
+    level, f0, q, corner = lowpass_from_gains(CAL_TONES, gains)
+    return [f"f3db_hz = {corner:.6g}", f"f0_hz = {f0:.6g}", f"q = {q:.4f}",
+            f"passband_db = {20 * math.log10(level):.3f}"]
+
+
 # the kit's rppd and rhigh inside the filter
 RESISTORS = r"^n\.xdut\..*\.nr1_"
 
@@ -461,7 +511,7 @@ RESISTORS = r"^n\.xdut\..*\.nr1_"
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     jobs = {"loop": loop_figures, "core": core_figure, "thd": thd_figure, "noise": noise_figure,
-            "thd_sweep": thd_sweep_figures}
+            "thd_sweep": thd_sweep_figures, "cal": cal_figures}
     if len(argv) != 1 or argv[0] not in jobs:
         raise SystemExit(f"usage: measure.py {'|'.join(jobs)}")
     try:

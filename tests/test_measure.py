@@ -572,3 +572,58 @@ def test_slope_figures_refuse_a_missing_or_garbled_run(tmp_path, case):
         path.write_text("\n".join(path.read_text().splitlines()[:100]) + "\n")
     with pytest.raises(MeasureError):
         measure.slope_figures(tmp_path)
+
+
+# the cal bench's tones
+
+def lowpass_gain(frequency, level, f0, q):
+    x = frequency / f0
+    return level / math.sqrt((1 - x * x) ** 2 + (x / q) ** 2)
+
+
+@pytest.mark.parametrize("q, corner", [(1 / math.sqrt(2), 2e6), (1.0, 2e6 * math.sqrt((1 + math.sqrt(5)) / 2))])
+def test_lowpass_from_three_gains(q, corner):
+    tones = measure.CAL_TONES
+    gains = [lowpass_gain(f, 0.98, 2e6, q) for f in tones]
+    level, f0, fitted_q, f3db = measure.lowpass_from_gains(tones, gains)
+    assert level == pytest.approx(0.98, rel=1e-9)
+    assert f0 == pytest.approx(2e6, rel=1e-9)
+    assert fitted_q == pytest.approx(q, rel=1e-9)
+    assert f3db == pytest.approx(corner, rel=1e-9)
+
+
+def test_lowpass_fit_refuses_garbled_gains():
+    with pytest.raises(measure.MeasureError):
+        measure.lowpass_from_gains((1e6, 2e6), (1.0, 0.7))
+    with pytest.raises(measure.MeasureError):
+        measure.lowpass_from_gains((1e6, 2e6, 3e6), (1.0, -0.7, 0.3))
+    with pytest.raises(measure.MeasureError):
+        # rising gains: no low-pass
+        measure.lowpass_from_gains((1e6, 2e6, 3e6), (0.3, 0.7, 1.0))
+
+
+def test_tone_phasors_of_a_known_sum():
+    time = np.arange(0, 12e-6, 1e-9)
+    signal = 0.3 * np.sin(2 * np.pi * 250e3 * time) + 0.1 * np.cos(2 * np.pi * 1.5e6 * time) - 0.05 * np.sin(2 * np.pi * 2.5e6 * time)
+    slow, middle, fast = measure.tone_phasors(time, signal, measure.CAL_TONES, 8e-6)
+    assert abs(slow) == pytest.approx(0.3, rel=1e-6) and np.angle(slow) == pytest.approx(-np.pi / 2, abs=1e-6)
+    assert abs(middle) == pytest.approx(0.1, rel=1e-6) and np.angle(middle) == pytest.approx(0, abs=1e-6)
+    assert abs(fast) == pytest.approx(0.05, rel=1e-6) and np.angle(fast) == pytest.approx(np.pi / 2, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasors(time, signal, (333e3,), 8e-6)
+
+
+def test_cal_figures_from_a_file(tmp_path):
+    time = np.arange(0, 12e-6, 1e-9)
+    source = sum(0.05 * np.sin(2 * np.pi * f * time) for f in measure.CAL_TONES)
+    output = sum(0.05 * lowpass_gain(f, 1.0, 2.1e6, 0.6) * np.sin(2 * np.pi * f * time - 0.3) for f in measure.CAL_TONES)
+    np.savetxt(tmp_path / "cal_tones.txt", np.column_stack([time, source, time, output]))
+    lines = dict(line.split(" = ") for line in measure.cal_figures(tmp_path))
+    assert float(lines["f0_hz"]) == pytest.approx(2.1e6, rel=1e-4)
+    assert float(lines["q"]) == pytest.approx(0.6, rel=1e-4)
+    (tmp_path / "cal_tones.txt").write_text("garbled\n")
+    with pytest.raises(measure.MeasureError):
+        measure.cal_figures(tmp_path)
+    (tmp_path / "cal_tones.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.cal_figures(tmp_path)
