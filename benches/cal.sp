@@ -30,22 +30,20 @@ vinn3 tone_n2 0 sin(0.54 {-tone} 2.5meg {start})
 xdut inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 cal_en cal_start clk rst_n cal_done vdd 0
 + khafil_lpf_cal
 
-* the replica's supply current, pin 10 of khafil_cal
-.probe i(xdut.xcal,10)
-
 .control
 save outp outn in_source_p in_source_n cal_done
 + xdut.xlpf.xc1p.tb0 xdut.xlpf.xc1p.tb1 xdut.xlpf.xc1p.tb2 xdut.xlpf.xc1p.tb3
 + xdut.xlpf.xc2n.tb0 xdut.xlpf.xc2n.tb1 xdut.xlpf.xc2n.tb2 xdut.xlpf.xc2n.tb3
-+ xdut.r0 xdut.r1 xdut.r2 xdut.r3 xdut.r4
++ xdut.r0 xdut.r1 xdut.r2 xdut.r3 xdut.r4 @n.xdut.xcal.xmh.nsg13_lv_pmos[ids]
 tran 2n 12u 0 2n
 
-* calibration time, and the replica's current once it is done. 0.6 V lies between the logic
-* thresholds at every supply.
+* Calibration time, and the replica's current once it is done: all of khafil_cal that draws a
+* static current hangs from its header xmh. 0.6 V lies between the logic thresholds at every
+* supply.
 meas tran done_at when v(cal_done)=0.6 rise=1
 let cal_time_us = (done_at-300n)*1e6
-meas tran replica_supply avg i(xdut.xcal:vdd) from=6u to=12u
-let replica_ua = abs(replica_supply)*1e6
+meas tran header_current avg @n.xdut.xcal.xmh.nsg13_lv_pmos[ids] from=6u to=12u
+let replica_ua = abs(header_current)*1e6
 print cal_time_us replica_ua
 
 * the replica's code, and the filter's as two of the arrays' switch gates receive it (a gate low
