@@ -34,7 +34,7 @@ xdut inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 cal_en cal_start clk rs
 save outp outn in_source_p in_source_n cal_done
 + xdut.xlpf.xc1p.tb0 xdut.xlpf.xc1p.tb1 xdut.xlpf.xc1p.tb2 xdut.xlpf.xc1p.tb3
 + xdut.xlpf.xc2n.tb0 xdut.xlpf.xc2n.tb1 xdut.xlpf.xc2n.tb2 xdut.xlpf.xc2n.tb3
-+ xdut.r0 xdut.r1 xdut.r2 xdut.r3 xdut.r4 @n.xdut.xcal.xmh.nsg13_lv_pmos[ids]
++ xdut.r0 xdut.r1 xdut.r2 xdut.r3 xdut.r4 xdut.dischg xdut.strobe @n.xdut.xcal.xmh.nsg13_lv_pmos[ids]
 tran 2n 12u 0 2n
 
 * Calibration time, and the replica's current once it is done: all of khafil_cal that draws a
@@ -45,6 +45,22 @@ let cal_time_us = (done_at-300n)*1e6
 meas tran header_current avg @n.xdut.xcal.xmh.nsg13_lv_pmos[ids] from=6u to=12u
 let replica_ua = abs(header_current)*1e6
 print cal_time_us replica_ua
+
+* each trial's charge, from dischg falling to the strobe, as the replica's pins receive them
+let charge_ns_min = 1e9
+let charge_ns_max = 0
+foreach trial 1 2 3 4 5
+  meas tran released when v(xdut.dischg)=0.6 fall=$trial
+  meas tran strobed when v(xdut.strobe)=0.6 rise=$trial
+  let charge = (strobed-released)*1e9
+  if charge < charge_ns_min
+    let charge_ns_min = charge
+  end
+  if charge > charge_ns_max
+    let charge_ns_max = charge
+  end
+end
+print charge_ns_min charge_ns_max
 
 * the replica's code, and the filter's as two of the arrays' switch gates receive it (a gate low
 * is a unit switched in)

@@ -5,7 +5,7 @@
 * inputs to logic levels
 ain [clk rst_n cal_start cal_en trim3 trim2 trim1 trim0 comp]
 + [d_clk d_rst_n d_cal_start d_cal_en d_trim3 d_trim2 d_trim1 d_trim0 d_comp] input_levels
-.model input_levels adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
+.model input_levels adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 
 * The model card khafil_cal_logic (d_cosim with the compiled RTL) comes from the deck, since only
 * the deck can name the run's copy of the RTL. Vector ports go most significant bit first.

@@ -2,7 +2,7 @@
 
 Khafil is a fully differential second-order active-RC low-pass filter for the IHP SG13G2 1.2 V core. It sets a 2 MHz Butterworth corner in front of the monitor ADC of an optical-link transceiver and passes 0.8 Vppd at 0.54 V common mode with unity gain. The filter is a Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier with a split Miller capacitor: Rx runs from the junction of its halves to a shared centre, and a nulling resistor Rz sits in series with each output-side half. In the closed filter the OTA's gain stays flat near 54.5 dB up to 1 MHz, because it drives the filter's resistors, and then falls at about -37 dB/decade from 2 to 5 MHz and -29 dB/decade across 1 to 10 MHz. At 2 MHz that is 49.6 dB at tt and 45.2 dB at the worst corner, 10.1 to 12.4 dB more than a Miller-compensated OTA with the same devices, currents and margin. A 4-bit capacitor array trims the corner. The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md).
 
-The circuit is hand-written SPICE on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim) and is simulated in ngspice. The core (khafil_core, one OTA with its CMFB) is drawn, passes DRC and LVS under the kit's decks, and is simulated from its extraction in every bench of the filter. The bias, the trim arrays and the resistor network of the top level are still schematics with estimated wire loads. The corner calibration of the specification's later work (an RC replica with its search logic, and the top khafil_lpf_cal) is not built yet (signoff/pending).
+The circuit is hand-written SPICE on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim) and is simulated in ngspice. The core (khafil_core, one OTA with its CMFB) is drawn, passes DRC and LVS under the kit's decks, and is simulated from its extraction in every bench of the filter. The bias, the trim arrays and the resistor network of the top level are still schematics with estimated wire loads. The product's top, khafil_lpf_cal, adds the on-chip corner calibration of the specification's later work. An RC replica of the filter (khafil_cal, in transistors) and a five-step search (khafil_cal_ctrl, synthesisable SystemVerilog) find the trim code in 4.3 us from a 25 MHz reference clock, so that no die needs a trim code found by measurement. The Corner calibration section below describes it.
 
 ## Block diagram
 
@@ -23,12 +23,15 @@ One half is drawn. The other half is its mirror image, with p and n exchanged.
 
 | subcircuit | file | contents |
 |---|---|---|
-| khafil_lpf | spice/khafil_lpf.sp | top level: two cores, four trim arrays, the rppd network with the lift resistors, the bias |
+| khafil_lpf_cal | spice/khafil_lpf_cal.sp | the product's top: khafil_lpf, khafil_cal and khafil_cal_ctrl |
+| khafil_lpf | spice/khafil_lpf.sp | the filter: two cores, four trim arrays, the rppd network with the lift resistors, the bias |
 | khafil_core | spice/khafil_core.sp | one OTA and its CMFB, drawn by layout/khafil_core.py |
 | khafil_ota | spice/khafil_ota.sp | NMOS pair on a 180 uA tail, PMOS common-source second stage at 180 uA a side, split Cc of 2.85 pF halves with Rx 2.2 kOhm and Rz 1.5 kOhm |
 | khafil_cmfb | spice/khafil_cmfb.sp | differential-difference CMFB amplifier with compensated rhigh sense dividers, a resistor across the sense points, and split tails with 3 kOhm between each pair's |
 | khafil_bias | spice/khafil_bias.sp | cascoded mirror tree, 10 uA into each core's tail and sink diodes from the 10 uA at ibias |
 | khafil_trim | spice/khafil_trim.sp | fixed capacitor and 0.18, 0.36, 0.72 and 1.44 pF switched units |
+| khafil_cal | spice/khafil_cal.sp | the calibration's RC replica with its half-step unit, the rppd threshold divider and the clocked comparator, behind a PMOS header |
+| khafil_cal_ctrl | rtl/khafil_cal_ctrl.sv | the search and the code mux; spice/khafil_cal_ctrl.sp is its simulation view, the RTL in Icarus through d_cosim with output buffers of the kit's devices |
 
 | pin | use |
 |---|---|
@@ -36,7 +39,12 @@ One half is drawn. The other half is its mirror image, with p and n exchanged.
 | outp, outn | output at 0.54 V common mode, into the ADC input (100 Ohm and 2 pF per side) |
 | vcm | 0.54 V reference through at most 1 kOhm. The CMFB's replica dividers run from vdd and push 1.47 uA DC into vcm, so its buffer must sink that current. |
 | ibias | 10 uA ±10% sunk into the IP |
-| trim3..trim0 | static trim code, 1.2 V CMOS levels, 0111 nominal |
+| trim3..trim0 | static trim code, 1.2 V CMOS levels, 0111 nominal; in khafil_lpf_cal used while cal_en is low |
+| cal_en | khafil_lpf_cal only: high, the arrays take the calibrated code; low, trim3..trim0 |
+| cal_start | khafil_lpf_cal only: a rising edge starts a calibration, and one during a calibration is ignored |
+| clk | khafil_lpf_cal only: 25 MHz reference clock, needed only during a calibration |
+| rst_n | khafil_lpf_cal only: active-low asynchronous reset of the logic; the calibrated code is 7 after it |
+| cal_done | khafil_lpf_cal only: high from the end of a calibration until the next starts or a reset |
 | vdd, vss | 1.08 to 1.32 V, -40 to 105 C |
 
 The DC pin currents are those that the ac bench prints at the operating point at tt (vcm_current_ua, inp_current_ua and inn_current_ua, each positive out of the IP), on the extracted core in `make sim` on a fresh clone at commit 0642ae0.
