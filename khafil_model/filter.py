@@ -1,11 +1,11 @@
 """The biquad's equations around its two OTAs, for the response, the output noise and HD3."""
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import brentq
 
-from .parts import ModelError, Ota, Passives
+from .parts import ModelError, Ota, Passives, Rational
 
 BOLTZMANN = 1.380649e-23
 
@@ -64,6 +64,16 @@ class Filter:
         if excess(low) <= 0 or excess(high) >= 0:
             raise ModelError("the response does not fall through -3 dB inside the search range")
         return brentq(excess, low, high, xtol=1e-3, rtol=1e-10)
+
+    def ideal(self, gain=1e9):
+        """The same filter with each OTA's gain flat at gain, so that the sum-of-G-over-A term
+        vanishes while the resistors and the trim arrays stay as they are."""
+        flat = Rational(np.zeros(0, dtype=complex), np.zeros(0, dtype=complex), complex(gain))
+        return replace(self, ota1=replace(self.ota1, gain=flat), ota2=replace(self.ota2, gain=flat))
+
+    def gain_term_pct(self, code):
+        """How far the OTAs' finite gain moves the f-3dB at fixed R and C, in percent."""
+        return (self.f3db(code) / self.ideal().f3db(code) - 1) * 100
 
     def noise_density(self, frequency, code):
         """Differential output noise density squared, V^2/Hz: every resistor of both halves with its

@@ -68,6 +68,30 @@ def test_finite_gain_raises_the_corner_when_it_lags():
     assert model.f3db(7) > 1.02 * f0
 
 
+def test_gain_term_of_a_lagging_gain():
+    # Raised corner: positive term, the same as the f-3dB against the ideal filter's. Halving the
+    # gain doubles a small term.
+    f0 = 1 / (2 * math.pi * R * C)
+
+    class Steep:
+        def __init__(self, scale):
+            self.scale = scale
+
+        def __call__(self, frequency):
+            return -self.scale * (f0 / np.asarray(frequency, dtype=float)) ** 2 + 0j
+    model = biquad()
+    model.ota1 = model.ota2 = km.Ota(Steep(500), 0.0, 0.0, 0.0)
+    term = model.gain_term_pct(7)
+    assert term == approx((model.f3db(7) / f0 - 1) * 100, rel=1e-4)
+    assert 0.05 < term < 1
+    model.ota1 = model.ota2 = km.Ota(Steep(250), 0.0, 0.0, 0.0)
+    assert model.gain_term_pct(7) == approx(2 * term, rel=0.05)
+
+
+def test_gain_term_vanishes_for_an_ideal_ota():
+    assert abs(biquad(gain=1e9).gain_term_pct(7)) < 1e-5
+
+
 # noise
 
 def test_noise_gains_at_low_frequency():

@@ -20,7 +20,9 @@ class Prediction:
         model = self.model(code)
         amplitude = FULL_SCALE / abs(model.response(THD_HZ, code)[0])
         time, signal, frequency = record(model, amplitude, code)
-        return [f"model_noise_uvrms = {model.noise_rms(code) * 1e6:.3f}",
+        ends = [f"* gain term at code {end}: {self.model(end).gain_term_pct(end):+.3f}%" for end in (0, 15)]
+        return ends + [f"model_gain_term_pct = {model.gain_term_pct(code):.3f}",
+                f"model_noise_uvrms = {model.noise_rms(code) * 1e6:.3f}",
                 f"model_hd3_db = {model.hd3_db(amplitude, THD_HZ, code):.3f}",
                 f"model_dynamic_range_db = {dynamic_range_db(model, code):.3f}",
                 f"model_sndr_db = {sndr_db(signal, 1 / (time[1] - time[0]), frequency):.3f}"]
