@@ -290,6 +290,58 @@ The common-mode time constant of the Cc centre is judged by the start-up bench, 
 40 us after the bench current arrives. ``make sim`` builds the GDS first and ran on a fresh
 clone at commit 0642ae0.
 
+Corner calibration
+------------------
+
+The plan of the calibration was reviewed by reading and small numerical models before it was
+built. R10 is in the table above. The figures below come from the cal bench at every corner on the
+files of commit a4071b5 (``signoff sim signoff/khafil.toml cal``), with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and its figure
+   * - R11
+     - One fixed tap can't round to the nearest code at every step, the node parasitic shifts
+       the low codes, and comparator offset adds its share, so a slow die could land near
+       2.1 MHz.
+     - serious
+     - A half-step unit of 0.09 pF on the replica and a fifth trial, the filter's code being
+       (replica + 1) / 2; the tap at 1 - exp(-640/636) of vdd; the replica's fixed capacitor
+       reduced for the node's parasitic; a preamplifier ahead of the StrongARM latch for the
+       offset.
+     - cal at every corner: -2.14% (ss_cold) to +2.12% (ss_hot), the calibrated code within one
+       code of the trim bench's best. Over 8 mismatch samples at
+       tt: 1.9997 to 2.0087 MHz, code 7 in every sample. The comparator's offset has not
+       been run alone.
+   * - R12
+     - A cal bench that reads the code from the logic and simulates the filter apart never runs
+       the path from the search to the arrays; a reversed bus would pass.
+     - serious
+     - One transient of the whole khafil_lpf_cal at each corner: calibrate, then three tones
+       give f0, Q and f-3dB; the code is read at two of the arrays' switch gates, and each
+       trial's charge is timed at the replica's pins.
+     - cal at every corner: codes 7, 3, 2 and 14 at the switch gates, as the replica's code
+       gives them; every charge 639.96 to 639.97 ns
+   * - R13
+     - Without an enable the replica's string and divider would draw about 10 uA with the
+       calibrated code in use.
+     - moderate
+     - en from the logic, high from cal_start to cal_done, drives the replica's PMOS header,
+       which feeds the string, the divider and the comparator's preamplifier.
+     - cal_replica_current, every corner: at most 2.3 nA (ss_hot) against 0.1 uA
+   * - R14
+     - A drawn top that leaves out khafil_cal and the logic could not pass LVS against the
+       netlist, and the replica's parasitic would never be extracted.
+     - moderate
+     - Not built yet: khafil_cal and the top are still schematics (signoff/pending).
+     - none yet
+
 Schematic and extracted core, revision 1
 ----------------------------------------
 

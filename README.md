@@ -51,7 +51,7 @@ The DC pin currents are those that the ac bench prints at the operating point at
 
 ## Results
 
-The figures come from one run of `signoff run signoff/khafil.toml` at commit 0642ae0, on the extracted core, with the worst value over the corners that each row names. The run ended in SIGNOFF OPEN: every row failed is one of the calibration's rows, which are not built and are listed in signoff/pending. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt. signoff's table marks each row "met on the schematic", since the bias, the trim arrays and the resistor network have no layout yet.
+The figures come from one run of `signoff run signoff/khafil.toml` at commit 0642ae0, on the extracted core, with the worst value over the corners that each row names. That run ended in SIGNOFF OPEN, since the calibration was not built yet and its rows were listed in signoff/pending. The calibration's rows below come from `signoff sim` of the cal, logic and flow benches on the files of commit a4071b5, whose filter is the same. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt. signoff's table marks each row "met on the schematic", since the bias, the trim arrays and the resistor network have no layout yet.
 
 | row | limit | extracted core | where | status |
 |---|---|---|---|---|
@@ -68,7 +68,10 @@ The figures come from one run of `signoff run signoff/khafil.toml` at commit 064
 | offset, mean + 3 sigma | within 20 mV | 9.95 mV (mean - 3 sigma -8.17 mV) | tt | met |
 | power | at most 2.4 mW | 1.718 mW | tt | met |
 | Python model against transistors, f-3dB at codes 0, 7 and 15 | within 3% | +0.365% | ff_cold, code 0 | met |
-| calibrated f-3dB, calibration logic and its flow (cal_f3db, cal_logic, cal_reset, cal_flow_*) | | not built | | pending |
+| f-3dB with the calibrated code, khafil_lpf_cal in one run with its logic (cal_f3db) | 1.9 to 2.1 MHz | 1.9572 MHz (code 3), 2.0423 MHz (code 2) | ss_cold, ss_hot | met |
+| failed checks of the calibration logic's self-checking bench (cal_logic) | 0 | 0 | RTL | met |
+| outputs unknown after reset (cal_reset) | 0 | 0 | RTL | met |
+| the logic through the stock OpenROAD flow, 5% derate (cal_flow_*) | no violation, slack at least 0 | 0 violations; setup 23.3 ns, hold 0.12 ns | hold at the fast corner | met |
 
 The configuration adds rows of the project's own. All of them are met, except two stretch rows that gate nothing, power_aim and pm_differential_aim_fast_hot, which stay in signoff/pending with their best figures after three recorded attempts each (doc/design_notes.rst):
 
@@ -140,6 +143,21 @@ The same configuration run earlier at commit 0642ae0 without the virtual environ
 
 The THD sweep (benches/thd_sweep.sp) is not part of CI. It lives in signoff/plots/khafil_plots.toml, which adds that bench to the filter's configuration, and its post script (benches/measure.py thd_sweep) prints swing_vppd and thd_db for each of its seven runs.
 
+## Corner calibration
+
+khafil_lpf_cal calibrates its own corner. On a rising edge of cal_start, the logic runs five trials on the replica khafil_cal, each 4 clock cycles of discharge, 16 of charge through eight rppd units into a copy of the trim array, and a strobe of the StrongARM comparator against an rppd tap at 1 - exp(-640/636) of vdd. The replica's code is searched from the most significant bit, with a half-step unit of 0.09 pF last, and the filter's code is (replica + 1) / 2 with 15 as the ceiling. cal_done rises 4.28 us after cal_start at 25 MHz, and the replica's header is then off. The datasheet describes the pins, the special cases and the error budget.
+
+| corner | calibrated code | trim bench's best code | f-3dB, calibrated |
+|---|---|---|---|
+| tt | 7 | 7 | 2.0057 MHz |
+| ss_cold | 3 | 3 | 1.9572 MHz |
+| ss_hot | 2 | 2 | 2.0423 MHz |
+| ff_cold | 14 | 13 | 1.9649 MHz |
+
+The cal bench (benches/cal.sp) runs khafil_lpf_cal at each corner in one ngspice transient, on the extracted core, with rtl/khafil_cal_ctrl.sv in Icarus through d_cosim. The clock and the control inputs come from 1.2 V sources through 1 kOhm with 1 ns edges, and the logic's outputs reach the analog blocks through buffers of the kit's devices (spice/khafil_cal_ctrl.sp). After cal_done three tones at 0.25, 1.5 and 2.5 MHz go through the filter at once, and benches/measure.py fits the three gains to a second-order low-pass for f0, Q and the f-3dB. The bench reads the code at two of the arrays' switch gates, the replica's code at its pins and each trial's charge time, and prints the replica's current after cal_done. The figures above come from that bench at every corner on the files of commit a4071b5 (`signoff sim signoff/khafil.toml cal`). Over 8 mismatch samples at tt (`signoff sim signoff/khafil.toml cal --corner tt --samples 8`, same files), the replica's code is 13 or 14, the calibrated code 7 in every sample, and the f-3dB 1.9997 to 2.0087 MHz (row cal_f3db_mismatch).
+
+The logic bench (benches/logic/run.py) runs a self-checking Icarus testbench around a model of the replica and comparator. It sweeps R·C over 0.78 to 1.25 of nominal in 48 steps at comparator offsets of 0 and ±2 mV, checks each result against the search's exact answer and the nearest code, and checks the trial timing, a reset during a search, cal_start during a search, cal_en toggled and a stopped clock. A reset test counts outputs that are unknown after reset. The flow bench (benches/flow/run.py) runs the kit's stock OpenROAD flow on the logic (flow/khafil_cal_ctrl) under build/flow and reads the route violations and each corner's slack with that corner's Liberty alone. The planted logic fault (tests/faults/cal_logic_sense.patch) keeps bit 3 on the wrong sense of the comparator, and the logic bench catches it.
+
 ## Layout
 
 ![khafil_core as drawn](doc/layout.png)
@@ -180,7 +198,7 @@ The row core_gain_2mhz asks for at least 32 dB at every corner.
 
 ## Use
 
-The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The drawn core's signoff/khafil_core.toml ends in SIGNOFF PASS, and the filter's signoff/khafil.toml in SIGNOFF OPEN, whose open rows are the calibration's (runs at commit 0642ae0). signoff/pending lists, each with its reason, the parts of the specification that are not built yet (the corner calibration's rows, cells and logic fault, and the fourth-order cascade), the two unmet stretch aims (power_aim and pm_differential_aim_fast_hot), the own rule script that is not written and one listed test miss. ngspice, KLayout and the IHP SG13G2 kit under PDK_ROOT are needed as well, and a python3 with the packages of requirements.txt first on the PATH, for example from a virtual environment:
+The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The drawn core's signoff/khafil_core.toml ends in SIGNOFF PASS, and the filter's signoff/khafil.toml in SIGNOFF OPEN on the calibration's rows at commit 0642ae0, before the calibration was built. signoff/pending lists, each with its reason, the parts of the specification that are not built yet (the drawn leaves and top, and the fourth-order cascade), the two unmet stretch aims (power_aim and pm_differential_aim_fast_hot), the damping miss at one crossing, the own rule script that is not written and one listed test miss. ngspice with its d_cosim support for Icarus, Icarus Verilog, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT are needed as well, and a python3 with the packages of requirements.txt first on the PATH, for example from a virtual environment:
 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
     export PATH=$PWD/build/venv/bin:$PATH
@@ -250,6 +268,9 @@ Each bench includes benches/fixture.sp. The fixture feeds the input from 200 Ohm
 | headroom | least vds - vdsat of each device group over a period at 0.84 Vppd in | 220 s, two runs at tt |
 | model | f3db_err_pct, the worst error of the model's f-3dB against the transistors' at codes 0, 7 and 15, and the model's noise, HD3, dynamic range and SNDR at code 7 | 172 s |
 | miller | khafil_gain_db, miller_gain_db and advantage_db, the least OTA gain at 2 MHz of the filter around Khafil's core and around a Miller-compensated OTA, with each one's least differential margin, and khafil_slope_db_dec and miller_slope_db_dec, the least steep slope of each side's OTA gain from 1 to 10 MHz | 52 s |
+| cal | f3db_hz, f0_hz, q and passband_db of khafil_lpf_cal after its own calibration, replica_code, code_first and code_last (the code at two arrays' switch gates), cal_time_us, charge_ns_min and charge_ns_max, replica_ua | 350 s |
+| logic | failures and unknown_outputs of the logic's testbench and reset test, no corners | 1 s |
+| flow | route_violations, setup and hold slack at the slow and fast corners, derate_percent, no corners | 120 s, 90 s of wall time on 2 cores |
 
 The loop and headroom benches are commands (benches/run.py) that write their deck for whichever netlist stands in the core, schematic or extracted. Every command bench (loop, headroom, model and miller) stops with an error when the netlist that signoff hands over is missing or holds no khafil_core, so the schematic core never stands in for a missing extraction (tests/test_netlist_lookup.py). The loop bench opens each loop with a series voltage source and a current source (Middlebrook's method), at each OTA's outputs for the differential loop and at the CMFB output for the common-mode loop. benches/probe.py writes the probed copy of the filter in the run's folder, with the core opened at cmc: between the OTA and CMFB instances of the schematic, or in the flat extraction at the gates of the OTA's PMOS loads, found by the devices. At OTA1's output the open loop has a pole in the right half-plane, because the loop through R2, OTA2, R3 and RQ does not pass the probe, so a phase margin there proves nothing alone. The bench therefore also fits one rational model (AAA) to the responses of each current injection run, whose poles are the closed loop's, and prints the least damping ratio of the poles up to 500 MHz, 4.5 times the highest unity crossing (112 MHz, ff_cold), negative for a pole in the right half-plane: zeta_dm for the differential runs and zeta_cm for the common-mode runs. A fit that misses the responses by more than 1e-3 fails the bench.
 

@@ -10,6 +10,7 @@ Every figure below comes from ngspice on the kit's models with the core (one OTA
 
 - 2 MHz second-order Butterworth low-pass, unity passband gain
 - f-3dB within 1.9 to 2.1 MHz at every corner with the best of 16 trim codes
+- on-chip corner calibration (khafil_lpf_cal) in 4.3 us from a 25 MHz clock, f-3dB within -2.2 to +2.2% at every corner
 - THD of -80.6 dB or better at 0.8 Vppd and 400 kHz, -89.0 dB at typical
 - 118.3 uVrms of output noise from 1 kHz to 4 MHz at typical, for 67.5 dB of dynamic range (model)
 - 1.72 mW from 1.2 V, bias included
@@ -114,6 +115,54 @@ The dynamic range is a 0.8 Vppd sine against the output noise from 1 kHz to 4 MH
 
 The best code at each corner is the one whose f-3dB lies nearest 2 MHz. The integrating capacitance runs from 0.74 to 1.30 of its code-7 value in binary steps of about 0.18 pF (3.56, 4.82 and 6.27 pF at codes 0, 7 and 15, from the trim runs of the model bench at tt at commit 0642ae0), so each step moves f-3dB by 3.1% near code 15 to 5.7 to 6.0% near code 0, and the best code can leave up to half a step of error. In the run above the trim bench chose code 7 at tt (2.0026 MHz), 3 at ss_cold (1.9542 MHz, -2.29%), 2 at ss_hot (2.0386 MHz, +1.93%) and 13 at ff_cold (2.0243 MHz, +1.21%). At ss_cold the codes on either side of 2 MHz give 2.0570 and 1.9542 MHz.
 
+## Corner calibration
+
+khafil_lpf_cal is the filter with its calibration: khafil_lpf, the RC replica khafil_cal and the search logic khafil_cal_ctrl. The replica charges a copy of the trim array through eight of the network's rppd units (127 kOhm) from vdd, and a StrongARM comparator compares the charged node with an rppd tap at 1 - exp(-640/636) of vdd exactly 16 cycles of the 25 MHz clock after the discharge ends. At tt and replica code 14 the time constant 8·R·C is 636 ns, so the node crosses the tap right at the strobe. The comparison is ratiometric, and R and C are the filter's own devices and unit sizes, so the decision tracks the filter's R·C over process and temperature. A five-step search sets one replica bit a trial, most significant first, with a half-step unit of 0.09 pF last, and keeps a bit when the node has crossed the tap. The filter's code is (replica + 1) / 2 with 15 as the ceiling, so the rounding is measured rather than built into the tap.
+
+| pin | direction | description |
+|---|---|---|
+| cal_en | input | high: the arrays take the calibrated code; low: trim3..trim0 drive them |
+| cal_start | input | a rising edge starts a calibration; an edge during one is ignored |
+| clk | input | 25 MHz reference clock, needed only during a calibration |
+| rst_n | input | active-low asynchronous reset; the calibrated code is 7 after it |
+| cal_done | output | high from the end of a calibration until the next starts or a reset |
+
+The other pins are those of the filter (Pins). cal_start passes a two-flop synchroniser, so the replica's enable rises on the third clock edge after it. Each trial holds the replica discharged for 4 cycles, charges it for 16 and strobes the comparator for one, 21 cycles a trial and 105 for the five, and cal_done rises 4.28 us after cal_start. The replica's header is on only during the search, so the replica, its divider and the comparator's preamplifier draw nothing once cal_done is high, and the clock may then be stopped.
+
+| event | behaviour |
+|---|---|
+| cal_start during a calibration | ignored, and not kept for later |
+| cal_start high when reset ends | counts as a rising edge and starts a calibration |
+| cal_en changed during a calibration | the code mux follows at once; the arrays keep the previous calibrated code until the search ends |
+| clock stopped | everything holds, the enable included; a search stopped while charging strobes a node that charged too long, so start a new one |
+| rst_n low | asynchronous reset: enable off, the replica held discharged, code 7 |
+
+The cal bench runs the whole khafil_lpf_cal in one transient at each corner, with the logic's RTL in Icarus inside ngspice: reset, cal_start, the search, then three tones at 0.25, 1.5 and 2.5 MHz whose gains give the filter's passband gain, f0, Q and f-3dB. The code is read at two of the arrays' switch gates. The trim bench's best code is the one nearest 2 MHz (Trim).
+
+| corner | replica code | calibrated code | trim bench's best code | f-3dB, calibrated | f0 | Q | replica current after cal_done |
+|---|---|---|---|---|---|---|---|
+| tt | 14 | 7 | 7 | 2.0057 MHz (+0.29%) | 2.0912 MHz | 0.679 | 0.7 nA |
+| ss_cold | 5 | 3 | 3 | 1.9572 MHz (-2.14%) | 2.0509 MHz | 0.676 | below 1 pA |
+| ss_hot | 4 | 2 | 2 | 2.0423 MHz (+2.12%) | 2.1143 MHz | 0.684 | 2.3 nA |
+| ff_cold | 27 | 14 | 13 | 1.9649 MHz (-1.76%) | 2.0548 MHz | 0.677 | 0.3 nA |
+
+The figures come from `signoff sim signoff/khafil.toml cal` at every corner on the files of commit a4071b5, with the core extracted. The calibrated code lies within one code of the trim bench's best at every corner, and at ff_cold it is the next code up, whose f-3dB is 1.76% low against the best code's 1.21% high. Over 8 mismatch samples at tt (`signoff sim signoff/khafil.toml cal --corner tt --samples 8`, same files), the replica's code is 13 or 14, the calibrated code 7 in every sample, and the f-3dB 1.9997 to 2.0087 MHz (row cal_f3db_mismatch).
+
+The calibrated f-3dB errs by the sum of these terms. The architecture's budget is in the first column and our figure, where we have one, in the second.
+
+| term | budget | measured |
+|---|---|---|
+| rounding with the half-step unit | ±1.2% | the trim steps are 3.1 to 6.0% (Trim); the calibrated codes at tt, ss_cold and ss_hot are the nearest codes, at -2.3 to +1.9% on the trim bench |
+| comparator offset, 2 mV | ±0.5% | not run alone; with the replica's mismatch, the replica's code moves by at most one half step over 8 mismatch samples at tt (13 or 14) |
+| replica node parasitic, after the fixed capacitor is reduced | ±0.3% | the replica's fixed capacitor is 47.94 um square against the trim array's 48.64 um, for the node's own parasitic (khafil_cal) |
+| OTA term (the finite gain's shift of f-3dB at fixed R·C) | ±0.8% | +0.41% (ss_cold) to +1.19% (ff_cold) at code 7, +2.0 to +3.4% at code 0 and -0.3 to +0.2% at code 15 (model bench) |
+| replica against filter, R and C mismatch | ±0.3% | with the comparator's offset: 1.9997 to 2.0087 MHz over 8 mismatch samples at tt, -0.02% to +0.43% |
+| total | ±3.1% | -2.14% to +2.12% over the corners |
+
+The OTA term comes from the model: it is the model's f-3dB with the fitted OTAs against the same model with ideal ones (model_gain_term_pct and the lines before it, model bench at every corner on the files of commit a4071b5). Its spread at code 7, 0.41 to 1.19%, is centred near +0.8%, and the tap at 1 - exp(-640/636) with 636 ns at tt leaves the ideal filter at code 7 0.73% below 2 MHz (1.9855 MHz in the same model), so the tap is centred on the spread within 0.1%. The term grows toward code 0, where the slow corners calibrate.
+
+The logic synthesises to 168 cells of the kit's standard cells with 29 flip-flops. Through the kit's stock OpenROAD flow at 25 MHz with a 5% derate it routes with no violation, with 23.3 ns of setup slack and 0.29 ns of hold slack at the slow corner and 23.7 and 0.12 ns at the fast one (flow bench).
+
 ## Typical curves
 
 All curves come from `make plots` at commit 0642ae0, the circuits of the table above, each PNG naming its run in its metadata.
@@ -156,7 +205,8 @@ These are listed in signoff/pending with their reasons.
 
 | item | state |
 |---|---|
-| corner calibration: khafil_cal, khafil_cal_ctrl, the top khafil_lpf_cal, the cal, logic and flow benches and their locked rows, and the planted logic fault | not built; comes after revision 2 of the core, whose OTA gain of at least 44 dB at 2 MHz it needs |
+| drawn leaves and top: khafil_rnet, khafil_trim, khafil_bias and khafil_cal drawn, and khafil_lpf_cal drawn with its LEF | not built; they are schematics with estimated wire loads |
+| damping of 0.5 at the fast process, -40 C, 1.32 V with slow passives | own row missed at a crossing outside the corners: 0.4988 |
 | fourth-order cascade | not built |
 | power aimed at 1.6 mW | own stretch aim, unmet after three recorded attempts: 1.718 mW at tt |
 | differential margin of 50 deg at the fast process and 105 C | own stretch aim, unmet after three recorded attempts: 48.8 deg at 1.32 V, 49.3 deg at 1.08 V (the specification's 45 deg is met) |
