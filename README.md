@@ -2,7 +2,7 @@
 
 Khafil is a fully differential second-order active-RC low-pass filter for the IHP SG13G2 1.2 V core. It sets a 2 MHz Butterworth corner in front of the monitor ADC of an optical-link transceiver and passes 0.8 Vppd at 0.54 V common mode with unity gain. The filter is a Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier with a split Miller capacitor: Rx runs from the junction of its halves to a shared centre, and a nulling resistor Rz sits in series with each output-side half. In the closed filter the OTA's gain stays flat near 54.5 dB up to 1 MHz, because it drives the filter's resistors, and then falls at about -37 dB/decade from 2 to 5 MHz and -29 dB/decade across 1 to 10 MHz. At 2 MHz that is 49.6 dB at tt and 45.2 dB at the worst corner, 10.1 to 12.4 dB more than a Miller-compensated OTA with the same devices, currents and margin. A 4-bit capacitor array trims the corner. The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md).
 
-The circuit is hand-written SPICE on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim) and is simulated in ngspice. The core (khafil_core, one OTA with its CMFB) is drawn, passes DRC and LVS under the kit's decks, and is simulated from its extraction in every bench of the filter. The bias, the trim arrays and the resistor network of the top level are still schematics with estimated wire loads. The corner calibration of the specification's later work (an RC replica with its search logic, and the top khafil_lpf_cal) is not built yet (signoff/pending).
+The circuit is hand-written SPICE on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim) and is simulated in ngspice. The core (khafil_core, one OTA with its CMFB) is drawn, passes DRC and LVS under the kit's decks, and is simulated from its extraction in every bench of the filter. The bias, the trim arrays and the resistor network of the top level are still schematics with estimated wire loads. The product's top, khafil_lpf_cal, adds the on-chip corner calibration of the specification's later work. An RC replica of the filter (khafil_cal, in transistors) and a five-step search (khafil_cal_ctrl, synthesisable SystemVerilog) find the trim code in 4.3 us from a 25 MHz reference clock, so that no die needs a trim code found by measurement. The Corner calibration section below describes it.
 
 ## Block diagram
 
@@ -23,12 +23,15 @@ One half is drawn. The other half is its mirror image, with p and n exchanged.
 
 | subcircuit | file | contents |
 |---|---|---|
-| khafil_lpf | spice/khafil_lpf.sp | top level: two cores, four trim arrays, the rppd network with the lift resistors, the bias |
+| khafil_lpf_cal | spice/khafil_lpf_cal.sp | the product's top: khafil_lpf, khafil_cal and khafil_cal_ctrl |
+| khafil_lpf | spice/khafil_lpf.sp | the filter: two cores, four trim arrays, the rppd network with the lift resistors, the bias |
 | khafil_core | spice/khafil_core.sp | one OTA and its CMFB, drawn by layout/khafil_core.py |
 | khafil_ota | spice/khafil_ota.sp | NMOS pair on a 180 uA tail, PMOS common-source second stage at 180 uA a side, split Cc of 2.85 pF halves with Rx 2.2 kOhm and Rz 1.5 kOhm |
 | khafil_cmfb | spice/khafil_cmfb.sp | differential-difference CMFB amplifier with compensated rhigh sense dividers, a resistor across the sense points, and split tails with 3 kOhm between each pair's |
 | khafil_bias | spice/khafil_bias.sp | cascoded mirror tree, 10 uA into each core's tail and sink diodes from the 10 uA at ibias |
 | khafil_trim | spice/khafil_trim.sp | fixed capacitor and 0.18, 0.36, 0.72 and 1.44 pF switched units |
+| khafil_cal | spice/khafil_cal.sp | the calibration's RC replica with its half-step unit, the rppd threshold divider and the clocked comparator, behind a PMOS header |
+| khafil_cal_ctrl | rtl/khafil_cal_ctrl.sv | the search and the code mux; spice/khafil_cal_ctrl.sp is its simulation view, the RTL in Icarus through d_cosim with output buffers of the kit's devices |
 
 | pin | use |
 |---|---|
@@ -36,14 +39,19 @@ One half is drawn. The other half is its mirror image, with p and n exchanged.
 | outp, outn | output at 0.54 V common mode, into the ADC input (100 Ohm and 2 pF per side) |
 | vcm | 0.54 V reference through at most 1 kOhm. The CMFB's replica dividers run from vdd and push 1.47 uA DC into vcm, so its buffer must sink that current. |
 | ibias | 10 uA ±10% sunk into the IP |
-| trim3..trim0 | static trim code, 1.2 V CMOS levels, 0111 nominal |
+| trim3..trim0 | static trim code, 1.2 V CMOS levels, 0111 nominal; in khafil_lpf_cal used while cal_en is low |
+| cal_en | khafil_lpf_cal only: high, the arrays take the calibrated code; low, trim3..trim0 |
+| cal_start | khafil_lpf_cal only: a rising edge starts a calibration, and one during a calibration is ignored |
+| clk | khafil_lpf_cal only: 25 MHz reference clock, needed only during a calibration |
+| rst_n | khafil_lpf_cal only: active-low asynchronous reset of the logic; the calibrated code is 7 after it |
+| cal_done | khafil_lpf_cal only: high from the end of a calibration until the next starts or a reset |
 | vdd, vss | 1.08 to 1.32 V, -40 to 105 C |
 
 The DC pin currents are those that the ac bench prints at the operating point at tt (vcm_current_ua, inp_current_ua and inn_current_ua, each positive out of the IP), on the extracted core in `make sim` on a fresh clone at commit 0642ae0.
 
 ## Results
 
-The figures come from one run of `signoff run signoff/khafil.toml` at commit 0642ae0, on the extracted core, with the worst value over the corners that each row names. The run ended in SIGNOFF OPEN: every row failed is one of the calibration's rows, which are not built and are listed in signoff/pending. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt. signoff's table marks each row "met on the schematic", since the bias, the trim arrays and the resistor network have no layout yet.
+The figures come from one run of `signoff run signoff/khafil.toml` at commit 0642ae0, on the extracted core, with the worst value over the corners that each row names. That run ended in SIGNOFF OPEN, since the calibration was not built yet and its rows were listed in signoff/pending. The calibration's rows below come from `signoff sim` of the cal, logic and flow benches on the files of commit a4071b5, whose filter is the same. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt. signoff's table marks each row "met on the schematic", since the bias, the trim arrays and the resistor network have no layout yet.
 
 | row | limit | extracted core | where | status |
 |---|---|---|---|---|
@@ -60,7 +68,10 @@ The figures come from one run of `signoff run signoff/khafil.toml` at commit 064
 | offset, mean + 3 sigma | within 20 mV | 9.95 mV (mean - 3 sigma -8.17 mV) | tt | met |
 | power | at most 2.4 mW | 1.718 mW | tt | met |
 | Python model against transistors, f-3dB at codes 0, 7 and 15 | within 3% | +0.365% | ff_cold, code 0 | met |
-| calibrated f-3dB, calibration logic and its flow (cal_f3db, cal_logic, cal_reset, cal_flow_*) | | not built | | pending |
+| f-3dB with the calibrated code, khafil_lpf_cal in one run with its logic (cal_f3db) | 1.9 to 2.1 MHz | 1.9572 MHz (code 3), 2.0423 MHz (code 2) | ss_cold, ss_hot | met |
+| failed checks of the calibration logic's self-checking bench (cal_logic) | 0 | 0 | RTL | met |
+| outputs unknown after reset (cal_reset) | 0 | 0 | RTL | met |
+| the logic through the stock OpenROAD flow, 5% derate (cal_flow_*) | no violation, slack at least 0 | 0 violations; setup 23.3 ns, hold 0.12 ns | hold at the fast corner | met |
 
 The configuration adds rows of the project's own. All of them are met, except two stretch rows that gate nothing, power_aim and pm_differential_aim_fast_hot, which stay in signoff/pending with their best figures after three recorded attempts each (doc/design_notes.rst):
 
@@ -132,6 +143,21 @@ The same configuration run earlier at commit 0642ae0 without the virtual environ
 
 The THD sweep (benches/thd_sweep.sp) is not part of CI. It lives in signoff/plots/khafil_plots.toml, which adds that bench to the filter's configuration, and its post script (benches/measure.py thd_sweep) prints swing_vppd and thd_db for each of its seven runs.
 
+## Corner calibration
+
+khafil_lpf_cal calibrates its own corner. On a rising edge of cal_start, the logic runs five trials on the replica khafil_cal, each 4 clock cycles of discharge, 16 of charge through eight rppd units into a copy of the trim array, and a strobe of the StrongARM comparator against an rppd tap at 1 - exp(-640/636) of vdd. The replica's code is searched from the most significant bit, with a half-step unit of 0.09 pF last, and the filter's code is (replica + 1) / 2 with 15 as the ceiling. cal_done rises 4.28 us after cal_start at 25 MHz, and the replica's header is then off. The datasheet describes the pins, the special cases and the error budget.
+
+| corner | calibrated code | trim bench's best code | f-3dB, calibrated |
+|---|---|---|---|
+| tt | 7 | 7 | 2.0057 MHz |
+| ss_cold | 3 | 3 | 1.9572 MHz |
+| ss_hot | 2 | 2 | 2.0423 MHz |
+| ff_cold | 14 | 13 | 1.9649 MHz |
+
+The cal bench (benches/cal.sp) runs khafil_lpf_cal at each corner in one ngspice transient, on the extracted core, with rtl/khafil_cal_ctrl.sv in Icarus through d_cosim. The clock and the control inputs come from 1.2 V sources through 1 kOhm with 1 ns edges, and the logic's outputs reach the analog blocks through buffers of the kit's devices (spice/khafil_cal_ctrl.sp). After cal_done three tones at 0.25, 1.5 and 2.5 MHz go through the filter at once, and benches/measure.py fits the three gains to a second-order low-pass for f0, Q and the f-3dB. The bench reads the code at two of the arrays' switch gates, the replica's code at its pins and each trial's charge time, and prints the replica's current after cal_done. The figures above come from that bench at every corner on the files of commit a4071b5 (`signoff sim signoff/khafil.toml cal`). Over 8 mismatch samples at tt (`signoff sim signoff/khafil.toml cal --corner tt --samples 8`, same files), the replica's code is 13 or 14, the calibrated code 7 in every sample, and the f-3dB 1.9997 to 2.0087 MHz (row cal_f3db_mismatch).
+
+The logic bench (benches/logic/run.py) runs a self-checking Icarus testbench around a model of the replica and comparator. It sweeps R·C over 0.78 to 1.25 of nominal in 48 steps at comparator offsets of 0 and ±2 mV, checks each result against the search's exact answer and the nearest code, and checks the trial timing, a reset during a search, cal_start during a search, cal_en toggled and a stopped clock. A reset test counts outputs that are unknown after reset. The flow bench (benches/flow/run.py) runs the kit's stock OpenROAD flow on the logic (flow/khafil_cal_ctrl) under build/flow and reads the route violations and each corner's slack with that corner's Liberty alone. The planted logic fault (tests/faults/cal_logic_sense.patch) keeps bit 3 on the wrong sense of the comparator, and the logic bench catches it.
+
 ## Layout
 
 ![khafil_core as drawn](doc/layout.png)
@@ -172,7 +198,7 @@ The row core_gain_2mhz asks for at least 32 dB at every corner.
 
 ## Use
 
-The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The drawn core's signoff/khafil_core.toml ends in SIGNOFF PASS, and the filter's signoff/khafil.toml in SIGNOFF OPEN, whose open rows are the calibration's (runs at commit 0642ae0). signoff/pending lists, each with its reason, the parts of the specification that are not built yet (the corner calibration's rows, cells and logic fault, and the fourth-order cascade), the two unmet stretch aims (power_aim and pm_differential_aim_fast_hot), the own rule script that is not written and one listed test miss. ngspice, KLayout and the IHP SG13G2 kit under PDK_ROOT are needed as well, and a python3 with the packages of requirements.txt first on the PATH, for example from a virtual environment:
+The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The drawn core's signoff/khafil_core.toml ends in SIGNOFF PASS, and the filter's signoff/khafil.toml in SIGNOFF OPEN on the calibration's rows at commit 0642ae0, before the calibration was built. signoff/pending lists, each with its reason, the parts of the specification that are not built yet (the drawn leaves and top, and the fourth-order cascade), the two unmet stretch aims (power_aim and pm_differential_aim_fast_hot), the damping miss at one crossing, the own rule script that is not written and one listed test miss. ngspice with its d_cosim support for Icarus, Icarus Verilog, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT are needed as well, and a python3 with the packages of requirements.txt first on the PATH, for example from a virtual environment:
 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
     export PATH=$PWD/build/venv/bin:$PATH
@@ -242,6 +268,9 @@ Each bench includes benches/fixture.sp. The fixture feeds the input from 200 Ohm
 | headroom | least vds - vdsat of each device group over a period at 0.84 Vppd in | 220 s, two runs at tt |
 | model | f3db_err_pct, the worst error of the model's f-3dB against the transistors' at codes 0, 7 and 15, and the model's noise, HD3, dynamic range and SNDR at code 7 | 172 s |
 | miller | khafil_gain_db, miller_gain_db and advantage_db, the least OTA gain at 2 MHz of the filter around Khafil's core and around a Miller-compensated OTA, with each one's least differential margin, and khafil_slope_db_dec and miller_slope_db_dec, the least steep slope of each side's OTA gain from 1 to 10 MHz | 52 s |
+| cal | f3db_hz, f0_hz, q and passband_db of khafil_lpf_cal after its own calibration, replica_code, code_first and code_last (the code at two arrays' switch gates), cal_time_us, charge_ns_min and charge_ns_max, replica_ua | 350 s |
+| logic | failures and unknown_outputs of the logic's testbench and reset test, no corners | 1 s |
+| flow | route_violations, setup and hold slack at the slow and fast corners, derate_percent, no corners | 120 s, 90 s of wall time on 2 cores |
 
 The loop and headroom benches are commands (benches/run.py) that write their deck for whichever netlist stands in the core, schematic or extracted. Every command bench (loop, headroom, model and miller) stops with an error when the netlist that signoff hands over is missing or holds no khafil_core, so the schematic core never stands in for a missing extraction (tests/test_netlist_lookup.py). The loop bench opens each loop with a series voltage source and a current source (Middlebrook's method), at each OTA's outputs for the differential loop and at the CMFB output for the common-mode loop. benches/probe.py writes the probed copy of the filter in the run's folder, with the core opened at cmc: between the OTA and CMFB instances of the schematic, or in the flat extraction at the gates of the OTA's PMOS loads, found by the devices. At OTA1's output the open loop has a pole in the right half-plane, because the loop through R2, OTA2, R3 and RQ does not pass the probe, so a phase margin there proves nothing alone. The bench therefore also fits one rational model (AAA) to the responses of each current injection run, whose poles are the closed loop's, and prints the least damping ratio of the poles up to 500 MHz, 4.5 times the highest unity crossing (112 MHz, ff_cold), negative for a pole in the right half-plane: zeta_dm for the differential runs and zeta_cm for the common-mode runs. A fit that misses the responses by more than 1e-3 fails the bench.
 
