@@ -317,8 +317,8 @@ files of commit a4071b5 (``signoff sim signoff/khafil.toml cal``), with the core
        offset.
      - cal at every corner: -2.14% (ss_cold) to +2.12% (ss_hot), the calibrated code within one
        code of the trim bench's best. Over 8 mismatch samples at
-       tt: 1.9997 to 2.0087 MHz, code 7 in every sample. The comparator's offset has not
-       been run alone.
+       tt: 1.9997 to 2.0087 MHz, code 7 in every sample. The comparator alone misses its
+       2 mV: 6.1 mV at mean + 3 sigma over 20 samples (signoff/pending).
    * - R12
      - A cal bench that reads the code from the logic and simulates the filter apart never runs
        the path from the search to the arrays; a reversed bus would pass.

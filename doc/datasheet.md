@@ -153,7 +153,7 @@ The calibrated f-3dB errs by the sum of these terms. The architecture's budget i
 | term | budget | measured |
 |---|---|---|
 | rounding with the half-step unit | ±1.2% | the trim steps are 3.1 to 6.0% (Trim); the calibrated codes at tt, ss_cold and ss_hot are the nearest codes, at -2.3 to +1.9% on the trim bench |
-| comparator offset, 2 mV | ±0.5% | not run alone; with the replica's mismatch, the replica's code moves by at most one half step over 8 mismatch samples at tt (13 or 14) |
+| comparator offset, 2 mV | ±0.5% | 6.1 mV at mean + 3 sigma (sigma 1.99 mV over 20 mismatch samples of khafil_cal alone, a bench not landed yet), about ±1.5%, so the 2 mV aim is not met (Open items); with the replica's mismatch, the replica's code moves by at most one half step over 8 mismatch samples of the cal bench at tt (13 or 14) |
 | replica node parasitic, after the fixed capacitor is reduced | ±0.3% | the replica's fixed capacitor is 47.94 um square against the trim array's 48.64 um, for the node's own parasitic (khafil_cal) |
 | OTA term (the finite gain's shift of f-3dB at fixed R·C) | ±0.8% | +0.41% (ss_cold) to +1.19% (ff_cold) at code 7, +2.0 to +3.4% at code 0 and -0.3 to +0.2% at code 15 (model bench) |
 | replica against filter, R and C mismatch | ±0.3% | with the comparator's offset: 1.9997 to 2.0087 MHz over 8 mismatch samples at tt, -0.02% to +0.43% |
@@ -211,4 +211,5 @@ These are listed in signoff/pending with their reasons.
 | power aimed at 1.6 mW | own stretch aim, unmet after three recorded attempts: 1.718 mW at tt |
 | differential margin of 50 deg at the fast process and 105 C | own stretch aim, unmet after three recorded attempts: 48.8 deg at 1.32 V, 49.3 deg at 1.08 V (the specification's 45 deg is met) |
 | own script for LU.b and wide-metal spacing | not written, since the kit's DRC deck that signoff runs checks both rules |
+| comparator offset of khafil_cal within 2 mV (3 sigma) | unmet: 6.1 mV at mean + 3 sigma over 20 samples, no attempt recorded yet |
 | phase margin of a positive-feedback loop | listed test miss, so stability is judged by the closed-loop poles |
