@@ -214,7 +214,7 @@ The make targets run from the project's root:
 
 On a fresh clone at commit 0642ae0, `make sim` built the GDS, extracted the core and ran the ac and thd benches in 380 CPU-seconds (user and system) on the machine's eight cores, and 4 min 18 s of wall time while other runs shared the cores. It printed f3db_hz = 2.0021e+06 and thd_db = -88.967 at tt. It also runs the thd bench at 105 C and 1.08 V, because `--corner tt` moves the fast-hot THD row to tt with its own temperature and supply.
 
-`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit fc9ab0b, with an empty HOME, it took 21 min 42 s of wall time and 149 CPU-minutes on 8 cores, with other runs of ours at low priority beside it. The pytest suite passed (140 tests, 1 listed miss), signoff/khafil.toml ended in SIGNOFF OPEN on the calibration's rows alone and signoff/khafil_core.toml in SIGNOFF PASS. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
+`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit 88c766b, with an empty HOME, it took 42 min 45 s of wall time and 246 CPU-minutes on 8 cores, with one simulation of ours at low priority beside it. The pytest suite passed (193 tests, 1 listed miss), and both signoff/khafil.toml and signoff/khafil_core.toml ended in SIGNOFF PASS. That is above the 30 minutes we aim at: the cal bench takes about 6 CPU-minutes a run, at four corners and over 8 mismatch samples. Before the calibration, at commit fc9ab0b, CI took 21 min 42 s. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
 ## Model
 
