@@ -67,7 +67,7 @@ The trim code must be static. The corners of the figures are tt (1.2 V, 27 C), s
 
 ## Electrical characteristics
 
-The figures come from one run of `signoff run signoff/khafil.toml` at commit 0642ae0, with the core extracted. The run ended in SIGNOFF OPEN, whose open rows are those of the corner calibration, which is not built yet (Open items). Min and max are taken over the four corners, or over the samples or runs that the conditions name, and typ is the value at tt. The table is written from that run's spec/values.csv by doc/characteristics.py.
+The figures come from one run of `signoff run signoff/khafil.toml` at commit 0642ae0, with the core extracted. The run ended in SIGNOFF OPEN, whose open rows were those of the corner calibration, not built then. The whole configuration with the calibration ended in SIGNOFF PASS on a clean clone at commit 88c766b. Min and max are taken over the four corners, or over the samples or runs that the conditions name, and typ is the value at tt. The table is written from that run's spec/values.csv by doc/characteristics.py.
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
