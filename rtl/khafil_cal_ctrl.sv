@@ -1,8 +1,8 @@
 // Corner calibration logic of Khafil. A rising edge of cal_start runs a five-step successive
 // approximation over the replica's code, most significant bit first and the half-step unit last.
 // Each trial sets its bit, discharges the replica for 4 cycles, charges it for 16 and strobes the
-// comparator for one, and keeps the bit if comp is high at the end of the strobe cycle. The result
-// rounded to whole steps, (replica + 1) / 2 capped at 15, drives code while cal_en is high, and
+// comparator for one, and keeps the bit if comp is high at the end of the strobe cycle. A table
+// maps the replica's code to the filter's, and that code drives the arrays while cal_en is high;
 // the trim pins pass through while it is low.
 //
 // A cal_start edge during a search is ignored and not kept for later, and cal_start already high
@@ -47,7 +47,7 @@ module khafil_cal_ctrl (
   logic [3:0] code_cal;
   logic       start;
   logic [4:0] kept;
-  logic [3:0] rounded;
+  logic [3:0] mapped;
 
   // cal_start may come from another clock domain, so it passes two flops before its edge is taken
   assign start = start_sync[1] & ~start_sync[2];
@@ -55,8 +55,43 @@ module khafil_cal_ctrl (
   // decision of the trial in its strobe cycle
   assign kept = comp ? replica : replica & ~trial_bit;
 
-  // (kept + 1) / 2, capped at 15
-  assign rounded = &kept ? 4'd15 : kept[4:1] + {3'd0, kept[0]};
+  // filter code for each replica code
+  always_comb begin
+    case (kept)
+      5'd0: mapped = 4'd0;
+      5'd1: mapped = 4'd1;
+      5'd2: mapped = 4'd1;
+      5'd3: mapped = 4'd2;
+      5'd4: mapped = 4'd2;
+      5'd5: mapped = 4'd3;
+      5'd6: mapped = 4'd3;
+      5'd7: mapped = 4'd4;
+      5'd8: mapped = 4'd4;
+      5'd9: mapped = 4'd5;
+      5'd10: mapped = 4'd5;
+      5'd11: mapped = 4'd6;
+      5'd12: mapped = 4'd6;
+      5'd13: mapped = 4'd7;
+      5'd14: mapped = 4'd7;
+      5'd15: mapped = 4'd8;
+      5'd16: mapped = 4'd8;
+      5'd17: mapped = 4'd9;
+      5'd18: mapped = 4'd9;
+      5'd19: mapped = 4'd10;
+      5'd20: mapped = 4'd10;
+      5'd21: mapped = 4'd11;
+      5'd22: mapped = 4'd11;
+      5'd23: mapped = 4'd12;
+      5'd24: mapped = 4'd12;
+      5'd25: mapped = 4'd13;
+      5'd26: mapped = 4'd13;
+      5'd27: mapped = 4'd14;
+      5'd28: mapped = 4'd14;
+      5'd29: mapped = 4'd15;
+      5'd30: mapped = 4'd15;
+      5'd31: mapped = 4'd15;
+    endcase
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -111,7 +146,7 @@ module khafil_cal_ctrl (
           if (trial_bit[0]) begin
             state    <= Idle;
             replica  <= kept;
-            code_cal <= rounded;
+            code_cal <= mapped;
             en       <= 1'b0;
             cal_done <= 1'b1;
           end else begin
