@@ -30,14 +30,15 @@ class Filter:
     ota2: Ota
     temperature: float = 27.0
 
-    def _matrix(self, frequency, code):
+    def _matrix(self, frequency, code, scale=1.0):
         p = self.passives
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         jw = 2j * np.pi * frequency
         yc1, yc2 = self.trim1[code].through(frequency), self.trim2[code].through(frequency)
-        gin, g2, g3, gq = 1 / p.rin, 1 / p.r2, 1 / p.r3, 1 / p.rq
-        y1 = gin + g3 + gq + yc1 + 1 / p.rlift1 + jw * (p.c_ground1 + self.trim1[code].c_ground + self.ota1.c_input)
-        y2 = g2 + yc2 + 1 / p.rlift2 + jw * (p.c_ground2 + self.trim2[code].c_ground + self.ota2.c_input)
+        gin, g2, g3, gq = 1 / (p.rin * scale), 1 / (p.r2 * scale), 1 / (p.r3 * scale), 1 / (p.rq * scale)
+        glift1, glift2 = 1 / (p.rlift1 * scale), 1 / (p.rlift2 * scale)
+        y1 = gin + g3 + gq + yc1 + glift1 + jw * (p.c_ground1 + self.trim1[code].c_ground + self.ota1.c_input)
+        y2 = g2 + yc2 + glift2 + jw * (p.c_ground2 + self.trim2[code].c_ground + self.ota2.c_input)
         a1, a2 = self.ota1.gain(frequency), self.ota2.gain(frequency)
         zero, one = np.zeros_like(jw), np.ones_like(jw)
         matrix = np.stack([np.stack([y1, -(gq + yc1), zero, g3 * one], -1),
@@ -46,14 +47,15 @@ class Filter:
                            np.stack([zero, zero, a2, one], -1)], -2)
         return frequency, matrix, a1, a2
 
-    def solve(self, frequency, code, vin=0, i1=0, i2=0, e1=0, e2=0):
-        """Node voltages [vg1, o1, vg2, out] for the given sources, at each frequency."""
-        frequency, matrix, a1, a2 = self._matrix(frequency, code)
-        rhs = np.stack(np.broadcast_arrays(vin / self.passives.rin + i1 + 0j, a1 * e1, i2 + 0j * a1, a2 * e2), -1)
+    def solve(self, frequency, code, vin=0, i1=0, i2=0, e1=0, e2=0, scale=1.0):
+        """Node voltages [vg1, o1, vg2, out] for the given sources, at each frequency. scale
+        multiplies every resistor, at each frequency where it is an array."""
+        frequency, matrix, a1, a2 = self._matrix(frequency, code, scale)
+        rhs = np.stack(np.broadcast_arrays(vin / (self.passives.rin * scale) + i1 + 0j, a1 * e1, i2 + 0j * a1, a2 * e2), -1)
         return np.linalg.solve(matrix, rhs[..., None])[..., 0]
 
-    def response(self, frequency, code):
-        return self.solve(frequency, code, vin=1)[..., 3]
+    def response(self, frequency, code, scale=1.0):
+        return self.solve(frequency, code, vin=1, scale=scale)[..., 3]
 
     def f3db(self, code, reference=1e3, low=1e5, high=2e7):
         """The frequency where the gain has fallen 3 dB from its value at the reference frequency."""
@@ -64,6 +66,24 @@ class Filter:
         if excess(low) <= 0 or excess(high) >= 0:
             raise ModelError("the response does not fall through -3 dB inside the search range")
         return brentq(excess, low, high, xtol=1e-3, rtol=1e-10)
+
+    def f3db_scaled(self, code, scales, reference=1e3, steps=60):
+        """f3db with every resistor scaled by each of scales, by bisection on all of them at once.
+        The OTAs keep their fitted gain, so only R*C moves."""
+        scales = np.atleast_1d(np.asarray(scales, dtype=float))
+        level = abs(self.response(np.full_like(scales, reference), code, scales)) / math.sqrt(2)
+        centre = self.f3db(code) / scales
+        low, high = centre / 2, centre * 2
+
+        def excess(frequency):
+            return abs(self.response(frequency, code, scales)) - level
+        if np.any(excess(low) <= 0) or np.any(excess(high) >= 0):
+            raise ModelError("the response does not fall through -3 dB within a factor of 2 of its scaled corner")
+        for _ in range(steps):
+            middle = np.sqrt(low * high)
+            above = excess(middle) > 0
+            low, high = np.where(above, middle, low), np.where(above, high, middle)
+        return np.sqrt(low * high)
 
     def ideal(self, gain=1e9):
         """The same filter with each OTA's gain flat at gain, so that the sum-of-G-over-A term

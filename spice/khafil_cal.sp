@@ -19,15 +19,17 @@ xr8 s7 node vss rppd w=2u l=122.2u
 * discharge
 xmd node dischg vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
-* fixed capacitor
-xcf node vss cap_cmim w=47.92u l=47.92u
+* Fixed capacitor. With the node's own parasitic of about 0.11 pF, the node is 0.025 pF above
+* the trim array at the same code, which puts the replica's decisions where the table rounds best
+* over the corners (model bench sweep).
+xcf node vss cap_cmim w=49.46u l=49.46u
 
-* units
-xc0 node b0 cap_cmim w=7.73u l=7.73u
-xc1 node b1 cap_cmim w=10.95u l=10.95u
-xc2 node b2 cap_cmim w=15.49u l=15.49u
-xc3 node b3 cap_cmim w=21.91u l=21.91u
-xc4 node b4 cap_cmim w=30.98u l=30.98u
+* units: the trim array's, and a half-step unit of 0.078 pF below them
+xc0 node b0 cap_cmim w=7.16u l=7.16u
+xc1 node b1 cap_cmim w=10.15u l=10.15u
+xc2 node b2 cap_cmim w=14.37u l=14.37u
+xc3 node b3 cap_cmim w=20.35u l=20.35u
+xc4 node b4 cap_cmim w=28.81u l=28.81u
 xms0 b0 r0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xms1 b1 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xms2 b2 r2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -1,20 +1,25 @@
 * khafil_trim: integrating capacitor, fixed part and 4-bit binary units
 .subckt khafil_trim vg out t0 t1 t2 t3 vdd vss
 
-* top plate on the virtual ground, bottom plate's parasitic on the output
-xcf vg out cap_cmim w=48.64u l=48.64u
+* top plate on the virtual ground, bottom plate's parasitic on the output. 3.76 pF, which puts
+* code 7 at 2.00 MHz at tt
+xcf vg out cap_cmim w=50.01u l=50.01u
 
-* units 0.18, 0.36, 0.72, 1.44 pF
-xc0 u0 out cap_cmim w=10.95u l=10.95u
-xc1 u1 out cap_cmim w=15.49u l=15.49u
-xc2 u2 out cap_cmim w=21.91u l=21.91u
-xc3 u3 out cap_cmim w=30.98u l=30.98u
+* units 0.156, 0.312, 0.624, 1.248 pF with their perimeters, so that codes 1 to 14 span the
+* corners' R*C
+xc0 u0 out cap_cmim w=10.15u l=10.15u
+xc1 u1 out cap_cmim w=14.37u l=14.37u
+xc2 u2 out cap_cmim w=20.35u l=20.35u
+xc3 u3 out cap_cmim w=28.81u l=28.81u
 
-* series switches at the virtual ground, width in step with the unit
-xms0 u0 tb0 vg vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xms1 u1 tb1 vg vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xms2 u2 tb2 vg vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xms3 u3 tb3 vg vdd sg13_lv_pmos w=16u l=0.13u ng=4
+* Series switches at the virtual ground, width in step with the unit. At ss_cold they have
+* little overdrive, and their resistance in series with the units lowers Q and f-3dB in a way
+* that the replica does not see, so they are three times the width that the units' time
+* constant alone would need.
+xms0 u0 tb0 vg vdd sg13_lv_pmos w=5.22u l=0.13u ng=1
+xms1 u1 tb1 vg vdd sg13_lv_pmos w=10.44u l=0.13u ng=2
+xms2 u2 tb2 vg vdd sg13_lv_pmos w=20.88u l=0.13u ng=4
+xms3 u3 tb3 vg vdd sg13_lv_pmos w=41.76u l=0.13u ng=8
 * ties: an off unit's inner plate goes to vdd
 xmt0 u0 t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmt1 u1 t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 import khafil_model as km
-from benches.model import blocks, compare, fitting, netlist
+from benches.model import blocks, compare, fitting, netlist, predict, replica
 from benches.model.netlist import BenchError
+
 
 def approx(expected, rel=1e-6, abs=0.0):
     """pytest.approx with no absolute floor, which would pass any noise density or capacitance."""
@@ -290,3 +291,176 @@ def test_blocks_are_cut_from_the_filter(tmp_path, monkeypatch):
     deck = written["ota1_noise"].splitlines()
     assert any(line.startswith("rsourcep inp_source inp 200") for line in deck)
     assert any(line.startswith("vhold_p vg1p vg1p_hold") for line in deck)
+
+
+# R*C scaling
+
+def test_scaled_resistors_move_the_corner_as_one_over_r():
+    model = biquad()
+    f0 = 1 / (2 * math.pi * R * C)
+    scales = np.array([0.8, 1.0, 1.25])
+    assert model.f3db_scaled(7, scales) == approx(f0 / scales, rel=1e-7)
+    assert model.f3db_scaled(7, [1.25])[0] != approx(f0 / 0.8, rel=1e-3)
+
+
+def test_codes_between_fitted_ones_blend_the_gains():
+    ota = {code: km.Ota(flat(gain), 1e-15, 0.0, 0.0) for code, gain in ((3, 100.0), (7, 200.0))}
+    fitted = blocks.Fitted(biquad().passives, {1: {}, 2: {}}, {1: ota, 2: ota}, None, {})
+    prediction = predict.Prediction(fitted, 27.0)
+    assert prediction.ota(1, 4).gain(1e6) == approx(125.0)
+    assert prediction.ota(2, 6).gain(1e6) == approx(175.0)
+    assert prediction.ota(1, 7) is ota[7]
+    with pytest.raises(km.ModelError):
+        prediction.ota(1, 9)
+
+
+# the replica's record
+
+def write_charge(path, tau=600e-9, final=1.19, tap=0.77, release=20e-9, stop=1.3e-6, missing=False):
+    time = np.linspace(0, stop, 2601)
+    node = np.where(time > release, final * (1 - np.exp(-(time - release) / tau)), 0.0)
+    dischg = np.clip(1.2 * (release - time) / 1e-9 + 0.6, 0, 1.2)
+    columns = [time, node, time, np.full_like(time, tap)] + ([] if missing else [time, dischg])
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_replica_crossings_of_a_known_charge(tmp_path):
+    path = tmp_path / "replica_c0.txt"
+    write_charge(path)
+    times, tap, tau, final = replica.crossings(path, 1.2)
+    for offset, at in zip(replica.OFFSETS, times):
+        assert at == approx(-600e-9 * math.log(1 - (0.77 + offset) / 1.19), rel=1e-4)
+    assert tap == approx(0.77)
+    assert tau == approx(600e-9, rel=1e-3)
+    assert final == approx(1.19, rel=1e-3)
+
+
+def test_replica_record_that_is_missing_or_short_fails(tmp_path):
+    with pytest.raises(BenchError):
+        replica.crossings(tmp_path / "replica_c0.txt", 1.2)
+    write_charge(tmp_path / "replica_c0.txt", missing=True)
+    with pytest.raises(BenchError):
+        replica.crossings(tmp_path / "replica_c0.txt", 1.2)
+    write_charge(tmp_path / "replica_c0.txt", stop=0.6e-6)
+    with pytest.raises(BenchError):
+        replica.crossings(tmp_path / "replica_c0.txt", 1.2)
+    for code in range(31):
+        write_charge(tmp_path / f"replica_c{code}.txt", tau=(500 + 5 * code) * 1e-9)
+    with pytest.raises(BenchError):
+        replica.read_replica(tmp_path, 1.2)
+
+
+def test_replica_deck_drives_every_port():
+    ports = "en dischg strobe r0 r1 r2 r3 r4 comp vdd vss".split()
+    deck = replica.deck(["* title"], ports).splitlines()
+    assert "xcal en dischg strobe r0 r1 r2 r3 r4 comp vdd 0 khafil_cal" in deck
+    assert any(line.startswith("rdischg dischg_source dischg 1k") for line in deck)
+    assert any(line.startswith("vr3 r3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}") for line in deck)
+    with pytest.raises(BenchError):
+        replica.deck(["* title"], ports + ["hold"])
+    with pytest.raises(BenchError):
+        replica.deck(["* title"], [port for port in ports if port != "strobe"])
+
+
+# the calibration
+
+UNIT = 0.156e-12
+FIXED = 3.73e-12
+TAP = 0.649
+VDD = 1.2
+
+
+def ideal_corner(unit=UNIT, offsets=np.linspace(-10e-3, 10e-3, 41)):
+    """A filter with ideal OTAs and trim C = FIXED + code * unit, and a replica of the same
+    capacitors with a half-step unit, whose decision falls where the filter's continuous code is a
+    whole or half code: every replica code's node reaches the tap after 640 ns when the filter at
+    half its code lies exactly at 2 MHz."""
+    trims = {code: km.Trim(FIXED + code * unit, 0.0, 0.0) for code in range(16)}
+    model = biquad()
+    model.trim1, model.trim2 = trims, dict(trims)
+    needed = 1 / (2 * math.pi * R * 2e6)
+    level = -np.log(1 - (TAP * VDD + offsets) / VDD)
+    resistance = km.calibration.CHARGE_TIME / (-math.log(1 - TAP) * needed)
+    times = np.array([resistance * (FIXED + replica_code * unit / 2) * level for replica_code in range(32)])
+    return model, km.Replica(offsets, times, TAP * VDD)
+
+
+def ideal_sweep(terms=km.Terms(), offset=None):
+    """Every code's f-3dB and the replica's decisions, over die scales from a continuous code of
+    14.4 down to 0.6."""
+    model, decision = ideal_corner()
+    needed = 1 / (2 * math.pi * R * 2e6)
+    scales = np.linspace(needed / (FIXED + 14.4 * UNIT), needed / (FIXED + 0.6 * UNIT), 471)
+    f3db = np.array([model.f3db_scaled(code, scales) for code in range(16)])
+    if offset is None:
+        low, high = km.calibration.decisions(decision, scales, terms)
+    else:
+        low = high = decision.search(scales, offset)
+    return f3db, low, high
+
+
+def test_search_keeps_the_largest_code_whose_node_reaches_the_tap():
+    _, decision = ideal_corner()
+    scales = np.array([0.8, 0.95, 1.0, 1.1, 1.24])
+    codes = decision.search(scales)
+    for scale, code in zip(scales, codes):
+        reached = [replica_code for replica_code in range(32)
+                   if scale * decision.time(replica_code) <= km.calibration.CHARGE_TIME]
+        assert code == max(reached, default=0)
+    # slow replicas keep low codes; an offset or a fast clock shortens what reaches the tap
+    assert list(codes) == sorted(codes, reverse=True)
+    assert np.all(decision.search(scales, 5e-3) <= codes) and np.any(decision.search(scales, 5e-3) < codes)
+    assert np.all(decision.search(scales, -5e-3) >= codes) and np.any(decision.search(scales, -5e-3) > codes)
+    assert np.all(decision.search(scales, clock=0.01) <= codes)
+    with pytest.raises(km.ModelError):
+        decision.time(3, 20e-3)
+
+
+def test_ideal_otas_without_offset_err_by_half_the_largest_step():
+    f3db, low, high = ideal_sweep()
+    table = km.calibration.best_table([(f3db, low, high)])
+    reached = range(low.min(), high.max() + 1)
+    assert [table[replica_code] for replica_code in reached] == [(replica_code + 1) // 2 for replica_code in reached]
+    errors, _ = km.calibration.worst_at_points(f3db, low, high, table)
+    value, _ = km.calibration.worst(errors)
+    lowest = table[low.min()]
+    half_step = 50 * UNIT / (FIXED + lowest * UNIT)
+    assert 0.95 * half_step < value <= half_step * (1 + 1e-6)
+
+
+def test_offset_moves_the_error_its_own_way():
+    f3db, low, high = ideal_sweep()
+    table = km.calibration.best_table([(f3db, low, high)])
+    centre, _ = km.calibration.worst_at_points(f3db, low, high, table)
+    # a positive offset keeps lower codes, so smaller capacitors and a higher f-3dB
+    raised, _ = km.calibration.worst_at_points(*ideal_sweep(offset=5e-3), table)
+    lowered, _ = km.calibration.worst_at_points(*ideal_sweep(offset=-5e-3), table)
+    assert np.all(raised >= centre - 1e-9) and raised.max() > centre.max() + 0.5
+    assert np.all(lowered <= centre + 1e-9) and lowered.min() < centre.min() - 0.5
+
+
+def test_terms_widen_the_decisions_both_ways():
+    _, nominal, _ = ideal_sweep()
+    _, low, high = ideal_sweep(km.Terms(2e-3, 0.003, 100e-6))
+    assert np.all(low <= nominal) and np.all(high >= nominal)
+    assert np.any(low < nominal) and np.any(high > nominal)
+    f3db, _, _ = ideal_sweep()
+    table = km.calibration.best_table([(f3db, nominal, nominal)])
+    plain, _ = km.calibration.worst(km.calibration.worst_at_points(f3db, nominal, nominal, table)[0])
+    wide, _ = km.calibration.worst(km.calibration.worst_at_points(f3db, low, high, table)[0])
+    assert abs(wide) > abs(plain)
+
+
+def test_worst_over_the_reached_codes_in_both_orders():
+    f3db = np.full((16, 2), 2e6)
+    f3db[3] = [2.06e6, 1.99e6]
+    f3db[4] = [1.97e6, 2.05e6]
+    table = [3] * 16 + [4] * 16
+    values, codes = km.calibration.worst_at_points(f3db, np.array([15, 15]), np.array([16, 16]), table)
+    assert values == approx([3.0, 2.5]) and list(codes) == [15, 16]
+    with pytest.raises(km.ModelError):
+        km.calibration.worst_at_points(f3db, np.array([16]), np.array([15]), table)
+    assert km.calibration.worst([-2.0, 1.0]) == (-2.0, 0)
+    assert km.calibration.worst([1.0, -2.0]) == (-2.0, 1)
+    with pytest.raises(km.ModelError):
+        km.calibration.worst([])

@@ -8,17 +8,21 @@ from benches.measure import read_wrdata
 from benches.model import CODES, FULL_SCALE, THD_HZ
 from benches.model.fitting import fit_noise, fit_rational, harmonic_phasors, read_trims, third_order
 from benches.model.netlist import INTEGRATORS, BenchError, Netlist, printed_values, spice_run, value
-from khafil_model import Ota, Passives
+from benches.model import replica
+from khafil_model import Ota, Passives, Replica
 
 ROLES = {"rin": "xrinp", "r2": "xr2p", "r3": "xr3p", "rq": "xrqp", "rlift1": "xrl1p", "rlift2": "xrl2p"}
 
 
 @dataclass
 class Fitted:
-    """Every block's parameters at one corner: trims and OTAs by integrator, the OTAs also by code."""
+    """Every block's parameters at one corner: trims and OTAs by integrator, the OTAs also by code,
+    and the calibration's replica with the figures of its run."""
     passives: Passives
     trims: dict
     otas: dict
+    replica: Replica
+    replica_record: dict
 
 
 class Blocks:
@@ -31,7 +35,9 @@ class Blocks:
     def fit(self):
         passives = self.passives()
         levels = self.levels(passives)
-        return Fitted(passives, self.trims(levels), self.otas(levels))
+        head = self.head("khafil model: the replica charging at each of its codes")
+        decision, record = replica.run(self.folder, head, self.cells, self.vdd)
+        return Fitted(passives, self.trims(levels), self.otas(levels), decision, record)
 
     def head(self, title):
         return [f"* {title}", f".include {self.header}", f".include {self.cells}"]
