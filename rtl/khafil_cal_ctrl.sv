@@ -55,38 +55,42 @@ module khafil_cal_ctrl (
   // decision of the trial in its strobe cycle
   assign kept = comp ? replica : replica & ~trial_bit;
 
-  // filter code for each replica code
+  // Filter code for each replica code, chosen from the model bench's runs at the four corners so
+  // that the worst calibrated f-3dB error over R*C 0.78 to 1.25 is least. Remake it with
+  // python3 -m benches.model.table build/runs/model_tt build/runs/model_ss_cold
+  // build/runs/model_ss_hot build/runs/model_ff_cold, each folder a run of
+  // signoff sim signoff/khafil.toml model --corner CORNER --samples 0 (here at commit 872810b).
   always_comb begin
     case (kept)
-      5'd0: mapped = 4'd0;
+      5'd0: mapped = 4'd1;
       5'd1: mapped = 4'd1;
-      5'd2: mapped = 4'd1;
+      5'd2: mapped = 4'd2;
       5'd3: mapped = 4'd2;
-      5'd4: mapped = 4'd2;
+      5'd4: mapped = 4'd3;
       5'd5: mapped = 4'd3;
-      5'd6: mapped = 4'd3;
+      5'd6: mapped = 4'd4;
       5'd7: mapped = 4'd4;
-      5'd8: mapped = 4'd4;
+      5'd8: mapped = 4'd5;
       5'd9: mapped = 4'd5;
-      5'd10: mapped = 4'd5;
+      5'd10: mapped = 4'd6;
       5'd11: mapped = 4'd6;
-      5'd12: mapped = 4'd6;
+      5'd12: mapped = 4'd7;
       5'd13: mapped = 4'd7;
-      5'd14: mapped = 4'd7;
+      5'd14: mapped = 4'd8;
       5'd15: mapped = 4'd8;
-      5'd16: mapped = 4'd8;
+      5'd16: mapped = 4'd9;
       5'd17: mapped = 4'd9;
-      5'd18: mapped = 4'd9;
+      5'd18: mapped = 4'd10;
       5'd19: mapped = 4'd10;
-      5'd20: mapped = 4'd10;
+      5'd20: mapped = 4'd11;
       5'd21: mapped = 4'd11;
-      5'd22: mapped = 4'd11;
+      5'd22: mapped = 4'd12;
       5'd23: mapped = 4'd12;
-      5'd24: mapped = 4'd12;
+      5'd24: mapped = 4'd13;
       5'd25: mapped = 4'd13;
-      5'd26: mapped = 4'd13;
+      5'd26: mapped = 4'd14;
       5'd27: mapped = 4'd14;
-      5'd28: mapped = 4'd14;
+      5'd28: mapped = 4'd15;
       5'd29: mapped = 4'd15;
       5'd30: mapped = 4'd15;
       5'd31: mapped = 4'd15;

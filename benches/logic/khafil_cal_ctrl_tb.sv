@@ -4,13 +4,14 @@
 
 module khafil_cal_ctrl_tb;
 
-  // replica and comparator
+  // replica and comparator, from the replica run of the model bench at tt (commit 872810b)
   localparam real Period = 40.0;
-  localparam real TauNominal = 636.0;  // 8 R C in ns, tt and code 7
-  localparam real ChargeTime = 640.0;  // the tap sits at 1 - exp(-640/636)
-  localparam real CapFixed = 3.56;  // pF, trim array at code 0 (datasheet, Trim)
-  localparam real CapCode7 = 4.82;  // pF, trim array at code 7, replica code 14
-  localparam real CapHalfStep = 0.09;  // pF
+  localparam real ChargeTime = 640.0;
+  localparam real TauCode14 = 617.2;  // 8 R C in ns at replica code 14
+  localparam real Tap = 0.6487;  // of the level that the node charges toward
+  localparam real CapCode0 = 3.785;  // pF, the node at replica code 0, its parasitic included
+  localparam real CapHalfStep = 0.078;  // pF
+  localparam real CapCode14 = CapCode0 + 14 * CapHalfStep;
   localparam real DecisionDelay = 5.0;
   localparam real OffsetLimit = 0.002 / 1.2;  // 2 mV at 1.2 V, as a fraction of vdd
 
@@ -54,14 +55,12 @@ module khafil_cal_ctrl_tb;
   logic [4:0] charged_code;
 
   function automatic real tau(input int replica_code);
-    return TauNominal * rc_ratio * (CapFixed + replica_code * CapHalfStep) / CapCode7;
+    return TauCode14 * rc_ratio * (CapCode0 + replica_code * CapHalfStep) / CapCode14;
   endfunction
 
   // comp is high when the node at time_ns stands above the tap by more than the offset
   function automatic bit above_tap(input int replica_code, input real time_ns);
-    real tap;
-    tap = 1.0 - $exp(-ChargeTime / TauNominal);
-    return (1.0 - $exp(-time_ns / tau(replica_code))) - tap > offset;
+    return (1.0 - $exp(-time_ns / tau(replica_code))) - Tap > offset;
   endfunction
 
   // the search's result on a comparator that decides without fault
@@ -70,9 +69,8 @@ module khafil_cal_ctrl_tb;
     return 0;
   endfunction
 
-  function automatic int rounded(input int replica_code);
-    return (replica_code + 1) / 2 > 15 ? 15 : (replica_code + 1) / 2;
-  endfunction
+  // filter code for each replica code, typed from the RTL's table
+  logic [3:0] table_codes[32] = '{1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7, 8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13, 13, 14, 14, 15, 15, 15, 15};
 
   always @(negedge dischg) begin
     charge_start = $realtime;
@@ -179,7 +177,7 @@ module khafil_cal_ctrl_tb;
         if (trials != 5) fail($sformatf("%0d trials", trials));
         if (search_cycles != 105) fail($sformatf("en high for %0d cycles", search_cycles));
         if (replica !== expected_kept) fail($sformatf("replica %0d after the search, expected %0d", replica, expected_kept));
-        held_code = 4'(rounded(expected_kept));
+        held_code = table_codes[expected_kept];
       end
       if (cal_done && !done_last && !(en_last && !en)) fail("cal_done rose outside the end of a search");
 
@@ -222,14 +220,14 @@ module khafil_cal_ctrl_tb;
     if (cal_done !== 1'b1) fail("no cal_done within 200 cycles");
   endtask
 
-  // One whole calibration, judged against the model's result, the ideal code and the rounding
+  // One whole calibration, judged against the model's result, the ideal code and the table
   task automatic calibrate(input real ratio, input real input_offset);
     int expected, nearest;
     real ideal;
     rc_ratio = ratio;
     offset = input_offset;
     expected = model_result();
-    ideal = (CapCode7 / ratio - CapFixed) / CapHalfStep;
+    ideal = (ChargeTime / -$ln(1.0 - Tap) * CapCode14 / (TauCode14 * ratio) - CapCode0) / CapHalfStep;
     nearest = ideal < 0.0 ? 0 : ideal > 31.0 ? 31 : $rtoi(ideal + 0.5);
 
     raise_start();
@@ -242,12 +240,13 @@ module khafil_cal_ctrl_tb;
       fail($sformatf("ratio %.4f offset %.5f: replica %0d, model %0d", ratio, input_offset, replica, expected));
     if (replica > nearest + 1 || replica + 1 < nearest)
       fail($sformatf("ratio %.4f offset %.5f: replica %0d, ideal %.2f", ratio, input_offset, replica, ideal));
-    if (cal_en && code !== 4'(rounded(replica)))
-      fail($sformatf("ratio %.4f: code %0d from replica %0d", ratio, code, replica));
+    if (cal_en && code !== table_codes[replica])
+      fail($sformatf("ratio %.4f: code %0d from replica %0d, table %0d", ratio, code, replica, table_codes[replica]));
     if (en !== 1'b0 || cal_done !== 1'b1) fail("en or cal_done wrong after the search");
   endtask
 
-  // replica and filter codes worked by hand from (4.82 pF / ratio - 3.56 pF) / 0.09 pF, rounded down
+  // replica codes worked by hand as the largest r with 617.2 ns x ratio x (3.785 + 0.078 r) / 4.877
+  // below the 611.8 ns that reaches the tap in 640 ns, and the table's code for each
   task automatic known_answer(input real ratio, input int replica_code, input int filter_code);
     calibrate(ratio, 0.0);
     if (replica !== 5'(replica_code) || code !== 4'(filter_code))
@@ -269,13 +268,14 @@ module khafil_cal_ctrl_tb;
 
     // known answers, the ceiling at 0.70 (replica 31) among them
     known_answer(0.70, 31, 15);
-    known_answer(0.78, 29, 15);
-    known_answer(0.90, 19, 10);
-    known_answer(0.99, 14, 7);
-    known_answer(1.01, 13, 7);
-    known_answer(1.10, 9, 5);
-    known_answer(1.25, 3, 2);
-    known_answer(1.50, 0, 0);
+    known_answer(0.78, 30, 15);
+    known_answer(0.90, 20, 11);
+    known_answer(0.985, 14, 8);
+    known_answer(1.00, 13, 7);
+    known_answer(1.01, 12, 7);
+    known_answer(1.10, 7, 4);
+    known_answer(1.24, 1, 1);
+    known_answer(1.50, 0, 1);
 
     // sweep of R*C over 0.78 to 1.25, with no offset and 2 mV either way
     foreach (offset_steps[i]) begin
@@ -354,7 +354,7 @@ module khafil_cal_ctrl_tb;
     if (code !== 4'b1110) fail("code left the trim pins at the end of a search with cal_en low");
     if (replica !== 5'(model_result())) fail("search with cal_en toggled");
     #9 cal_en = 1'b1;
-    #1 if (code !== 4'(rounded(model_result()))) fail("code did not take the result when cal_en rose");
+    #1 if (code !== table_codes[model_result()]) fail("code did not take the result when cal_en rose");
 
     // a stopped clock holds everything, during a discharge and after cal_done
     rc_ratio = 1.15;
