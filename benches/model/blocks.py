@@ -5,10 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from benches.measure import read_wrdata
-from benches.model import CODES, FULL_SCALE, THD_HZ
+from benches.model import CODES, FULL_SCALE, THD_HZ, replica
 from benches.model.fitting import fit_noise, fit_rational, harmonic_phasors, read_trims, third_order
 from benches.model.netlist import INTEGRATORS, BenchError, Netlist, printed_values, spice_run, value
-from benches.model import replica
 from khafil_model import Ota, Passives, Replica
 
 ROLES = {"rin": "xrinp", "r2": "xr2p", "r3": "xr3p", "rq": "xrqp", "rlift1": "xrl1p", "rlift2": "xrl2p"}

@@ -54,4 +54,4 @@ class Calibration:
                 "nominal": self.nominal.tolist(), "table": list(self.table), "worst_pct": self.worst,
                 "terms": vars(TERMS),
                 "replica": {"offsets_v": self.replica.offsets.tolist(), "times_s": self.replica.times.tolist(),
-                            "tap_v": self.replica.tap, "charge_s": self.replica.charge, **self.record}}
+                            "charge_s": self.replica.charge, **self.record}}
