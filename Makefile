@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim check test signoff plots gds layout-plot plan-case crossings clean
+.PHONY: all sim check test signoff plots gds netlist layout-plot plan-case crossings clean
 
 all: build/rtl/khafil_cal_ctrl
 
@@ -16,13 +16,13 @@ build/rtl/khafil_cal_ctrl: rtl/khafil_cal_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # f-3dB and THD at typical, on the drawn core, with no mismatch samples
-sim: gds
+sim: netlist
 	signoff sim signoff/khafil.toml ac thd --corner tt --samples 0
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all gds
+signoff: all netlist
 	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 
 check: test signoff
@@ -32,7 +32,7 @@ check: test signoff
 # Datasheet plots in doc/, from the extracted core. On revision 1 this took 41 CPU-minutes at
 # commit a894e86, most of them in the THD sweep, and the model runs about 8 more; the runs of
 # revision 2 were not timed. Each run folder keeps the command that filled it, for the plots' metadata.
-plots: all gds
+plots: all netlist
 	@mkdir -p build/plots
 	git describe --always --dirty > build/plots/commit
 	@run() { folder=$$1; shift; command="signoff sim $$* -j 2 --out build/plots/$$folder"; \
@@ -49,6 +49,12 @@ plots: all gds
 # The drawn core, rebuilt every time since it takes seconds
 gds:
 	$(KLAYOUT) -r layout/khafil_core.py
+
+# The netlist that the benches simulate in place of the core: Magic's extraction, matched to the
+# schematic, with each group of parallel fingers as one device (signoff/khafil.toml, extracted)
+netlist: gds
+	signoff extract signoff/khafil_core.toml khafil_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/khafil_core.spice build/extracted/khafil_core_merged.spice
 
 layout-plot: gds
 	$(KLAYOUT) -r doc/layout_plot.py
@@ -67,7 +73,7 @@ plan-case:
 
 # Crossings of the operating range outside the locked corners, recorded in the design review
 CROSSINGS := ss_cold_high ss_fast_passives ss_cold_fast_passives ff_slow_passives ff_hot_slow_passives
-crossings: all
+crossings: all netlist
 	@for corner in $(CROSSINGS); do \
 	  signoff sim signoff/crossings/khafil_crossings.toml loop trim thd headroom --corner $$corner --samples 0 --out build/crossings/$$corner || exit $$?; \
 	done
