@@ -11,6 +11,11 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
+# The cal bench reads the logic's table through khafil_model, at the project's root.
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
 
 class MeasureError(Exception):
     pass
@@ -358,7 +363,7 @@ def core_figure(folder, at_hz=2e6):
     return [f"ota_gain_db = {20 * np.log10(abs(gain)):.4f}"]
 
 
-def thd_figure(folder, fundamental=400e3, periods=4):
+def thd_figure(folder, fundamental=400e3, periods=2):
     time, (signal,) = read_wrdata(Path(folder) / "thd_out.txt", 1)
     return [f"thd_db = {thd(time, signal, fundamental, periods):.3f}"]
 
@@ -454,10 +459,9 @@ def noise_figure(folder):
     return [f"vn_resistors_uvrms = {noise_of(values, RESISTORS) * 1e6:.3f}"]
 
 
-def tone_phasors(time, signal, frequencies, start):
-    """The complex amplitude of each tone in a uniformly sampled signal from start on. The samples
-    from start, or all but the last of them, must span a whole number of periods of every tone."""
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+def tone_window(time, frequencies, start):
+    """The slice of a uniformly sampled record from start on that spans a whole number of periods of
+    every tone: all the samples from start, or all but the last of them."""
     step = np.diff(time)
     if len(time) < 16 or np.ptp(step) > 1e-6 * step.mean():
         raise MeasureError("the signal is not uniformly sampled")
@@ -465,11 +469,47 @@ def tone_phasors(time, signal, frequencies, start):
     for count in (len(time) - first, len(time) - first - 1):
         periods = count * step.mean() * np.asarray(frequencies, dtype=float)
         if count >= 16 and np.all(np.abs(periods - np.round(periods)) < 1e-3) and np.all(np.round(periods) >= 1):
-            break
-    else:
-        raise MeasureError("the window after start holds no whole number of periods of every tone")
-    window, moments = signal[first:first + count], time[first:first + count]
-    return [2 * np.mean(window * np.exp(-2j * np.pi * frequency * moments)) for frequency in frequencies]
+            return slice(first, first + count)
+    raise MeasureError("the window after start holds no whole number of periods of every tone")
+
+
+def tone_phasors(time, signal, frequencies, start):
+    """The complex amplitude of each tone in a uniformly sampled signal from start on. The samples
+    from start, or all but the last of them, must span a whole number of periods of every tone."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    window = tone_window(time, frequencies, start)
+    return [2 * np.mean(signal[window] * np.exp(-2j * np.pi * frequency * time[window])) for frequency in frequencies]
+
+
+def settled_tones(time, signal, frequencies, start):
+    """DC and the tones fitted to the signal from start on, as a waveform over the whole record.
+    Over whole periods the mean and each tone's projection are the least-squares fit."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    level = np.mean(signal[tone_window(time, frequencies, start)])
+    waveform = np.full(len(time), level)
+    for frequency, phasor in zip(frequencies, tone_phasors(time, signal, frequencies, start)):
+        waveform += np.real(phasor * np.exp(2j * np.pi * frequency * time))
+    return waveform
+
+
+def recovery(time, signal, frequencies, edge, start, band=1e-3):
+    """The largest departure of the signal from its settled tones after edge, and the time from edge
+    until it stays within band, or None when it is still outside the band from start on. The tones
+    are fitted from start on and extrapolated back to the edge."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] < edge < start < time[-1]:
+        raise MeasureError("the edge must lie inside the record and before the fit window")
+    after = time >= edge
+    departure = np.abs(np.asarray(signal, dtype=float) - settled_tones(time, signal, frequencies, start))[after]
+    moments = time[after]
+    outside = np.nonzero(departure > band)[0]
+    if len(outside) == 0:
+        return float(departure.max()), 0.0
+    last = outside[-1]
+    if last + 1 == len(moments) or moments[last + 1] >= start:
+        return float(departure.max()), None
+    share = (departure[last] - band) / (departure[last] - departure[last + 1])
+    return float(departure.max()), float(moments[last] + share * (moments[last + 1] - moments[last]) - edge)
 
 
 def lowpass_from_gains(frequencies, gains):
@@ -490,18 +530,153 @@ def lowpass_from_gains(frequencies, gains):
     return 1 / math.sqrt(a), f0, 1 / math.sqrt(inverse_q2), math.sqrt(corner)
 
 
-CAL_TONES = (250e3, 1.5e6, 2.5e6)
+CAL_TONES = (500e3, 1.5e6, 2.5e6)
+CAL_WINDOW = 2e-6
+CAL_LOGIC = ("vdd", "cal_start", "cal_done", "cal_en", "pin3", "dischg", "strobe", "r0", "r1", "r2", "r3", "r4",
+             *(f"first{bit}" for bit in range(4)), *(f"last{bit}" for bit in range(4)))
+CAL_TABLE = ROOT / "rtl" / "khafil_cal_ctrl.sv"
 
 
-def cal_figures(folder, start=8e-6):
-    """f-3dB, f0 and Q of the calibrated filter from the three tones of the cal bench."""
-    time, (source, output) = read_wrdata(Path(folder) / "cal_tones.txt", 2)
-    inputs = tone_phasors(time, source, CAL_TONES, start)
-    outputs = tone_phasors(time, output, CAL_TONES, start)
+def edges(time, signal, level, rising):
+    """The times at which the signal crosses level, upward or downward, interpolated linearly."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    above = signal > level
+    found = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising))[0]
+    return [float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])) for i in found]
+
+
+def search(time, start, dischg, strobe, done, level):
+    """The start, the end (None if cal_done never rose after the start) and each trial's charge of the
+    search. A trial is a fall of dischg followed by a strobe before the next fall, between cal_start
+    rising and cal_done rising, so a trial without its strobe is not counted."""
+    begin = edges(time, start, level, True)
+    if not begin:
+        raise MeasureError("cal_start never rose")
+    begin = begin[0]
+    finish = next((moment for moment in edges(time, done, level, True) if moment > begin), None)
+    end = time[-1] if finish is None else finish
+    releases = [moment for moment in edges(time, dischg, level, False) if begin < moment < end]
+    strobes = [moment for moment in edges(time, strobe, level, True) if begin < moment < end]
+    charges = []
+    for index, released in enumerate(releases):
+        following = releases[index + 1] if index + 1 < len(releases) else end
+        struck = [moment for moment in strobes if released < moment < following]
+        if struck:
+            charges.append(struck[0] - released)
+    return begin, finish, charges
+
+
+def bits(levels, high):
+    """The code of logic levels, least significant first. A level within 30% of the supply's middle fails."""
+    code = 0
+    for index, level in enumerate(levels):
+        if abs(level - high / 2) < 0.3 * high:
+            raise MeasureError(f"bit {index} sits at {level:.3f} V, between the logic levels")
+        code += (level > high / 2) << index
+    return code
+
+
+def array_code(logic, at):
+    """The code at the switch gates of the arrays xc1p and xc2n at a moment, a gate low being a unit
+    switched in."""
+    time, high = logic["time"], logic["high"]
+    return [15 - bits([np.interp(at, time, logic[f"{array}{bit}"]) for bit in range(4)], high) for array in ("first", "last")]
+
+
+def read_cal(folder):
+    """The cal bench's records: the logic's nodes at the simulator's own time points, and the tones,
+    the outputs and the replica's header current on a uniform grid."""
+    time, columns = read_wrdata(Path(folder) / "cal_logic.txt", len(CAL_LOGIC))
+    logic = dict(zip(CAL_LOGIC, columns), time=time)
+    logic["high"] = float(np.median(logic["vdd"]))
+    uniform, (source, outp, outn, header) = read_wrdata(Path(folder) / "cal_tones.txt", 4)
+    tones = {"time": uniform, "source": source, "outp": outp, "outn": outn, "header": header}
+    if abs(uniform[-1] - time[-1]) > 1e-9:
+        raise MeasureError("the two records of the cal bench end at different times")
+    return logic, tones
+
+
+def output_recovery(tones, edge, start):
+    """kick_mv and settle_us lines, the worst of both output pins. Each pin is judged alone, so that
+    a common-mode departure counts as much as a differential one."""
+    kick, settle = 0.0, 0.0
+    for pin in ("outp", "outn"):
+        departure, settled = recovery(tones["time"], tones[pin], CAL_TONES, edge, start)
+        kick = max(kick, departure)
+        settle = None if settled is None or settle is None else max(settle, settled)
+    lines = [f"kick_mv = {kick * 1e3:.3f}"]
+    if settle is None:
+        # An output still outside the band in the fit window has not settled within the record.
+        return lines + ["* the output is still outside 1 mV in the fit window", f"settle_us = {(tones['time'][-1] - edge) * 1e6:.4f}"]
+    return lines + [f"settle_us = {settle * 1e6:.4f}"]
+
+
+def window_start(tones, edge):
+    start = tones["time"][-1] - CAL_WINDOW
+    if start <= edge:
+        raise MeasureError("the fit window begins before the edge")
+    return start
+
+
+def cal_figures(folder):
+    """The cal bench's figures: the search, the code at the arrays against the table, the filter's
+    response at that code from three tones, and the output's recovery after cal_en rises."""
+    from khafil_model import read_table
+    from khafil_model.parts import ModelError
+
+    logic, tones = read_cal(folder)
+    time, level = logic["time"], logic["high"] / 2
+    begin, finish, charges = search(time, logic["cal_start"], logic["dischg"], logic["strobe"], logic["cal_done"], level)
+    lines = [f"trials = {len(charges)}", f"done = {int(finish is not None)}"]
+    if finish is not None:
+        lines.append(f"cal_time_us = {(finish - begin) * 1e6:.4f}")
+    if charges:
+        lines += [f"charge_ns_min = {min(charges) * 1e9:.3f}", f"charge_ns_max = {max(charges) * 1e9:.3f}"]
+
+    enabled = edges(time, logic["cal_en"], level, True)
+    if len(enabled) != 1:
+        raise MeasureError(f"cal_en rose {len(enabled)} times, not once")
+    edge = enabled[0]
+    if finish is not None and edge < finish:
+        raise MeasureError("cal_en rose before cal_done")
+    if array_code(logic, edge - 10e-9) != [0, 0]:
+        raise MeasureError("the arrays did not hold the trim pins' code 0 before cal_en rose")
+
+    try:
+        table = read_table(CAL_TABLE)
+    except ModelError as error:
+        raise MeasureError(str(error)) from None
+    replica = bits([logic[f"r{bit}"][-1] for bit in range(5)], logic["high"])
+    first, last = array_code(logic, time[-1])
+    lines += [f"replica_code = {replica}", f"code_first = {first}", f"code_last = {last}",
+              f"code_agrees = {int(first == last == table[replica])}"]
+
+    start = window_start(tones, edge)
+    inputs = tone_phasors(tones["time"], tones["source"], CAL_TONES, start)
+    outputs = tone_phasors(tones["time"], tones["outp"] - tones["outn"], CAL_TONES, start)
     gains = [abs(out / into) for out, into in zip(outputs, inputs)]
-    level, f0, q, corner = lowpass_from_gains(CAL_TONES, gains)
-    return [f"f3db_hz = {corner:.6g}", f"f0_hz = {f0:.6g}", f"q = {q:.4f}",
-            f"passband_db = {20 * math.log10(level):.3f}"]
+    passband, f0, q, corner = lowpass_from_gains(CAL_TONES, gains)
+    lines += [f"f3db_hz = {corner:.6g}", f"f0_hz = {f0:.6g}", f"q = {q:.4f}", f"passband_db = {20 * math.log10(passband):.3f}"]
+
+    window = tone_window(tones["time"], CAL_TONES, start)
+    lines.append(f"replica_ua = {abs(np.mean(tones['header'][window])) * 1e6:.5f}")
+    return lines + output_recovery(tones, edge, start)
+
+
+def code_step_figures(folder):
+    """The output's recovery after the trim pins step from 0000 to 1111 with cal_en low."""
+    logic, tones = read_cal(folder)
+    time, level = logic["time"], logic["high"] / 2
+    if edges(time, logic["cal_en"], level, True):
+        raise MeasureError("cal_en rose, so the trim pins did not drive the arrays")
+    stepped = edges(time, logic["pin3"], level, True)
+    if len(stepped) != 1:
+        raise MeasureError(f"the trim pins stepped {len(stepped)} times, not once")
+    edge = stepped[0]
+    before, after = array_code(logic, edge - 10e-9), array_code(logic, time[-1])
+    if before != [0, 0] or after != [15, 15]:
+        raise MeasureError(f"the arrays went from {before} to {after}, not from 0 to 15")
+    return output_recovery(tones, edge, window_start(tones, edge))
 
 
 # the kit's rppd and rhigh inside the filter
@@ -511,7 +686,7 @@ RESISTORS = r"^n\.xdut\..*\.nr1_"
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     jobs = {"loop": loop_figures, "core": core_figure, "thd": thd_figure, "noise": noise_figure,
-            "thd_sweep": thd_sweep_figures, "cal": cal_figures}
+            "thd_sweep": thd_sweep_figures, "cal": cal_figures, "code_step": code_step_figures}
     if len(argv) != 1 or argv[0] not in jobs:
         raise SystemExit(f"usage: measure.py {'|'.join(jobs)}")
     try:

@@ -9,10 +9,11 @@ xdut inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 vdd 0 khafil_lpf
 
 .control
 save outp outn
-tran 2.5n 15u 0 2.5n
+* one period to settle, then two for the spectrum
+tran 2.5n 7.5u 0 2.5n
 linearize
 let out = v(outp)-v(outn)
 wrdata thd_out.txt out
-meas tran swing_v pp out from=5u to=15u
+meas tran swing_v pp out from=2.5u to=7.5u
 .endc
 .end

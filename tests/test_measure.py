@@ -603,27 +603,217 @@ def test_lowpass_fit_refuses_garbled_gains():
 
 
 def test_tone_phasors_of_a_known_sum():
-    time = np.arange(0, 12e-6, 1e-9)
-    signal = 0.3 * np.sin(2 * np.pi * 250e3 * time) + 0.1 * np.cos(2 * np.pi * 1.5e6 * time) - 0.05 * np.sin(2 * np.pi * 2.5e6 * time)
-    slow, middle, fast = measure.tone_phasors(time, signal, measure.CAL_TONES, 8e-6)
+    time = np.arange(0, 9e-6, 2e-9)
+    signal = 0.3 * np.sin(2 * np.pi * 500e3 * time) + 0.1 * np.cos(2 * np.pi * 1.5e6 * time) - 0.05 * np.sin(2 * np.pi * 2.5e6 * time)
+    slow, middle, fast = measure.tone_phasors(time, signal, measure.CAL_TONES, 7e-6)
     assert abs(slow) == pytest.approx(0.3, rel=1e-6) and np.angle(slow) == pytest.approx(-np.pi / 2, abs=1e-6)
     assert abs(middle) == pytest.approx(0.1, rel=1e-6) and np.angle(middle) == pytest.approx(0, abs=1e-6)
     assert abs(fast) == pytest.approx(0.05, rel=1e-6) and np.angle(fast) == pytest.approx(np.pi / 2, abs=1e-6)
     with pytest.raises(measure.MeasureError):
-        measure.tone_phasors(time, signal, (333e3,), 8e-6)
+        measure.tone_phasors(time, signal, (333e3,), 7e-6)
 
 
-def test_cal_figures_from_a_file(tmp_path):
-    time = np.arange(0, 12e-6, 1e-9)
-    source = sum(0.05 * np.sin(2 * np.pi * f * time) for f in measure.CAL_TONES)
-    output = sum(0.05 * lowpass_gain(f, 1.0, 2.1e6, 0.6) * np.sin(2 * np.pi * f * time - 0.3) for f in measure.CAL_TONES)
-    np.savetxt(tmp_path / "cal_tones.txt", np.column_stack([time, source, time, output]))
-    lines = dict(line.split(" = ") for line in measure.cal_figures(tmp_path))
-    assert float(lines["f0_hz"]) == pytest.approx(2.1e6, rel=1e-4)
-    assert float(lines["q"]) == pytest.approx(0.6, rel=1e-4)
-    (tmp_path / "cal_tones.txt").write_text("garbled\n")
-    with pytest.raises(measure.MeasureError):
+# the cal bench's output recovery
+
+def tones(time, gain=lambda frequency: 1.0, delay=0.0):
+    return sum(0.025 * gain(f) * np.sin(2 * np.pi * f * (time - delay) + 0.4 * n) for n, f in enumerate(measure.CAL_TONES))
+
+
+@pytest.mark.parametrize("height, constant", [(0.05, 100e-9), (-0.05, 100e-9), (0.1, 200e-9), (0.004, 50e-9)])
+def test_recovery_of_a_decaying_step_on_three_tones(height, constant):
+    time = np.arange(0, 9.0005e-6, 2e-9)
+    edge = 5e-6
+    signal = 0.54 + tones(time) + np.where(time >= edge, height * np.exp(-(time - edge) / constant), 0)
+    kick, settle = measure.recovery(time, signal, measure.CAL_TONES, edge, 7e-6)
+    assert kick == pytest.approx(abs(height), rel=1e-4)
+    assert settle == pytest.approx(constant * math.log(abs(height) / 1e-3), abs=1.5e-9)
+
+
+def test_recovery_with_no_departure_and_with_none_settled():
+    time = np.arange(0, 9.0005e-6, 2e-9)
+    signal = 0.54 + tones(time) + np.where(time >= 5e-6, 0.5e-3, 0)
+    kick, settle = measure.recovery(time, signal, measure.CAL_TONES, 5e-6, 7e-6)
+    assert kick == pytest.approx(0, abs=1e-9) and settle == 0
+    # a slow tail still 2 mV out when the fit window begins
+    signal = 0.54 + tones(time) + np.where(time >= 5e-6, 0.05 * np.exp(-(time - 5e-6) / 1e-6), 0)
+    kick, settle = measure.recovery(time, signal, measure.CAL_TONES, 5e-6, 7e-6)
+    assert settle is None
+    with pytest.raises(MeasureError):
+        measure.recovery(time, signal, measure.CAL_TONES, 8e-6, 7e-6)
+
+
+# the cal bench's records
+
+LOGIC_STEP = 1e-9
+CLOCK = 40e-9
+
+
+def logic_record(trials=5, missing=None, done=True, enable=5e-6, replica=14, codes=(7, 7), before=0, high=1.2,
+                 stop=9e-6, step_pins=None):
+    """The cal bench's logic record: the search from 300 ns, trial n releasing dischg at 540 ns + 860 ns n
+    and striking 640 ns later, cal_done one cycle after the last strobe, and the arrays' gates."""
+    time = np.arange(0, stop + LOGIC_STEP / 2, LOGIC_STEP)
+
+    def level(moments, rising_first=True):
+        """A logic level with 1 ns edges at the given moments, low before the first if rising_first."""
+        value = np.zeros_like(time) if rising_first else np.full_like(time, high)
+        for index, moment in enumerate(moments):
+            rising = (index % 2 == 0) == rising_first
+            ramp = np.clip((time - moment) / 1e-9, 0, 1)
+            value = value + (ramp if rising else -ramp) * high
+        return value
+
+    releases = [540e-9 + 860e-9 * n for n in range(trials)]
+    strobes = [moment + 640e-9 for moment in releases]
+    if missing == "strobe":
+        strobes.pop(2)
+    if missing == "trial":
+        releases.pop(2)
+        strobes.pop(2)
+    dischg = level(sorted([moment for moment in releases] + [moment + 680e-9 for moment in releases]), rising_first=False)
+    strobe = level(sorted(strobes + [moment + CLOCK for moment in strobes]))
+    finish = releases[-1] + 680e-9 if trials else 0
+    columns = {"vdd": np.full_like(time, high), "cal_start": level([300e-9, 380e-9]),
+               "cal_done": level([finish] if done else []), "cal_en": level([enable] if enable else []),
+               "pin3": level([step_pins] if step_pins else []), "dischg": dischg, "strobe": strobe}
+    for bit in range(5):
+        columns[f"r{bit}"] = np.full_like(time, high * ((replica >> bit) & 1))
+    switch = enable or step_pins or stop
+    for array, code in zip(("first", "last"), codes):
+        for bit in range(4):
+            on_before, on_after = (before >> bit) & 1, (code >> bit) & 1
+            columns[f"{array}{bit}"] = np.where(time < switch + 2e-9, high * (1 - on_before), high * (1 - on_after))
+    return time, columns
+
+
+def write_cal(folder, logic=None, height=0.05, constant=100e-9, edge=5e-6, stop=9e-6):
+    """The records of a run whose logic is logic_record's, and whose outputs depart at the first sample
+    after the edge (5.002 us, 1.5 ns after cal_en crosses half the supply) by height, decaying with
+    constant, on outp and by a third of it on outn."""
+    time, columns = logic or logic_record(stop=stop)
+    np.savetxt(folder / "cal_logic.txt", np.column_stack([part for name in measure.CAL_LOGIC for part in (time, columns[name])]))
+    uniform = np.arange(0, stop + 1e-9, 2e-9)
+    source = 2 * tones(uniform)
+    response = lambda frequency: lowpass_gain(frequency, 0.98, 2.1e6, 0.6)
+    output = 2 * tones(uniform, response, delay=30e-9)
+    departs = edge + 2e-9
+    departure = np.where(uniform >= departs - 1e-12, height * np.exp(-(uniform - departs) / constant), 0)
+    outp, outn = 0.54 + output / 2 + departure, 0.54 - output / 2 + departure / 3
+    header = np.where(uniform > 4.6e-6, -0.7e-9, -40e-6)
+    np.savetxt(folder / "cal_tones.txt", np.column_stack([part for vector in (source, outp, outn, header) for part in (uniform, vector)]))
+
+
+def figures(lines):
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines if not line.startswith("*"))}
+
+
+def test_cal_figures_from_a_synthetic_record(tmp_path):
+    write_cal(tmp_path)
+    found = figures(measure.cal_figures(tmp_path))
+    assert found["trials"] == 5 and found["done"] == 1
+    assert found["charge_ns_min"] == pytest.approx(640, abs=0.01)
+    assert found["charge_ns_max"] == pytest.approx(640, abs=0.01)
+    assert found["cal_time_us"] == pytest.approx((540e-9 + 860e-9 * 4 + 680e-9 - 300e-9) * 1e6, abs=1e-3)
+    assert found["replica_code"] == 14 and found["code_first"] == 7 and found["code_last"] == 7
+    assert found["code_agrees"] == 1
+    assert found["f0_hz"] == pytest.approx(2.1e6, rel=1e-4) and found["q"] == pytest.approx(0.6, rel=1e-4)
+    assert found["passband_db"] == pytest.approx(20 * math.log10(0.98), abs=1e-3)
+    assert found["replica_ua"] == pytest.approx(0.0007, rel=1e-6)
+    assert found["kick_mv"] == pytest.approx(50, rel=1e-4)
+    assert found["settle_us"] == pytest.approx(0.0015 + 0.1 * math.log(50), abs=1e-3)
+
+
+def test_cal_figures_take_the_worse_pin(tmp_path):
+    write_cal(tmp_path, height=-0.03, constant=150e-9)
+    found = figures(measure.cal_figures(tmp_path))
+    assert found["kick_mv"] == pytest.approx(30, rel=1e-4)
+    assert found["settle_us"] == pytest.approx(0.0015 + 0.15 * math.log(30), abs=1e-3)
+
+
+def test_charges_of_unequal_trials_in_both_orders(tmp_path):
+    for shift in (3e-9, -3e-9):
+        time, columns = logic_record()
+        late = (time > 1.4e-6 + 640e-9 - 5e-9) & (time < 1.4e-6 + 640e-9 + CLOCK + 5e-9)
+        # the second trial's strobe moved by shift
+        columns["strobe"][late] = np.interp(time[late] - shift, time, columns["strobe"])
+        write_cal(tmp_path, logic=(time, columns))
+        found = figures(measure.cal_figures(tmp_path))
+        assert found["trials"] == 5
+        assert found["charge_ns_min"] == pytest.approx(640 + min(shift, 0) * 1e9, abs=0.01)
+        assert found["charge_ns_max"] == pytest.approx(640 + max(shift, 0) * 1e9, abs=0.01)
+
+
+@pytest.mark.parametrize("missing", ["strobe", "trial"])
+def test_a_missing_trial_fails_the_trial_row(tmp_path, missing):
+    write_cal(tmp_path, logic=logic_record(missing=missing))
+    found = figures(measure.cal_figures(tmp_path))
+    assert found["trials"] == 4
+
+
+def test_a_search_that_never_ends(tmp_path):
+    write_cal(tmp_path, logic=logic_record(done=False))
+    found = figures(measure.cal_figures(tmp_path))
+    assert found["done"] == 0 and "cal_time_us" not in found
+    assert found["trials"] == 5
+
+
+def test_no_trial_gives_no_charge(tmp_path):
+    write_cal(tmp_path, logic=logic_record(trials=0, done=False))
+    found = figures(measure.cal_figures(tmp_path))
+    assert found["trials"] == 0 and found["done"] == 0
+    assert "charge_ns_min" not in found and "charge_ns_max" not in found
+
+
+@pytest.mark.parametrize("codes", [(8, 7), (7, 8), (8, 8)])
+def test_code_against_the_table(tmp_path, codes):
+    write_cal(tmp_path, logic=logic_record(codes=codes))
+    found = figures(measure.cal_figures(tmp_path))
+    assert (found["code_first"], found["code_last"]) == codes
+    assert found["code_agrees"] == 0
+
+
+def test_code_at_another_replica_code(tmp_path):
+    write_cal(tmp_path, logic=logic_record(replica=5, codes=(3, 3)))
+    found = figures(measure.cal_figures(tmp_path))
+    assert found["replica_code"] == 5 and found["code_agrees"] == 1
+
+
+@pytest.mark.parametrize("case", ["missing_logic", "missing_tones", "garbled", "short", "enable_early", "no_enable",
+                                  "code_before", "between_levels"])
+def test_a_missing_or_garbled_cal_record_fails(tmp_path, case):
+    if case == "enable_early":
+        write_cal(tmp_path, logic=logic_record(enable=4e-6), edge=4e-6)
+    elif case == "no_enable":
+        write_cal(tmp_path, logic=logic_record(enable=None, step_pins=None))
+    elif case == "code_before":
+        write_cal(tmp_path, logic=logic_record(before=7))
+    elif case == "between_levels":
+        time, columns = logic_record()
+        columns["r2"][:] = 0.6
+        write_cal(tmp_path, logic=(time, columns))
+    else:
+        write_cal(tmp_path)
+    if case == "missing_logic":
+        (tmp_path / "cal_logic.txt").unlink()
+    if case == "missing_tones":
+        (tmp_path / "cal_tones.txt").unlink()
+    if case == "garbled":
+        (tmp_path / "cal_logic.txt").write_text("0 1.2 0 x\n")
+    if case == "short":
+        lines = (tmp_path / "cal_tones.txt").read_text().splitlines()
+        (tmp_path / "cal_tones.txt").write_text("\n".join(lines[:3000]) + "\n")
+    with pytest.raises(MeasureError):
         measure.cal_figures(tmp_path)
-    (tmp_path / "cal_tones.txt").unlink()
-    with pytest.raises(measure.MeasureError):
+
+
+def test_code_step_figures(tmp_path):
+    logic = logic_record(trials=0, done=False, enable=None, step_pins=5e-6, codes=(15, 15))
+    write_cal(tmp_path, logic=logic, height=0.2, constant=250e-9)
+    found = figures(measure.code_step_figures(tmp_path))
+    assert found["kick_mv"] == pytest.approx(200, rel=1e-3)
+    assert found["settle_us"] == pytest.approx(0.0015 + 0.25 * math.log(200), abs=1e-3)
+    with pytest.raises(MeasureError):
         measure.cal_figures(tmp_path)
+    write_cal(tmp_path)
+    with pytest.raises(MeasureError):
+        measure.code_step_figures(tmp_path)
