@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim check test signoff plots gds netlist layout-plot plan-case crossings clean
+.PHONY: all sim check test signoff plots gds netlist layout-plot plan-case crossings code-step clean
 
 all: build/rtl/khafil_cal_ctrl
 
@@ -71,12 +71,21 @@ plan-case:
 	  echo "$$corner: $$(cd build/plan && ngspice -b ../../tests/cases/plan_nmos_driver.sp 2>&1 | grep -E 'pair_vds|vdss|gm ' | tr -s ' ' | tr '\n' ' ')"; \
 	done
 
-# Crossings of the operating range outside the locked corners, recorded in the design review
+# Crossings of the operating range outside the locked corners, recorded in the design review: the
+# filter's benches, the calibration where transistors and passives cross, and the code step
 CROSSINGS := ss_cold_high ss_fast_passives ss_cold_fast_passives ff_slow_passives ff_hot_slow_passives
-crossings: all netlist
+CAL_CROSSINGS := ss_hot_typical_passives ss_fast_passives ff_slow_passives ff_hot_fast_passives
+crossings: all netlist code-step
 	@for corner in $(CROSSINGS); do \
 	  signoff sim signoff/crossings/khafil_crossings.toml loop trim thd headroom --corner $$corner --samples 0 --out build/crossings/$$corner || exit $$?; \
 	done
+	@for corner in $(CAL_CROSSINGS); do \
+	  signoff sim signoff/crossings/khafil_crossings.toml cal --corner $$corner --samples 0 --out build/crossings/cal_$$corner || exit $$?; \
+	done
+
+# The trim pins stepped from code 0 to 15 with cal_en low, fast and hot at 1.08 V
+code-step: all netlist
+	signoff sim signoff/crossings/khafil_crossings.toml code_step --corner ff_hot_fast_passives --at step=1 --samples 0 --out build/crossings/code_step
 
 clean:
 	rm -rf build
