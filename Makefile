@@ -72,16 +72,19 @@ plan-case:
 	done
 
 # Crossings of the operating range outside the locked corners, recorded in the design review: the
-# filter's benches, the calibration where transistors and passives cross, and the code step
+# filter's benches, the calibration where transistors and passives cross, and the code step. Every
+# crossing runs even where one misses a row, and the target then fails.
 CROSSINGS := ss_cold_high ss_fast_passives ss_cold_fast_passives ff_slow_passives ff_hot_slow_passives
 CAL_CROSSINGS := ss_hot_typical_passives ss_fast_passives ff_slow_passives ff_hot_fast_passives
 crossings: all netlist code-step
-	@for corner in $(CROSSINGS); do \
-	  signoff sim signoff/crossings/khafil_crossings.toml loop trim thd headroom --corner $$corner --samples 0 --out build/crossings/$$corner || exit $$?; \
-	done
-	@for corner in $(CAL_CROSSINGS); do \
-	  signoff sim signoff/crossings/khafil_crossings.toml cal --corner $$corner --samples 0 --out build/crossings/cal_$$corner || exit $$?; \
-	done
+	@missed=0; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings/khafil_crossings.toml loop trim thd headroom --corner $$corner --samples 0 --out build/crossings/$$corner || missed=1; \
+	done; \
+	for corner in $(CAL_CROSSINGS); do \
+	  signoff sim signoff/crossings/khafil_crossings.toml cal --corner $$corner --samples 0 --out build/crossings/cal_$$corner || missed=1; \
+	done; \
+	exit $$missed
 
 # The trim pins stepped from code 0 to 15 with cal_en low, fast and hot at 1.08 V
 code-step: all netlist
