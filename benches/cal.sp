@@ -12,7 +12,7 @@
 
 * 25 MHz reference clock, reset, start and enable from 1.2 V drivers through 1 kOhm, 1 ns edges.
 * The clock stops after 120 cycles (4.82 us), once the search is done and before cal_en rises.
-* The logic holds its code without it, and the rest of the run takes 16% less time.
+* The logic holds its code without it, and the run takes about 16% less time without the edges.
 vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n 19n 40n 120)
 rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 200n 0 201n {vdd})

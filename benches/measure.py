@@ -1,4 +1,4 @@
-"""Figures that the benches compute from ngspice's wrdata files: loop gain, closed-loop poles, THD and noise."""
+"""Figures that the benches compute from ngspice's wrdata files: loop gain, closed-loop poles, THD, noise and the calibration."""
 import math
 import os
 import re
