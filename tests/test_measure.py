@@ -648,6 +648,16 @@ LOGIC_STEP = 1e-9
 CLOCK = 40e-9
 
 
+@pytest.fixture(autouse=True)
+def rounding_table(tmp_path_factory, monkeypatch):
+    """A table of the cal bench's own for these records, (replica + 1) / 2 capped at 15, so that the
+    figures do not follow the table that the model sets in the RTL."""
+    rows = "\n".join(f"      5'd{replica}: mapped = 4'd{min((replica + 1) // 2, 15)};" for replica in range(32))
+    path = tmp_path_factory.mktemp("table") / "table.sv"
+    path.write_text(f"module m;\n  always_comb begin\n    case (kept)\n{rows}\n    endcase\n  end\nendmodule\n")
+    monkeypatch.setattr(measure, "CAL_TABLE", path)
+
+
 def logic_record(trials=5, missing=None, done=True, enable=5e-6, replica=14, codes=(7, 7), before=0, high=1.2,
                  stop=9e-6, step_pins=None):
     """The cal bench's logic record: the search from 300 ns, trial n releasing dischg at 540 ns + 860 ns n
