@@ -827,3 +827,10 @@ def test_code_step_figures(tmp_path):
     write_cal(tmp_path)
     with pytest.raises(MeasureError):
         measure.code_step_figures(tmp_path)
+
+
+def test_a_missing_table_fails(tmp_path, monkeypatch):
+    write_cal(tmp_path)
+    monkeypatch.setattr(measure, "CAL_TABLE", tmp_path / "absent.sv")
+    with pytest.raises(MeasureError):
+        measure.cal_figures(tmp_path)
