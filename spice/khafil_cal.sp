@@ -1,10 +1,22 @@
 * khafil_cal: RC replica, threshold divider and clocked comparator of the corner calibration
 .subckt khafil_cal en dischg strobe r0 r1 r2 r3 r4 comp vdd vss
 
-* enable and header
+* enable and headers
+* The NMOS of the enable inverter is off while the block is idle, so it is a stack of two long
+* devices: a single 0.5 um NMOS leaks about 26 nA per um fast and hot. 1 um widths still pull
+* enb down within the first discharge.
 xmenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmh top enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xmenn1 enb en ens vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmenn2 ens en vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* analog header: 0.5 um leaks 23 nA off, fast at 105 C and 1.32 V, against 133 nA at 0.13 um;
+* about 200 ohm on, 0.16% of the string
+xmh top enb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+* The comparator's logic and latch have a header of their own, so that their current never
+* moves top; 16 um leaks 9 nA off and holds dtop within 50 mV when the latch fires.
+xmhd dtop enb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+* dtop decoupling, 0.94 pF. A MIM capacitor, since a MOS capacitor rising from 0 V with en
+* stalled ngspice.
+xcdtop dtop vss cap_cmim w=25u l=25u
 
 * eight network units
 xr1 top s1 vss rppd w=2u l=122.2u
@@ -109,87 +121,162 @@ xdb36 d35 d36 vss rppd w=2u l=20u
 xdb37 d36 vss vss rppd w=2u l=20u
 
 * strobe buffers: sd follows strobe, sb is its complement
-xmsbp sb strobe vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmsbp sb strobe dtop dtop sg13_lv_pmos w=2u l=0.13u ng=1
 xmsbn sb strobe vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmsdp sd sb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xmsdp sd sb dtop dtop sg13_lv_pmos w=4u l=0.13u ng=1
 xmsdn sd sb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* hold: sdd rises a short delay after sd and falls with it
-xmh1p hd1 sd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmh1n hd1 sd vss vss sg13_lv_nmos w=0.3u l=10u ng=1
-xmh2p sdd hd1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmh2n sdd hd1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmh3p sddb sdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmh3n sddb sdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* hold: 5 ns after the strobe at tt, from an RC of rppd and MIM, whose delay moves far less over
+* the corners than a starved inverter's
+xmh1p h1 sd dtop dtop sg13_lv_pmos w=1u l=0.13u ng=1
+xmh1n h1 sd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* 58 kOhm
+xrh h1 hd1 vss rppd w=0.5u l=111u
+* 96 fF
+xch hd1 vss cap_cmim w=8u l=8u
+xmh2p hd2 hd1 dtop dtop sg13_lv_pmos w=1u l=0.13u ng=1
+xmh2n hd2 hd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* 30 fF on the first inverter after the RC. Without it ngspice sometimes stopped with "timestep
+* too small" where that inverter's output left the rail.
+xchd2 hd2 vss cap_cmim w=4.5u l=4.5u
+* sharp edges for the sampling switches
+xmh3p holdb hd2 dtop dtop sg13_lv_pmos w=2u l=0.13u ng=1
+xmh3n holdb hd2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmh4p hold holdb dtop dtop sg13_lv_pmos w=2u l=0.13u ng=1
+xmh4n hold holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* hold2, about 1 ns after hold: the window closes and the latch stops its precharge
+xmh5p hd5 hold dtop dtop sg13_lv_pmos w=1u l=0.13u ng=1
+xmh5n hd5 hold vss vss sg13_lv_nmos w=0.3u l=2u ng=1
+xmh6p hold2 hd5 dtop dtop sg13_lv_pmos w=1u l=0.13u ng=1
+xmh6n hold2 hd5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* sample window: from the strobe's rising edge until hold
-xmw1p wp sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmw2p win sdd wp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* window: from the strobe's rising edge until hold2
+xmw1p wp sb dtop dtop sg13_lv_pmos w=2u l=0.13u ng=1
+xmw2p win hold2 wp dtop sg13_lv_pmos w=2u l=0.13u ng=1
 xmw1n win sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmw2n win sdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmwbp winb win vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmw2n win hold2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmwbp winb win dtop dtop sg13_lv_pmos w=2u l=0.13u ng=1
 xmwbn winb win vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* Sampling. xs follows ts while strobe is low and joins the node only in the window, so the
-* preamplifier's gate never loads the node while it charges; since xs starts at the tap, sharing
-* its charge with the node cannot change the sign of node - tap. At hold, xs leaves the node and
-* ts leaves the tap through equal switches, so both inputs take the same injected charge.
-xmeqn xs sb ts vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmeqp xs sd ts vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmcxn xs win node vss sg13_lv_nmos w=4u l=0.13u ng=1
-xmcxp xs winb node vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xmtrn ts sddb tap vss sg13_lv_nmos w=4u l=0.13u ng=1
-xmtrp ts sdd tap vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* Sampling on the bottom plate. Until hold, xs and ts sit at ref while sx follows the node in the
+* window and st sits on the tap. When hold rises, xs and ts leave ref through equal switches at
+* equal voltages, so they take equal charge whatever the node does; sx then returns to the tap,
+* and xs - ts is (tap - node) at hold, scaled by the divider of xcsx and the pair's gate.
+* 150 fF each: about 0.5 of the difference reaches the pair, and the node, 5 pF, loses 3% of
+* node - tap to the window
+xcsx xs sx cap_cmim w=10u l=10u
+xcst ts st cap_cmim w=10u l=10u
+* st's switch, always on, matches sx's, so that both plates see the same impedance
+xmssn st dtop tap vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmssp st vss tap vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* 4 um: sx follows the node's ramp with a lag of a few tenths of a mV
+xmsxn sx win node vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmsxp sx winb node vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* 1 um: holds sx at the tap outside the window; small, since it kicks the tap when it opens
+xmstn sx winb tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmstp sx win tap vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmrxn xs holdb ref vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmrxp xs hold ref vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmrtn ts holdb ref vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmrtp ts hold ref vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xct tap vss cap_cmim w=25.8u l=25.8u
 
-* preamplifier bias
+* ref: the tap through 39 kOhm and 0.94 pF, which keep the sampling switches' charge off the tap
+xrref tap ref vss rppd w=1u l=150u
+xcref ref vss cap_cmim w=25u l=25u
+
+* offset storage clock: az follows dischg
+xmazbp azb dischg dtop dtop sg13_lv_pmos w=1u l=0.13u ng=1
+xmazbn azb dischg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmazp az azb dtop dtop sg13_lv_pmos w=1u l=0.13u ng=1
+xmazn az azb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* preamplifier bias, about 9 uA at tt
 xrb top nb vss rppd w=1u l=270u
 xmb nb nb vss vss sg13_lv_nmos w=4u l=4u ng=1
 
-* preamplifier
-xmtl pcs nb vss vss sg13_lv_nmos w=8u l=4u ng=2
-xmpx pox xs pcs vss sg13_lv_nmos w=48u l=4u ng=8
-xmpt pot ts pcs vss sg13_lv_nmos w=48u l=4u ng=8
-xrlx top pox vss rppd w=1u l=115u
-xrlt top pot vss rppd w=1u l=115u
+* First stage, gain near 7. Its offset is stored on xccx and xcct while dischg is high, with xs
+* and ts both at ref, so the pair is small (8 um2), which keeps its gate a third of xcsx.
+xmtail1 pcs nb vss vss sg13_lv_nmos w=8u l=4u ng=2
+xmpx pox xs pcs vss sg13_lv_nmos w=16u l=0.5u ng=4
+xmpt pot ts pcs vss sg13_lv_nmos w=16u l=0.5u ng=4
+* 50 kOhm loads, 0.4 V of drop
+xrlx top pox vss rppd w=1u l=192u
+xrlt top pot vss rppd w=1u l=192u
+* 0.2 pF, five times the second stage's gate
+xccx ix pox cap_cmim w=11.5u l=11.5u
+xcct it pot cap_cmim w=11.5u l=11.5u
+xmzxn ix az tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmzxp ix azb tap vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmztn it az tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmztp it azb tap vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* latch clock, after the preamplifier has settled on the held sample
-xmd1p dl1 sdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmd1n dl1 sdd vss vss sg13_lv_nmos w=0.3u l=6u ng=1
-xcd dl1 vss cap_cmim w=6u l=6u
-xmd2p lclk dl1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* Second stage, gain near 7, stored in the same way, so that the latch's offset is divided by
+* about 15 from the node
+xmtail2 qcs nb vss vss sg13_lv_nmos w=8u l=4u ng=2
+xmqx qox ix qcs vss sg13_lv_nmos w=16u l=0.5u ng=4
+xmqt qot it qcs vss sg13_lv_nmos w=16u l=0.5u ng=4
+xr2x top qox vss rppd w=1u l=192u
+xr2t top qot vss rppd w=1u l=192u
+xcdx lx qox cap_cmim w=11.5u l=11.5u
+xcdt lt qot cap_cmim w=11.5u l=11.5u
+* 96 fF on each output: the latch's kick through xcdx and xcdt otherwise met the two outputs at
+* different impedances and gave this stage's offset back
+xcqx qox vss cap_cmim w=8u l=8u
+xcqt qot vss cap_cmim w=8u l=8u
+xmlxn lx az tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmlxp lx azb tap vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmltn lt az tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmltp lt azb tap vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* latch clock: 13 ns after hold at tt from an RC, and low as soon as the strobe falls
+xmd1p d0 hold dtop dtop sg13_lv_pmos w=1u l=0.13u ng=1
+xmd1n d0 hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* 80 kOhm
+xrd d0 dl1 vss rppd w=0.5u l=154u
+* 0.2 pF
+xcd dl1 vss cap_cmim w=11.5u l=11.5u
+xmd2p lp dl1 dtop dtop sg13_lv_pmos w=2u l=0.13u ng=1
+xmd3p lclk sb lp dtop sg13_lv_pmos w=2u l=0.13u ng=1
 xmd2n lclk dl1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmd3n lclk sb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* 30 fF, as on hd2
+xclclk lclk vss cap_cmim w=4.5u l=4.5u
 
 * StrongARM latch
 xmlt lcs lclk vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xmli1 dx pox lcs vss sg13_lv_nmos w=12u l=1u ng=2
-xmli2 dt pot lcs vss sg13_lv_nmos w=12u l=1u ng=2
-xmln1 ox ot dx vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmln2 ot ox dt vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmlp1 ox ot vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xmlp2 ot ox vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xmrx dx lclk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmrt dt lclk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmrox ox lclk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmrot ot lclk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* inputs 16 um2, crossed NMOS 2 um2: their mismatch is most of what is left of the offset
+xmli1 dx lx lcs vss sg13_lv_nmos w=16u l=1u ng=4
+xmli2 dt lt lcs vss sg13_lv_nmos w=16u l=1u ng=4
+xmln1 ox ot dx vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmln2 ot ox dt vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmlp1 ox ot dtop dtop sg13_lv_pmos w=2u l=0.5u ng=1
+xmlp2 ot ox dtop dtop sg13_lv_pmos w=2u l=0.5u ng=1
+* Precharge, off from hold2 on, well before the tail turns on, so that its devices' mismatch no
+* longer unbalances the start of the decision as lclk rises slowly.
+xmrx dx hold2 dtop dtop sg13_lv_pmos w=2u l=0.26u ng=1
+xmrt dt hold2 dtop dtop sg13_lv_pmos w=2u l=0.26u ng=1
+xmrox ox hold2 dtop dtop sg13_lv_pmos w=2u l=0.26u ng=1
+xmrot ot hold2 dtop dtop sg13_lv_pmos w=2u l=0.26u ng=1
 
 * output buffers
-xmbxp oxb ox vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmbxp oxb ox dtop dtop sg13_lv_pmos w=1u l=0.13u ng=1
 xmbxn oxb ox vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmbtp otb ot vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmbtp otb ot dtop dtop sg13_lv_pmos w=1u l=0.13u ng=1
 xmbtn otb ot vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * NOR latch: otb sets q when the node was above the tap
-xmqp1 qp oxb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmqp2 q qb qp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmqp1 qp oxb dtop dtop sg13_lv_pmos w=2u l=0.13u ng=1
+xmqp2 q qb qp dtop sg13_lv_pmos w=2u l=0.13u ng=1
 xmqn1 q oxb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmqn2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmqbp1 qbp otb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmqbp2 qb q qbp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmqbp1 qbp otb dtop dtop sg13_lv_pmos w=2u l=0.13u ng=1
+xmqbp2 qb q qbp dtop sg13_lv_pmos w=2u l=0.13u ng=1
 xmqbn1 qb otb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmqbn2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* output
-xmop comp qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* output, held low while en is low, when dtop is off
+xmop comp qb dtop dtop sg13_lv_pmos w=2u l=0.13u ng=1
 xmon comp qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmoff comp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends khafil_cal
