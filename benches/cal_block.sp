@@ -56,8 +56,8 @@ ibench 0 xdut.node dc {first_current}
 save v(comp) v(xdut.node) v(xdut.tap) v(xdut.hold) v(xdut.oxb) v(xdut.otb) i(vsup)
 
 * Search on v(node) - v(tap) at the sampling instant. Each trial aims at the middle of the bracket
-* (within the reach), with the current from the slope of the last two trials, since the node is
-* linear in the bench current.
+* (within the reach), with the current from the slope of d against the bench current, in which the
+* node is linear.
 let half = supply/2
 let have_low = 0
 let have_high = 0
@@ -69,6 +69,8 @@ let current = first_current
 let trial_end = start + 21*period
 let stop_at = finish + idle
 let round = 1
+let decision_ns = 0
+let slope = guess
 
 * Each trial ends with a pause, a little after its end, in which the bench current is set for the
 * next one.
@@ -90,6 +92,16 @@ while round <= trials
     echo "error: the latch and comp disagree at the end of trial $&round"
   end
 
+  * decision time, from the strobe's edge to the latch's output
+  if above
+    meas tran decided when v(xdut.otb)=$&half rise=1 td=$&strobe_at
+  else
+    meas tran decided when v(xdut.oxb)=$&half rise=1 td=$&strobe_at
+  end
+  if (decided - strobe_at)*1e9 gt decision_ns
+    let decision_ns = (decided - strobe_at)*1e9
+  end
+
   * bracket, from the second trial on: the first follows en's rising edge, as in the logic
   if round gt 1
     if above
@@ -105,16 +117,16 @@ while round <= trials
     end
   end
 
-  * Next current, from the slope of the last two trials. The first trial's node may sit a little
-  * apart from the rest, so it gives the slope only from far away.
-  let slope = guess
-  if round gt 2 or (round eq 2 and abs(d - last_d) gt 1m)
-    if abs(current - last_i) gt 1p
+  * Next current, from the slope of the last two trials when they lie far enough apart to give it:
+  * 0.2 mV, and 1 mV from the first trial, whose node may sit a little apart from the rest.
+  let apart = 0.2m
+  if round eq 2
+    let apart = 1m
+  end
+  if round gt 1 and abs(d - last_d) gt apart and abs(current - last_i) gt 1p
+    if (d - last_d)/(current - last_i) gt 0
       let slope = (d - last_d)/(current - last_i)
     end
-  end
-  if slope le 0
-    let slope = guess
   end
   let bottom = -reach
   let top = reach
@@ -146,6 +158,7 @@ if have_low and have_high and width gt 0 and width le 50u
 else
   echo "error: the search found no change of decision to within 0.05 mV"
 end
+print decision_ns
 
 * supply current with en low, once the block has settled
 let idle_from = finish + idle/2

@@ -27,7 +27,7 @@ def run_bench(folder, **parameters):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     figures = {}
-    for name, value in re.findall(r"(?m)^(offset_mv|replica_ua)\s*=\s*(\S+)", log):
+    for name, value in re.findall(r"(?m)^(offset_mv|replica_ua|decision_ns)\s*=\s*(\S+)", log):
         figures.setdefault(name, []).append(float(value))
     return log, figures
 
@@ -38,6 +38,15 @@ def test_offset_of_a_known_comparator(tmp_path, offset_mv):
     assert not re.search(r"(?m)^error:", log), log
     assert len(figures["offset_mv"]) == 1
     assert figures["offset_mv"][0] == pytest.approx(offset_mv, abs=0.05)
+
+
+def test_decision_time_is_the_stand_ins_hold(tmp_path):
+    # The stand-in's hold crosses vdd/2 2.3 ns after the strobe's 1 ns edge starts, behind the source's
+    # 1 kOhm into 0.5 pF and 1 kOhm into 1 pF, and its latch answers at once. The bench keeps the
+    # latest of its trials, which ngspice's steps put up to about 0.5 ns late.
+    _, figures = run_bench(tmp_path, offset="0.5m")
+    assert len(figures["decision_ns"]) == 1
+    assert 1.8 < figures["decision_ns"][0] < 3.5
 
 
 def test_idle_current_is_the_divider_alone(tmp_path):

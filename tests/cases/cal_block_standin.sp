@@ -2,8 +2,9 @@
 * The node charges through 127 kOhm into 5 pF while en is high and sits at vss while dischg is high.
 * It stops charging when the strobe rises, so that the sample does not hang on the instant.
 * The tap is a divider from vdd, which alone draws current when en is low. The comparator takes
-* v(node) - v(tap) - offset when hold rises with the strobe, and the output keeps it until hold
-* falls. comp_stuck = 1 holds comp low whatever the latch decides.
+* v(node) - v(tap) - offset when hold rises with the strobe, about 2.3 ns after the strobe's edge
+* starts, and the latch's outputs (otb, oxb) and comp show it until hold falls. comp_stuck = 1 holds
+* comp low whatever the latch decides.
 
 .subckt khafil_cal en dischg strobe r0 r1 r2 r3 r4 comp vdd vss offset=0 comp_stuck=0
 
@@ -27,8 +28,8 @@ chold hold vss 1p
 bdifference difference vss v=v(node, tap) - offset
 btrack difference held i=v(difference, held)*(1 - tanh((v(hold, vss) - v(vdd, vss)/2)/0.005))/2
 cheld held vss 1p
-botb otb vss v=v(held, vss) > 0 ? v(vdd, vss) : 0
-boxb oxb vss v=v(vdd, vss) - v(otb, vss)
+botb otb vss v=v(hold, vss) > v(vdd, vss)/2 ? (v(held, vss) > 0 ? v(vdd, vss) : 0) : 0
+boxb oxb vss v=v(hold, vss) > v(vdd, vss)/2 ? (v(held, vss) > 0 ? 0 : v(vdd, vss)) : 0
 bcomp comp vss v=comp_stuck > 0.5 ? 0 : v(otb, vss)
 .ends khafil_cal
 
