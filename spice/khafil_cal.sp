@@ -2,17 +2,17 @@
 .subckt khafil_cal en dischg strobe r0 r1 r2 r3 r4 comp vdd vss
 
 * enable and headers
-* The NMOS of the enable inverter is off while the block is idle, so it is a stack of two long
-* devices: a single 0.5 um NMOS leaks about 26 nA per um fast and hot. 1 um widths still pull
-* enb down within the first discharge.
+* The enable inverter's NMOS is off while the block is idle, so it is a stack of two long devices,
+* which leak far less than one when fast and hot; 1 um widths still pull enb down well within the
+* first discharge.
 xmenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmenn1 enb en ens vss sg13_lv_nmos w=1u l=0.5u ng=1
 xmenn2 ens en vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-* analog header: 0.5 um leaks 23 nA off, fast at 105 C and 1.32 V, against 133 nA at 0.13 um;
-* about 200 ohm on, 0.16% of the string
+* analog header, 0.5 um long so that it leaks little when fast and hot; about 200 Ohm on, far below
+* the string's 127 kOhm
 xmh top enb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 * The comparator's logic and latch have a header of their own, so that their current never
-* moves top; 16 um leaks 9 nA off and holds dtop within 50 mV when the latch fires.
+* moves top; 16 um keeps dtop's dip small when the latch fires.
 xmhd dtop enb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 * dtop decoupling, 0.94 pF. A MIM capacitor, since a MOS capacitor rising from 0 V with en
 * stalled ngspice.
@@ -169,12 +169,13 @@ xcst ts st cap_cmim w=10u l=10u
 * st's switch, always on, matches sx's, so that both plates see the same impedance
 xmssn st dtop tap vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmssp st vss tap vdd sg13_lv_pmos w=4u l=0.13u ng=1
-* 4 um: sx follows the node's ramp with a lag of a few tenths of a mV
+* 4 um, so that sx follows the node's ramp closely
 xmsxn sx win node vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmsxp sx winb node vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * 1 um: holds sx at the tap outside the window; small, since it kicks the tap when it opens
 xmstn sx winb tap vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmstp sx win tap vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* 2 um: xs carries the current of xcsx while sx follows the ramp
 xmrxn xs holdb ref vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmrxp xs hold ref vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmrtn ts holdb ref vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -185,7 +186,7 @@ xct tap vss cap_cmim w=25.8u l=25.8u
 xrref tap ref vss rppd w=1u l=150u
 xcref ref vss cap_cmim w=25u l=25u
 
-* offset storage clock: az follows dischg
+* offset storage clock: az follows dischg, from minimum inverters for the eight switches' gates
 xmazbp azb dischg dtop dtop sg13_lv_pmos w=1u l=0.13u ng=1
 xmazbn azb dischg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmazp az azb dtop dtop sg13_lv_pmos w=1u l=0.13u ng=1
@@ -203,16 +204,17 @@ xmpt pot ts pcs vss sg13_lv_nmos w=16u l=0.5u ng=4
 * 50 kOhm loads, 0.4 V of drop
 xrlx top pox vss rppd w=1u l=192u
 xrlt top pot vss rppd w=1u l=192u
-* 0.2 pF, five times the second stage's gate
+* 0.2 pF, large against the second stage's gate
 xccx ix pox cap_cmim w=11.5u l=11.5u
 xcct it pot cap_cmim w=11.5u l=11.5u
+* 1 um: little charge left on ix and it when the storage ends
 xmzxn ix az tap vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmzxp ix azb tap vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmztn it az tap vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmztp it azb tap vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Second stage, gain near 7, stored in the same way, so that the latch's offset is divided by
-* about 15 from the node
+* about 15 from the node. Tail, pair, loads and capacitors as in the first stage.
 xmtail2 qcs nb vss vss sg13_lv_nmos w=8u l=4u ng=2
 xmqx qox ix qcs vss sg13_lv_nmos w=16u l=0.5u ng=4
 xmqt qot it qcs vss sg13_lv_nmos w=16u l=0.5u ng=4
@@ -236,6 +238,7 @@ xmd1n d0 hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrd d0 dl1 vss rppd w=0.5u l=154u
 * 0.2 pF
 xcd dl1 vss cap_cmim w=11.5u l=11.5u
+* NOR of dl1 and sb, with 2 um PMOS for its stack
 xmd2p lp dl1 dtop dtop sg13_lv_pmos w=2u l=0.13u ng=1
 xmd3p lclk sb lp dtop sg13_lv_pmos w=2u l=0.13u ng=1
 xmd2n lclk dl1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -278,5 +281,6 @@ xmqbn2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * output, held low while en is low, when dtop is off
 xmop comp qb dtop dtop sg13_lv_pmos w=2u l=0.13u ng=1
 xmon comp qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* small: it only holds comp while dtop is off
 xmoff comp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends khafil_cal
