@@ -88,19 +88,21 @@ class Replica:
 
 @dataclass
 class Terms:
-    """Terms of the budget, each applied in both senses: the comparator's offset (V, 3 sigma), the
-    replica's R*C against the filter's (a fraction) and the reference clock (a fraction)."""
+    """Terms of the budget, each applied in both senses: the comparator's offset (V, half the width
+    of its band about offset_centre), the replica's R*C against the filter's (a fraction) and the
+    reference clock (a fraction)."""
     offset: float = 0.0
     mismatch: float = 0.0
     clock: float = 0.0
+    offset_centre: float = 0.0
 
 
 def decisions(replica, scales, terms):
     """Least and greatest replica code at each scale of the die's R*C against the replica run, over
-    both senses of every term. The search's result is monotonic in each term, so every code between
+    both ends of every term. The search's result is monotonic in each term, so every code between
     the two can occur."""
     codes = [replica.search(np.asarray(scales) * (1 + mismatch), offset, clock)
-             for offset in (-terms.offset, terms.offset)
+             for offset in (terms.offset_centre - terms.offset, terms.offset_centre + terms.offset)
              for mismatch in (-terms.mismatch, terms.mismatch)
              for clock in (-terms.clock, terms.clock)]
     return np.min(codes, axis=0), np.max(codes, axis=0)

@@ -31,10 +31,10 @@ xr8 s7 node vss rppd w=2u l=122.2u
 * discharge
 xmd node dischg vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
-* Fixed capacitor. With the node's own parasitic of about 0.11 pF, the node is 0.025 pF above
-* the trim array at the same code, which puts the replica's decisions where the table rounds best
-* over the corners (model bench sweep).
-xcf node vss cap_cmim w=49.46u l=49.46u
+* Fixed capacitor. With the node's own parasitic of about 0.11 pF, the node is about 0.075 pF
+* above the trim array at the same code, which puts the replica's decisions, sampled 4 to 9 ns
+* after the strobe, where the table rounds best over the corners (model bench sweep).
+xcf node vss cap_cmim w=49.80u l=49.80u
 
 * units: the trim array's, and a half-step unit of 0.078 pF below them
 xc0 node b0 cap_cmim w=7.16u l=7.16u

@@ -350,6 +350,33 @@ def test_replica_record_that_is_missing_or_short_fails(tmp_path):
         replica.read_replica(tmp_path, 1.2)
 
 
+def write_strobe(path, delay, release=20e-9, stop=1.3e-6):
+    """dischg falling at release, and hold rising delay after the strobe, 640 ns after release."""
+    time = np.linspace(0, stop, 13001)
+    dischg = np.clip(1.2 * (release - time) / 1e-9 + 0.6, 0, 1.2)
+    hold = np.clip(1.2 * (time - (release + 640e-9 + delay)) / 0.2e-9 + 0.6, 0, 1.2)
+    np.savetxt(path, np.column_stack([time, dischg, time, hold]))
+
+
+@pytest.mark.parametrize("delay", [3e-9, 7e-9])
+def test_replica_sampling_instant(tmp_path, delay):
+    path = tmp_path / "replica_strobe.txt"
+    write_strobe(path, delay)
+    assert replica.sampling(path, 1.2) == approx(640e-9 + delay, rel=1e-4)
+
+
+def test_replica_sampling_outside_the_strobe_fails(tmp_path):
+    path = tmp_path / "replica_strobe.txt"
+    with pytest.raises(BenchError):
+        replica.sampling(path, 1.2)
+    write_strobe(path, 45e-9)
+    with pytest.raises(BenchError):
+        replica.sampling(path, 1.2)
+    write_strobe(path, 5e-9, stop=0.6e-6)
+    with pytest.raises(BenchError):
+        replica.sampling(path, 1.2)
+
+
 def test_replica_deck_drives_every_port():
     ports = "en dischg strobe r0 r1 r2 r3 r4 comp vdd vss".split()
     deck = replica.deck(["* title"], ports).splitlines()
@@ -437,6 +464,15 @@ def test_offset_moves_the_error_its_own_way():
     lowered, _ = km.calibration.worst_at_points(*ideal_sweep(offset=-5e-3), table)
     assert np.all(raised >= centre - 1e-9) and raised.max() > centre.max() + 0.5
     assert np.all(lowered <= centre + 1e-9) and lowered.min() < centre.min() - 0.5
+
+
+def test_offset_band_off_centre_moves_both_ends_its_way():
+    _, nominal, _ = ideal_sweep()
+    _, low, high = ideal_sweep(km.Terms(1e-3, offset_centre=3e-3))
+    _, low_plain, high_plain = ideal_sweep(km.Terms(1e-3))
+    # a band of positive offsets keeps lower codes at both of its ends
+    assert np.all(high <= high_plain) and np.any(high < high_plain)
+    assert np.all(low <= low_plain) and np.all(high <= nominal)
 
 
 def test_terms_widen_the_decisions_both_ways():

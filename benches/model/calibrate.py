@@ -3,11 +3,12 @@ logic's table and the filter's own f-3dB at the chosen code, with every term at 
 import numpy as np
 
 from benches import run
-from benches.model import CLOCK_ERROR, COMPARATOR_OFFSET, NOMINAL_RC, RC_POINTS, RC_RANGE, REPLICA_MISMATCH
+from benches.model import CLOCK_ERROR, COMPARATOR_OFFSET_BAND, NOMINAL_RC, RC_POINTS, RC_RANGE, REPLICA_MISMATCH
 from khafil_model import Terms, read_table
-from khafil_model.calibration import TARGET_HZ, decisions, worst, worst_at_points
+from khafil_model.calibration import CHARGE_TIME, TARGET_HZ, decisions, worst, worst_at_points
 
-TERMS = Terms(COMPARATOR_OFFSET, REPLICA_MISMATCH, CLOCK_ERROR)
+TERMS = Terms((COMPARATOR_OFFSET_BAND[1] - COMPARATOR_OFFSET_BAND[0]) / 2, REPLICA_MISMATCH, CLOCK_ERROR,
+              (COMPARATOR_OFFSET_BAND[1] + COMPARATOR_OFFSET_BAND[0]) / 2)
 RTL = run.ROOT / "rtl" / "khafil_cal_ctrl.sv"
 
 
@@ -41,7 +42,9 @@ class Calibration:
                 f" this corner's R*C {self.rc_corner:.4f} of nominal, replica code {self.own} there",
                 f"* calibrated error: {self.errors.min():+.3f}% to {self.errors.max():+.3f}% over R*C"
                 f" {self.rc[0]:.2f} to {self.rc[-1]:.2f} ({len(self.rc)} points), offset"
-                f" {TERMS.offset * 1e3:.1f} mV, replica {TERMS.mismatch * 100:.1f}%, clock {TERMS.clock * 1e6:.0f} ppm",
+                f" {COMPARATOR_OFFSET_BAND[0] * 1e3:.2f} to {COMPARATOR_OFFSET_BAND[1] * 1e3:.2f} mV,"
+                f" replica {TERMS.mismatch * 100:.1f}%, clock {TERMS.clock * 1e6:.0f} ppm,"
+                f" sampled {(self.replica.charge - CHARGE_TIME) * 1e9:.2f} ns after the strobe",
                 f"* worst at R*C {self.rc[at]:.4f}: code {code} from replica code {replica_code}"
                 f" ({self.low[at]} to {self.high[at]} with the terms, {self.nominal[at]} without),"
                 f" ideal OTAs {ideal:+.3f}%, OTA term {term:+.3f}%",

@@ -17,10 +17,13 @@ BITS = 5
 
 
 def deck(head, ports):
-    """The block run's deck: en high, dischg falling at RELEASE, strobe low, and the replica's code
-    from .param code, each pin driven from a source through 1 kOhm with 1 ns edges."""
+    """The block run's deck: en high, dischg falling at RELEASE, and the replica's code from .param
+    code, each pin driven from a source through 1 kOhm with 1 ns edges. Strobe stays low while the
+    node charges at each code. A last run at code 14 strobes 640 ns after the release, as the logic
+    does, for the comparator's sampling instant."""
+    strike = "{strike}"
     drives = {"en": "{vdd}", "dischg": f"pwl(0 {{vdd}} {RELEASE * 1e9:g}n {{vdd}} {RELEASE * 1e9 + 1:g}n 0)",
-              "strobe": "0"}
+              "strobe": f"pwl(0 0 {strike} 0 {{strike+1n}} {{vdd}} {{strike+40n}} {{vdd}} {{strike+41n}} 0)"}
     drives.update({f"r{bit}": f"{{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}" for bit in range(BITS)})
     nodes = []
     for port in ports:
@@ -30,7 +33,7 @@ def deck(head, ports):
             nodes.append("vdd" if port == "vdd" else "0")
         else:
             raise BenchError(f"khafil_cal has a port {port} that the replica run does not drive")
-    lines = head + [".param code=0", "vsup vdd 0 {vdd}"]
+    lines = head + [".param code=0", f".param strike={STOP * 2 * 1e6:g}u", "vsup vdd 0 {vdd}"]
     for port in sorted(drives):
         if port not in ports:
             raise BenchError(f"khafil_cal has no port {port}")
@@ -38,7 +41,10 @@ def deck(head, ports):
     lines += [f"xcal {' '.join(nodes)} khafil_cal", ".control", "save xcal.node xcal.tap dischg",
               f"foreach code {' '.join(str(code) for code in range(REPLICA_CODES))}",
               "alterparam code=$code", "reset", f"tran 1n {STOP * 1e6:g}u 0 2n",
-              "wrdata replica_c{$code}.txt v(xcal.node) v(xcal.tap) v(dischg)", "end", ".endc", ".end"]
+              "wrdata replica_c{$code}.txt v(xcal.node) v(xcal.tap) v(dischg)", "end",
+              f"alterparam strike={(RELEASE + CHARGE_TIME) * 1e9:g}n", "alterparam code=14", "reset",
+              "save dischg strobe xcal.hold", f"tran 1n {STOP * 1e6:g}u 0 2n",
+              "wrdata replica_strobe.txt v(dischg) v(xcal.hold)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -93,6 +99,21 @@ def crossings(path, vdd):
     return times, tap_at_strobe, tau, final
 
 
+def sampling(path, vdd):
+    """Time from the release of the node to the comparator's sampling instant, when hold rises
+    through half the supply after the strobe."""
+    try:
+        time, (dischg, hold) = read_wrdata(path, 2)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    released = falling_crossing(time, dischg, vdd / 2)
+    sampled = rising_crossing(time, hold, vdd / 2, released + CHARGE_TIME / 2)
+    if not CHARGE_TIME < sampled - released < CHARGE_TIME + 40e-9:
+        raise BenchError(f"{path}: the comparator sampled {(sampled - released) * 1e9:.1f} ns after the release,"
+                         " outside the strobe cycle")
+    return sampled - released
+
+
 def run(folder, head, cells, vdd):
     """The replica at every code through the corner's header and cells: its decision model, and
     its tap and time constants for the record."""
@@ -102,6 +123,7 @@ def run(folder, head, cells, vdd):
     ports = probe.subcircuit(text, "khafil_cal")[0]
     for code in range(REPLICA_CODES):
         (Path(folder) / f"replica_c{code}.txt").unlink(missing_ok=True)
+    (Path(folder) / "replica_strobe.txt").unlink(missing_ok=True)
     spice_run(folder, "replica", deck(head, ports))
     return read_replica(folder, vdd)
 
@@ -113,11 +135,12 @@ def read_replica(folder, vdd):
         rows.append(times)
         taps.append(tap)
         constants.append((tau, final))
+    charge = sampling(Path(folder) / "replica_strobe.txt", vdd)
     try:
-        replica = Replica(OFFSETS, np.array(rows), float(np.mean(taps)))
+        replica = Replica(OFFSETS, np.array(rows), float(np.mean(taps)), charge)
     except ModelError as error:
         raise BenchError(str(error)) from None
-    record = {"tap_v": float(np.mean(taps)), "tap_of_vdd": float(np.mean(taps)) / vdd,
+    record = {"sampled_s": charge, "tap_v": float(np.mean(taps)), "tap_of_vdd": float(np.mean(taps)) / vdd,
               "tau_s": [tau for tau, _ in constants], "final_v": [final for _, final in constants],
               "tap_of_final": [tap / final for tap, (_, final) in zip(taps, constants)],
               "at_tap_s": [row[len(OFFSETS) // 2] for row in rows]}
