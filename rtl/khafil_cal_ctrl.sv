@@ -59,7 +59,7 @@ module khafil_cal_ctrl (
   // that the worst calibrated f-3dB error over R*C 0.78 to 1.25 is least. Remake it with
   // python3 -m benches.model.table build/runs/model_tt build/runs/model_ss_cold
   // build/runs/model_ss_hot build/runs/model_ff_cold, each folder a run of
-  // signoff sim signoff/khafil.toml model --corner CORNER --samples 0 (here at commit 872810b).
+  // signoff sim signoff/khafil.toml model --corner CORNER --samples 0 (here at commit 6ed9236).
   always_comb begin
     case (kept)
       5'd0: mapped = 4'd1;
@@ -90,7 +90,7 @@ module khafil_cal_ctrl (
       5'd25: mapped = 4'd13;
       5'd26: mapped = 4'd14;
       5'd27: mapped = 4'd14;
-      5'd28: mapped = 4'd15;
+      5'd28: mapped = 4'd14;
       5'd29: mapped = 4'd15;
       5'd30: mapped = 4'd15;
       5'd31: mapped = 4'd15;

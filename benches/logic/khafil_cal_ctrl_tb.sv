@@ -4,12 +4,12 @@
 
 module khafil_cal_ctrl_tb;
 
-  // replica and comparator, from the replica run of the model bench at tt (commit 872810b)
+  // replica and comparator, from the replica run of the model bench at tt (commit 6ed9236)
   localparam real Period = 40.0;
   localparam real ChargeTime = 640.0;
-  localparam real TauCode14 = 617.2;  // 8 R C in ns at replica code 14
-  localparam real Tap = 0.6487;  // of the level that the node charges toward
-  localparam real CapCode0 = 3.785;  // pF, the node at replica code 0, its parasitic included
+  localparam real TauCode14 = 624.0;  // 8 R C in ns at replica code 14
+  localparam real Tap = 0.6485;  // of the level that the node charges toward
+  localparam real CapCode0 = 3.840;  // pF, the node at replica code 0, its parasitic included
   localparam real CapHalfStep = 0.078;  // pF
   localparam real CapCode14 = CapCode0 + 14 * CapHalfStep;
   localparam real DecisionDelay = 5.0;
@@ -70,7 +70,7 @@ module khafil_cal_ctrl_tb;
   endfunction
 
   // filter code for each replica code, typed from the RTL's table
-  logic [3:0] table_codes[32] = '{1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7, 8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13, 13, 14, 14, 15, 15, 15, 15};
+  logic [3:0] table_codes[32] = '{1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7, 8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13, 13, 14, 14, 14, 15, 15, 15};
 
   always @(negedge dischg) begin
     charge_start = $realtime;
@@ -245,8 +245,8 @@ module khafil_cal_ctrl_tb;
     if (en !== 1'b0 || cal_done !== 1'b1) fail("en or cal_done wrong after the search");
   endtask
 
-  // replica codes worked by hand as the largest r with 617.2 ns x ratio x (3.785 + 0.078 r) / 4.877
-  // below the 611.8 ns that reaches the tap in 640 ns, and the table's code for each
+  // replica codes worked by hand as the largest r with 624.0 ns x ratio x (3.840 + 0.078 r) / 4.932
+  // below the 612.1 ns that reaches the tap in 640 ns, and the table's code for each
   task automatic known_answer(input real ratio, input int replica_code, input int filter_code);
     calibrate(ratio, 0.0);
     if (replica !== 5'(replica_code) || code !== 4'(filter_code))
@@ -269,12 +269,12 @@ module khafil_cal_ctrl_tb;
     // known answers, the ceiling at 0.70 (replica 31) among them
     known_answer(0.70, 31, 15);
     known_answer(0.78, 30, 15);
-    known_answer(0.90, 20, 11);
-    known_answer(0.985, 14, 8);
-    known_answer(1.00, 13, 7);
-    known_answer(1.01, 12, 7);
+    known_answer(0.80, 28, 14);
+    known_answer(0.90, 19, 10);
+    known_answer(0.985, 13, 7);
+    known_answer(1.00, 12, 7);
     known_answer(1.10, 7, 4);
-    known_answer(1.24, 1, 1);
+    known_answer(1.24, 0, 1);
     known_answer(1.50, 0, 1);
 
     // sweep of R*C over 0.78 to 1.25, with no offset and 2 mV either way
