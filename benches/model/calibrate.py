@@ -27,8 +27,9 @@ class Calibration:
         self.ideal = prediction.f3db_scaled(scales, ideal=True)
         self.low, self.high = decisions(self.replica, scales, TERMS)
         self.nominal = self.replica.search(scales)
-        self.own = int(self.replica.search(1.0)[0])
+        self.own = int(self.replica.search(1.0, TERMS.offset_centre)[0])
         self.table = read_table(table_path)
+        self.own_f3db = float(prediction.f3db_scaled([1.0])[self.table[self.own], 0])
         self.errors, self.chosen = worst_at_points(self.f3db, self.low, self.high, self.table)
         self.worst, self.at = worst(self.errors)
 
@@ -40,6 +41,8 @@ class Calibration:
         term = (self.f3db[code, at] / self.ideal[code, at] - 1) * 100
         return [f"* replica: tap {record['tap_of_vdd']:.4f} of vdd, 8RC {record['tau_s'][14] * 1e9:.1f} ns at code 14,"
                 f" this corner's R*C {self.rc_corner:.4f} of nominal, replica code {self.own} there",
+                f"* this corner's die: code {self.table[self.own]}, f-3dB {self.own_f3db:.1f} Hz"
+                f" ({(self.own_f3db / TARGET_HZ - 1) * 100:+.3f}%) at the offset band's centre, with no mismatch or clock error",
                 f"* calibrated error: {self.errors.min():+.3f}% to {self.errors.max():+.3f}% over R*C"
                 f" {self.rc[0]:.2f} to {self.rc[-1]:.2f} ({len(self.rc)} points), offset"
                 f" {COMPARATOR_OFFSET_BAND[0] * 1e3:.2f} to {COMPARATOR_OFFSET_BAND[1] * 1e3:.2f} mV,"
