@@ -135,7 +135,7 @@ def simulate(folder, name):
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text()
-    errors = [line for line in text.splitlines() if line.startswith("Error")]
+    errors = [line for line in text.splitlines() if line.startswith("Error") or "simulation(s) aborted" in line]
     if done.returncode != 0 or errors:
         raise SystemExit(f"error: ngspice failed on {name}.sp ({errors[0] if errors else done.returncode}); see {folder / name}.log")
     return text

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from benches import run
@@ -45,3 +47,15 @@ def test_lookup_passes_the_core_on(tmp_path, monkeypatch):
     (tmp_path / "header.spice").unlink()
     with pytest.raises(SystemExit):
         run.handed_over()
+
+
+def test_an_aborted_transient_fails_the_bench(tmp_path, monkeypatch):
+    # ngspice goes on after a transient that stopped on its time step and exits 0
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small'\necho 'tran simulation(s) aborted'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    (tmp_path / "deck.sp").write_text("* deck\n.end\n")
+    with pytest.raises(SystemExit):
+        run.simulate(tmp_path, "deck")

@@ -33,7 +33,9 @@ def deck(head, ports):
             nodes.append("vdd" if port == "vdd" else "0")
         else:
             raise BenchError(f"khafil_cal has a port {port} that the replica run does not drive")
-    lines = head + [".param code=0", f".param strike={STOP * 2 * 1e6:g}u", "vsup vdd 0 {vdd}"]
+    # trapezoidal integration, as in the cal_block bench: with gear the run at code 30 stopped with
+    # "timestep too small" at the release, fast at -40 C and 1.32 V with slow passives
+    lines = head + [".option method=trap", ".param code=0", f".param strike={STOP * 2 * 1e6:g}u", "vsup vdd 0 {vdd}"]
     for port in sorted(drives):
         if port not in ports:
             raise BenchError(f"khafil_cal has no port {port}")
