@@ -33,19 +33,19 @@ def deck(head, ports):
             nodes.append("vdd" if port == "vdd" else "0")
         else:
             raise BenchError(f"khafil_cal has a port {port} that the replica run does not drive")
-    # trapezoidal integration, as in the cal_block bench: with gear the run at code 30 stopped with
-    # "timestep too small" at the release, fast at -40 C and 1.32 V with slow passives
-    lines = head + [".option method=trap", ".param code=0", f".param strike={STOP * 2 * 1e6:g}u", "vsup vdd 0 {vdd}"]
+    lines = head + [".param code=0", f".param strike={STOP * 2 * 1e6:g}u", "vsup vdd 0 {vdd}"]
     for port in sorted(drives):
         if port not in ports:
             raise BenchError(f"khafil_cal has no port {port}")
         lines += [f"v{port} {port}_source 0 {drives[port]}", f"r{port} {port}_source {port} 1k"]
     lines += [f"xcal {' '.join(nodes)} khafil_cal", ".control", "save xcal.node xcal.tap dischg",
               f"foreach code {' '.join(str(code) for code in range(REPLICA_CODES))}",
-              "alterparam code=$code", "reset", f"tran 1n {STOP * 1e6:g}u 0 2n",
+              # Steps of at most 1 ns: with 2 ns the run at code 30 stopped with "timestep too small"
+              # at the release, fast at -40 C and 1.32 V with slow passives (code 11 with trap).
+              "alterparam code=$code", "reset", f"tran 1n {STOP * 1e6:g}u 0 1n",
               "wrdata replica_c{$code}.txt v(xcal.node) v(xcal.tap) v(dischg)", "end",
               f"alterparam strike={(RELEASE + CHARGE_TIME) * 1e9:g}n", "alterparam code=14", "reset",
-              "save dischg strobe xcal.hold", f"tran 1n {STOP * 1e6:g}u 0 2n",
+              "save dischg strobe xcal.hold", f"tran 1n {STOP * 1e6:g}u 0 1n",
               "wrdata replica_strobe.txt v(dischg) v(xcal.hold)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
