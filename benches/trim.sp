@@ -6,6 +6,12 @@ vinn in_source_n 0 dc 0.54 ac 0.5 180
 
 xdut inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 vdd 0 khafil_lpf
 
+* Starting guesses for each code's operating point: the outputs at vcm, the virtual grounds near
+* their lift. At ss_cold every code needed gmin stepping from ngspice's own guess, and code 10,
+* after code 9, failed in every stepping method and in the transient fallback.
+.nodeset v(outp)=0.54 v(outn)=0.54 v(xdut.o1p)=0.54 v(xdut.o1n)=0.54
+.nodeset v(xdut.vg1p)=0.6 v(xdut.vg1n)=0.6 v(xdut.vg2p)=0.6 v(xdut.vg2n)=0.6
+
 .control
 let best_error = 1e30
 let best_hz = 0
