@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim check test signoff plots gds netlist layout-plot plan-case crossings code-step clean
+.PHONY: all sim check test signoff plots gds netlist layout-plot plan-case crossings code-step drift clean
 
 all: build/rtl/khafil_cal_ctrl
 
@@ -89,6 +89,10 @@ crossings: all netlist code-step
 # The trim pins stepped from code 0 to 15 with cal_en low, fast and hot at 1.08 V
 code-step: all netlist
 	signoff sim signoff/crossings/khafil_crossings.toml code_step --corner ff_hot_fast_passives --at step=1 --samples 0 --out build/crossings/code_step
+
+# f-3dB at every code at the typical process, 1.2 V, -40 and 105 C: the drift at a fixed code
+drift: all netlist
+	signoff sim signoff/crossings/khafil_crossings.toml trim --corner typical_cold,typical_hot --samples 0 --out build/crossings/drift
 
 clean:
 	rm -rf build

@@ -27,6 +27,12 @@ ROWS = [
     ("stability_differential", "least damping of the closed-loop poles up to 500 MHz, differential", "codes 0 and 15, each OTA", 3),
     ("stability_common_mode", "least damping of the closed-loop poles up to 500 MHz, common mode", "codes 0 and 15, each OTA", 3),
     ("model_f3db", "model against transistors, f-3dB", "codes 0, 7 and 15", 3),
+    ("cal_f3db", "f-3dB, calibrated code", "khafil_lpf_cal, every corner", 4),
+    ("cal_f3db_mismatch", "f-3dB, calibrated code, 8 mismatch samples", "khafil_lpf_cal, tt", 4),
+    ("cal_error_model", "worst calibrated f-3dB error over R·C 0.78 to 1.25", "model, every term at its worst", 2),
+    ("cal_settle", "output within 1 mV after cal_en rises", "from trim 0000, three tones", 3),
+    ("cal_comparator_offset", "calibration comparator offset, mean and 3 sigma", "tt, 30 samples", 2),
+    ("cal_replica_current", "replica current after cal_done", "every corner", 4),
 ]
 SCALES = {"Hz": (1e-6, "MHz")}
 
