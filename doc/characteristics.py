@@ -26,7 +26,7 @@ ROWS = [
     ("pm_common_mode", "CMFB loop phase margin", "codes 0 and 15, each OTA", 1),
     ("stability_differential", "least damping of the closed-loop poles up to 500 MHz, differential", "codes 0 and 15, each OTA", 3),
     ("stability_common_mode", "least damping of the closed-loop poles up to 500 MHz, common mode", "codes 0 and 15, each OTA", 3),
-    ("model_f3db", "model against transistors, f-3dB", "codes 0, 7 and 15", 3),
+    ("model_f3db", "model against transistors, f-3dB", "codes 0, 2, 3, 7 and 15", 3),
     ("cal_f3db", "f-3dB, calibrated code", "khafil_lpf_cal, every corner", 4),
     ("cal_f3db_mismatch", "f-3dB, calibrated code, 8 mismatch samples", "khafil_lpf_cal, tt", 4),
     ("cal_error_model", "worst calibrated f-3dB error over R·C 0.78 to 1.25", "model, every term at its worst", 2),

@@ -294,8 +294,8 @@ Corner calibration
 ------------------
 
 The plan of the calibration was reviewed by reading and small numerical models before it was
-built. R10 is in the table above. The figures below come from the cal bench at every corner on the
-files of commit a4071b5 (``signoff sim signoff/khafil.toml cal``), with the core extracted.
+built. R10 is in the table above. The figures below come from the signoff run of the CI run at
+commit 586388f, with the core extracted, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -311,14 +311,13 @@ files of commit a4071b5 (``signoff sim signoff/khafil.toml cal``), with the core
        the low codes, and comparator offset adds its share, so a slow die could land near
        2.1 MHz.
      - serious
-     - A half-step unit of 0.09 pF on the replica and a fifth trial, the filter's code being
-       (replica + 1) / 2; the tap at 1 - exp(-640/636) of vdd; the replica's fixed capacitor
-       reduced for the node's parasitic; a preamplifier ahead of the StrongARM latch for the
-       offset.
-     - cal at every corner: -2.14% (ss_cold) to +2.12% (ss_hot), the calibrated code within one
-       code of the trim bench's best. Over 8 mismatch samples at
-       tt: 1.9997 to 2.0087 MHz, code 7 in every sample. The comparator alone misses its
-       2 mV: 6.1 mV at mean + 3 sigma over 20 samples (signoff/pending).
+     - A half-step unit on the replica (now 0.078 pF) and a fifth trial, with a table from the
+       replica's code to the filter's (Calibration between the corners, below); the tap of 37 of
+       57 divider units with the replica's fixed capacitor placed by the model's sweep; two
+       preamplifier stages, each storing its offset while dischg is high, ahead of the StrongARM
+       latch.
+     - cal at every corner in the CI run at commit 586388f: codes 7, 2, 1 and 14 at tt, ss_cold, ss_hot and ff_cold, f-3dB from -0.37% (ss_cold) to +2.43% (ss_hot). Over 8 mismatch
+       samples at tt: replica code 12 or 13, code 7 in every sample, 1.9950 to 2.0031 MHz. cal_block, 30 samples at tt: mean - 3 sigma 0.340 mV and mean + 3 sigma 1.445 mV (cal_comparator_offset, within 2 mV)
    * - R12
      - A cal bench that reads the code from the logic and simulates the filter apart never runs
        the path from the search to the arrays; a reversed bus would pass.
@@ -326,21 +325,108 @@ files of commit a4071b5 (``signoff sim signoff/khafil.toml cal``), with the core
      - One transient of the whole khafil_lpf_cal at each corner: calibrate, then three tones
        give f0, Q and f-3dB; the code is read at two of the arrays' switch gates, and each
        trial's charge is timed at the replica's pins.
-     - cal at every corner: codes 7, 3, 2 and 14 at the switch gates, as the replica's code
-       gives them; every charge 639.96 to 639.97 ns
+     - cal at every corner: codes 7, 2, 1 and 14 at the switch gates, the table's code for the replica's
+       code at both arrays (cal_code_agrees); every charge 639.945 to 639.975 ns
    * - R13
      - Without an enable the replica's string and divider would draw about 10 uA with the
        calibrated code in use.
      - moderate
      - en from the logic, high from cal_start to cal_done, drives the replica's PMOS header,
        which feeds the string, the divider and the comparator's preamplifier.
-     - cal_replica_current, every corner: at most 2.3 nA (ss_hot) against 0.1 uA
+     - cal_replica_current, every corner: at most 1.9 nA (ss_hot); cal_replica_current_fast_hot (cal_block,
+       fast at 105 C): 64.7 nA at 1.08 V and 70.4 nA at 1.32 V, against 0.1 uA
    * - R14
      - A drawn top that leaves out khafil_cal and the logic could not pass LVS against the
        netlist, and the replica's parasitic would never be extracted.
      - moderate
      - Not built yet: khafil_cal and the top are still schematics (signoff/pending).
      - none yet
+
+Calibration between the corners
+-------------------------------
+
+The third as-built reading (C1 to C5) and the review of the changed plan (R16, R19 and R21) found
+that the calibration held at the four corner dies only, and that its bench could pass a broken
+search. The figures below come from the signoff run of the CI run at commit 586388f on a
+clean clone (``bash .ci/run``), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and its figure
+   * - C1
+     - Rounding to a whole code (up to 3% at code 0), the OTA term at the low codes (+2.0 to
+       +3.4%) and a comparator offset of 6.1 mV (3 sigma) put a slow, hot die 2% below the wcs
+       R*C near +4.3%, and +6.0% with the offset against it.
+     - serious
+     - A table from the replica's code to the filter's, chosen from the model's sweep at the four
+       corners; the trim unit narrowed to 0.156 pF (R16); a comparator with two stored
+       preamplifier stages; the budget restated in README and the datasheet.
+     - model at every corner, cal_error_model: +3.054% (tt), -3.671% (ss_cold), +3.716% (ss_hot) and +2.863% (ff_cold), so the aim of 4% is met as well; cal at the four crossings of
+       transistors and passives (``make crossings``, commit 800894e): -1.44 to +1.44%, codes as
+       the model predicts (design notes); cal_block over 30 samples: mean - 3 sigma 0.340 mV and mean + 3 sigma 1.445 mV (cal_comparator_offset, within 2 mV)
+   * - C2
+     - The documents gave the tap as 1 - exp(-640/636) and 8RC as 636 ns at code 14, while the
+       netlist's divider is 37 of 57 units.
+     - moderate
+     - README and the datasheet give the built tap (37 of 57 units, 0.643 of vdd at the strobe
+       at tt with the header's drop) and 8RC at each replica code from the model's replica run;
+       the table is set from those runs.
+     - model at tt (replica run): 486.0 ns at replica code 0 to 791.9 ns at code 31, 624.0 ns at
+       code 14, sampled 5.8 ns after the strobe
+   * - C3
+     - The cal rows passed with fewer than five trials, since the running extremes started
+       where they already met their rows and a failed meas kept its value; the half-step unit left
+       open passed every corner.
+     - serious
+     - Edges and levels taken in Python from the simulator's own time points; a trial without its
+       strobe is not counted and a search without trials prints no charge; rows cal_trials,
+       cal_done and cal_code_agrees.
+     - cal at every corner and 8 samples: five trials, cal_done high and the table's code at both arrays in every run; tests/test_measure.py runs the measurement
+       on records with a missing strobe and a missing trial (trials 4) and without trials (no
+       charge figure)
+   * - C4
+     - No clock accuracy was stated, and the code is held after cal_done while rppd drifts with
+       temperature.
+     - moderate
+     - The clock is required within 100 ppm and counted in the model's sweep; the datasheet gives
+       the drift at a fixed code and recalibration after a change of 50 K.
+     - trim at the typical process, -40 and 105 C (commit 2a84135): f-3dB at code 7 from
+       2.0124 to 1.9754 MHz, -1.2% (code 0) to -2.2% (code 15) over the range
+   * - C5
+     - A code change dumps the units' charge on the virtual grounds, and no bench looked at the
+       output afterwards.
+     - moderate
+     - The cal bench runs the tones through the search with the trim pins at 0000 and raises
+       cal_en after cal_done; the kick settled well inside 1 us, so the off units' plates stay tied
+       to vdd.
+     - cal_settle at every corner: kick 3.3 (ss_hot) to 39.1 mV (ff_cold), settled within 1 mV in 0.104 to 0.287 us; code step from 0 to 15 fast and hot at 1.08 V
+       (``make crossings``, commit 800894e): 38.8 mV, 0.281 us
+   * - R16
+     - With every term at its worst, the as-built steps and the best table on half steps still
+       reached +5.2% near R*C 1.215.
+     - serious
+     - Trim unit 0.156 pF with switches three times wider, the replica's half step 0.078 pF and its
+       fixed capacitor placed by the model; the sweep applies the offset band, replica mismatch
+       and clock in both senses.
+     - model, cal_error_model (within 5%) and cal_error_model_aim (within 4%): +3.054% (tt), -3.671% (ss_cold), +3.716% (ss_hot) and +2.863% (ff_cold), so the aim of 4% is met as well
+   * - R19
+     - CI at 150 CPU-minutes was out of reach with the drawn leaves and the cascade still to come.
+     - serious
+     - The extracted core's fingers merged into one device with m (178 devices to 21), THD from
+       two periods after one of settling, the cal bench's tones over 2 us and its clock stopped
+       after the search. No row's corners or samples were cut.
+     - ``bash .ci/run`` on a clean clone: 16 min 41 s of wall time and 109.2 CPU-minutes (6,506 s user, 47 s system) on 8 cores at commit 586388f, with an empty HOME; SIGNOFF PASS on both configurations
+   * - R21
+     - The settling row never saw a unit switch in under signal.
+     - moderate
+     - As C5: cal_en rises with the tones running, from trim 0000 to the calibrated code.
+     - cal_settle at every corner: kick 3.3 (ss_hot) to 39.1 mV (ff_cold), settled within 1 mV in 0.104 to 0.287 us
 
 Schematic and extracted core, revision 1
 ----------------------------------------

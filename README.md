@@ -51,24 +51,25 @@ The DC pin currents are those that the ac bench prints at the operating point at
 
 ## Results
 
-The figures come from one run of `signoff run signoff/khafil.toml` at commit 0642ae0, on the extracted core, with the worst value over the corners that each row names. That run ended in SIGNOFF OPEN, since the calibration was not built yet and its rows were listed in signoff/pending. The calibration's rows below come from `signoff sim` of the cal, logic and flow benches on the files of commit a4071b5, whose filter is the same. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt. signoff's table marks each row "met on the schematic", since the bias, the trim arrays and the resistor network have no layout yet.
+The figures come from the signoff run of `bash .ci/run` on a clean clone at commit 586388f with an empty HOME, on the extracted core, with the worst value over the corners that each row names. That run ended in SIGNOFF PASS on signoff/khafil.toml and on signoff/khafil_core.toml. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt, and the calibration's 8. signoff's table marks each row "met on the schematic", since the bias, the trim arrays, the resistor network and the replica have no layout yet.
 
 | row | limit | extracted core | where | status |
 |---|---|---|---|---|
-| f-3dB, best trim code | 1.9 to 2.1 MHz | 1.9542 MHz (code 3) | ss_cold | met |
-| f-3dB, code 7 (corner_typical) | 1.9 to 2.1 MHz | 2.0021 MHz | tt | met |
+| f-3dB, best trim code | 1.9 to 2.1 MHz | 1.9603 MHz (code 2) | ss_hot | met |
+| f-3dB, code 7 (corner_typical) | 1.9 to 2.1 MHz | 1.9993 MHz | tt | met |
 | passband gain | -0.5 to 0.5 dB | -0.163 dB | ss_hot | met |
-| OTA gain at 2 MHz, by injection | at least 32 dB | 45.24 dB | ss_hot | met |
-| differential loop phase margin | at least 45 deg | 50.3 deg | ff_cold, code 15 | met |
-| CMFB loop phase margin | at least 45 deg | 52.7 deg | ff_cold | met |
-| THD, 0.8 Vppd, 400 kHz | at most -60 dB | -80.62 dB | ss_hot | met |
-| THD stretch | at most -70 dB | -88.97 dB | tt | met |
-| output noise, 1 kHz to 4 MHz | at most 180 uVrms | 118.28 uVrms (resistors alone 88.6) | tt | met |
-| noise stretch | at most 120 uVrms | 118.28 uVrms | tt | met |
-| offset, mean + 3 sigma | within 20 mV | 9.95 mV (mean - 3 sigma -8.17 mV) | tt | met |
+| OTA gain at 2 MHz, by injection | at least 32 dB | 45.25 dB | ss_hot | met |
+| differential loop phase margin | at least 45 deg | 51.2 deg | ff_cold, code 15 | met |
+| CMFB loop phase margin | at least 45 deg | 53.0 deg | ff_cold | met |
+| THD, 0.8 Vppd, 400 kHz | at most -60 dB | -80.59 dB | ss_hot | met |
+| THD stretch | at most -70 dB | -88.95 dB | tt | met |
+| output noise, 1 kHz to 4 MHz | at most 180 uVrms | 118.19 uVrms (resistors alone 88.6) | tt | met |
+| noise stretch | at most 120 uVrms | 118.19 uVrms | tt | met |
+| offset, mean ± 3 sigma | within 20 mV | -10.70 mV (mean + 3 sigma 9.18 mV) | tt | met |
 | power | at most 2.4 mW | 1.718 mW | tt | met |
-| Python model against transistors, f-3dB at codes 0, 7 and 15 | within 3% | +0.365% | ff_cold, code 0 | met |
-| f-3dB with the calibrated code, khafil_lpf_cal in one run with its logic (cal_f3db) | 1.9 to 2.1 MHz | 1.9572 MHz (code 3), 2.0423 MHz (code 2) | ss_cold, ss_hot | met |
+| Python model against transistors, f-3dB at codes 0, 2, 3, 7 and 15 | within 3% | +0.316% | ff_cold, code 0 | met |
+| f-3dB with the calibrated code, khafil_lpf_cal in one run with its logic (cal_f3db) | 1.9 to 2.1 MHz | 2.0486 MHz (code 1), 1.9926 MHz (code 2) | ss_hot, ss_cold | met |
+| the same over 8 mismatch samples (cal_f3db_mismatch) | 1.9 to 2.1 MHz | 1.9950 to 2.0031 MHz, code 7 | tt | met |
 | failed checks of the calibration logic's self-checking bench (cal_logic) | 0 | 0 | RTL | met |
 | outputs unknown after reset (cal_reset) | 0 | 0 | RTL | met |
 | the logic through the stock OpenROAD flow, 5% derate (cal_flow_*) | no violation, slack at least 0 | 0 violations; setup 23.3 ns, hold 0.12 ns | hold at the fast corner | met |
@@ -77,47 +78,57 @@ The configuration adds rows of the project's own. All of them are met, except tw
 
 | own row | limit | extracted | where |
 |---|---|---|---|
-| OTA gain at 2 MHz for the corner calibration | at least 44 dB | 45.24 dB | ss_hot |
-| the same, fast process at 105 C, 1.08 and 1.32 V | at least 44 dB | 48.58 dB | 1.08 V |
-| OTA gain at 2 MHz over a Miller-compensated OTA of the same tt margin (compensation_advantage) | at least 10 dB | 10.11 dB (11.46 tt, 10.94 ss_cold, 12.39 ff_cold) | ss_hot |
-| differential margin, fast process at 105 C | at least 45 deg | 48.8 deg | 1.32 V |
-| differential margin aimed at 50 deg (stretch), every corner | at least 50 deg | 50.3 deg | ff_cold |
-| the same, fast process at 105 C (stretch) | at least 50 deg | 48.8 deg, unmet | 1.32 V |
-| common-mode margin aimed at 50 deg (stretch), every corner and fast and hot | at least 50 deg | 52.7 deg (51.3 deg fast and hot) | ff_cold |
-| least damping of the closed-loop poles up to 500 MHz, differential | at least 0.5 | 0.537 | ss_cold |
-| the same, common mode | at least 0.5 | 0.675 | ss_cold |
-| both, fast process at 105 C | at least 0.5 | 0.555 and 0.619 | 1.32 V |
-| THD aimed at -70 dB at every corner (stretch) | at most -70 dB | -80.62 dB | ss_hot |
+| OTA gain at 2 MHz for the corner calibration | at least 44 dB | 45.25 dB | ss_hot |
+| the same, fast process at 105 C, 1.08 and 1.32 V | at least 44 dB | 48.59 dB | 1.08 V |
+| OTA gain at 2 MHz over a Miller-compensated OTA of the same tt margin (compensation_advantage) | at least 10 dB | 10.11 dB (11.46 tt, 10.95 ss_cold, 12.39 ff_cold) | ss_hot |
+| differential margin, fast process at 105 C | at least 45 deg | 49.4 deg | 1.32 V |
+| differential margin aimed at 50 deg (stretch), every corner | at least 50 deg | 51.2 deg | ff_cold |
+| the same, fast process at 105 C (stretch) | at least 50 deg | 49.4 deg, unmet | 1.32 V |
+| common-mode margin aimed at 50 deg (stretch), every corner and fast and hot | at least 50 deg | 53.0 deg (51.6 deg fast and hot) | ff_cold |
+| least damping of the closed-loop poles up to 500 MHz, differential | at least 0.5 | 0.558 | ss_cold |
+| the same, common mode | at least 0.5 | 0.671 | ss_cold |
+| both, fast process at 105 C | at least 0.5 | 0.564 and 0.790 | 1.32 V |
+| THD aimed at -70 dB at every corner (stretch) | at most -70 dB | -80.59 dB | ss_hot |
 | power | at most 1.8 mW | 1.718 mW | tt |
 | power aimed at 1.6 mW (stretch) | at most 1.6 mW | 1.718 mW, unmet | tt |
 | power with 11 uA at ibias | at most 2.4 mW | 1.878 mW | tt |
 | current into each core's tail and sink diodes, 10 uA at ibias | 9.7 to 10.3 uA | 9.953 to 10.032 uA | ss_cold, tt |
 | the same, fast process at 105 C | 9.7 to 10.3 uA | 10.033 to 10.064 uA | 1.32 V |
-| output common mode less vcm, vcm through 1 kOhm | within 10 mV | 4.12 mV | ss_hot |
-| output common mode over 30 mismatch samples | within 10 mV | -7.04 to +4.83 mV | tt |
-| start-up, vdd over 100 us and ibias 20 us later, codes 0 and 15: output common mode less vcm at the end | within 10 mV | 4.12 mV | ss_hot |
-| the same: differential output less its operating point | within 5 mV | below 1e-6 mV; over 30 mismatch samples below 1e-5 mV | every corner |
-| output common mode 6 us after a 1 us supply ramp (power bench) | within 10 mV | 4.54 mV | ss_hot |
+| output common mode less vcm, vcm through 1 kOhm | within 10 mV | 4.13 mV | ss_hot |
+| output common mode over 30 mismatch samples | within 10 mV | -3.81 to +4.69 mV | tt |
+| start-up, vdd over 100 us and ibias 20 us later, codes 0 and 15: output common mode less vcm at the end | within 10 mV | 4.13 mV | ss_hot |
+| the same: differential output less its operating point | within 5 mV | below 1e-6 mV; over 30 mismatch samples below 2e-5 mV | every corner |
+| output common mode 6 us after a 1 us supply ramp (power bench) | within 10 mV | 4.55 mV | ss_hot |
 | least vds - vdsat over a period at full swing, per device group | at least 50 mV | 58.1 mV (CMFB tails) | ss_hot |
-| the same, fast process at 105 C and 1.08 V | at least 50 mV | 82.3 mV | |
-| THD there | at most -60 dB | -81.60 dB | |
+| the same, fast process at 105 C and 1.08 V | at least 50 mV | 82.2 mV | |
+| THD there | at most -60 dB | -81.55 dB | |
 | output swing of the THD bench | at least 0.8 Vppd | 0.819 Vppd | ss_hot |
-| THD over 30 mismatch samples | at most -60 dB | -88.88 dB | tt |
+| THD over 30 mismatch samples | at most -60 dB | -88.85 dB | tt |
+| worst calibrated f-3dB error over R·C 0.78 to 1.25, model with every term at its worst (cal_error_model) | within 5% | +3.72% (-3.67% at ss_cold) | ss_hot |
+| the same, aimed at 4% (stretch) | within 4% | +3.72% | ss_hot |
+| each trial's charge time | 639 to 641 ns | 639.945 to 639.975 ns | ss_hot, ff_cold |
+| trials in a search (cal_trials) | exactly 5 | 5 | every corner |
+| cal_done risen (cal_done) | 1 | 1 | every corner |
+| both arrays' code equal to the table's for the replica's code (cal_code_agrees) | 1 | 1 | every corner |
+| output within 1 mV after cal_en rises on the calibrated code, from trim 0000 under three tones (cal_settle) | at most 1 us | 0.287 us (kick 39.1 mV) | ff_cold |
+| replica current after cal_done | below 0.1 uA | 1.9 nA | ss_hot |
+| the same, fast process at 105 C, 1.08 and 1.32 V (cal_block) | below 0.1 uA | 70.4 nA | 1.32 V |
+| comparator offset of khafil_cal alone, mean ± 3 sigma of 30 samples (cal_comparator_offset) | within 2 mV | 0.34 to 1.45 mV | tt |
 
 | device group, least vds - vdsat at ss_hot | extracted |
 |---|---|
 | OTA tail | 83.6 mV |
 | OTA input pair | 61.6 mV |
 | first-stage loads | 326.1 mV |
-| second-stage drivers | 106.3 mV |
-| second-stage sinks | 112.4 mV |
+| second-stage drivers | 106.2 mV |
+| second-stage sinks | 112.3 mV |
 | CMFB tails | 58.1 mV |
 | CMFB pairs on the sense points | 59.4 mV |
 | CMFB pairs on the vcm replica | 92.2 mV |
 
-The planted faults are caught in the same run: the Rx short by pm_differential (19.2 deg at ff_cold) and the bit-1 trim fault by corner_typical (2.175 MHz at tt). No bench of the run ended on ngspice's transient fallback.
+The planted faults are caught in the same run: the Rx short by pm_differential (25.0 deg at ff_cold), the bit-1 trim fault by corner_typical (2.1435 MHz at tt) and the logic's wrong sense by cal_logic (18,122 failed checks). The cal bench's operating point at ss_cold converged only by ngspice's transient fallback, which signoff notes. Its search and tones then run as at the other corners (five trials, the table's code at both arrays), so the note is left standing.
 
-The same configuration run earlier at commit 0642ae0 without the virtual environment on the PATH ended in SIGNOFF FAIL on model_f3db alone, since the model bench could not import scipy; the run above was made with it. The schematic of the present sizes has not been run through every bench. The first cut of revision 2 on the schematic (2.5 pF halves, Rx 3.3 kOhm, Rz 1.8 kOhm) is tabled at every corner in doc/design_notes.rst, and the shifts that extraction brought, with the changes they forced, in the note on damping and margin lost to extraction.
+The schematic of the present sizes has not been run through every bench. The first cut of revision 2 on the schematic (2.5 pF halves, Rx 3.3 kOhm, Rz 1.8 kOhm) is tabled at every corner in doc/design_notes.rst, and the shifts that extraction brought, with the changes they forced, in the note on damping and margin lost to extraction.
 
 ![Bode plot at tt](doc/bode.png)
 
@@ -125,7 +136,7 @@ The same configuration run earlier at commit 0642ae0 without the virtual environ
 
 ![OTA gain against the Miller reference](doc/ota_gain.png)
 
-`make plots` draws these and the datasheet's plots with doc/plots.py and doc/model_plots.py, all on the extracted core. Each PNG names its run (the `signoff sim` command and the commit) in its Source text, and the figures in its legend come from that run. The plots in doc/ come from the runs of `make plots` at commit 0642ae0, started side by side and not timed. On revision 1 (commit a894e86) the same runs took 41 CPU-minutes, most of them in the THD sweep, and the model runs about 8 more.
+`make plots` draws these and the datasheet's plots with doc/plots.py and doc/model_plots.py, all on the extracted core. Each PNG names its run (the `signoff sim` command and the commit) in its Source text, and the figures in its legend come from that run. The plots in doc/ come from the runs of `make plots` at commit 0642ae0, started side by side and not timed, before the trim was narrowed, so doc/trim.png and doc/corners.png show the earlier steps. On revision 1 (commit a894e86) the same runs took 41 CPU-minutes, most of them in the THD sweep, and the model runs about 8 more.
 
 | plot | shows | bench and corners |
 |---|---|---|
@@ -145,18 +156,26 @@ The THD sweep (benches/thd_sweep.sp) is not part of CI. It lives in signoff/plot
 
 ## Corner calibration
 
-khafil_lpf_cal calibrates its own corner. On a rising edge of cal_start, the logic runs five trials on the replica khafil_cal, each 4 clock cycles of discharge, 16 of charge through eight rppd units into a copy of the trim array, and a strobe of the StrongARM comparator against an rppd tap at 1 - exp(-640/636) of vdd. The replica's code is searched from the most significant bit, with a half-step unit of 0.09 pF last, and the filter's code is (replica + 1) / 2 with 15 as the ceiling. cal_done rises 4.28 us after cal_start at 25 MHz, and the replica's header is then off. The datasheet describes the pins, the special cases and the error budget.
+khafil_lpf_cal calibrates its own corner. On a rising edge of cal_start, the logic runs five trials on the replica khafil_cal, each 4 clock cycles of discharge, 16 of charge through eight rppd units into a copy of the trim array, and a strobe of the comparator against a tap of 37 of 57 rppd units of a divider (0.643 of vdd at the strobe at tt, after the header's drop). The replica's code is searched from the most significant bit, with a half-step unit of 0.078 pF last, and a table in the logic maps it to the filter's code. cal_done rises 4.28 us after cal_start at 25 MHz, and the replica's header is then off. The datasheet gives the pins, the special cases, the table, 8·R·C at each replica code, the error budget, the drift after calibration and the output's recovery after a code change.
 
-| corner | calibrated code | trim bench's best code | f-3dB, calibrated |
-|---|---|---|---|
-| tt | 7 | 7 | 2.0057 MHz |
-| ss_cold | 3 | 3 | 1.9572 MHz |
-| ss_hot | 2 | 2 | 2.0423 MHz |
-| ff_cold | 14 | 13 | 1.9649 MHz |
+| corner | replica code | calibrated code | trim bench's best code | f-3dB, calibrated | model's worst over R·C 0.78 to 1.25 |
+|---|---|---|---|---|---|
+| tt | 13 | 7 | 7 | 2.0022 MHz (+0.11%) | +3.05% |
+| ss_cold | 3 | 2 | 2 | 1.9926 MHz (-0.37%) | -3.67% |
+| ss_hot | 1 | 1 | 2 | 2.0486 MHz (+2.43%) | +3.72% |
+| ff_cold | 28 | 14 | 14 | 2.0220 MHz (+1.10%) | +2.86% |
 
-The cal bench (benches/cal.sp) runs khafil_lpf_cal at each corner in one ngspice transient, on the extracted core, with rtl/khafil_cal_ctrl.sv in Icarus through d_cosim. The clock and the control inputs come from 1.2 V sources through 1 kOhm with 1 ns edges, and the logic's outputs reach the analog blocks through buffers of the kit's devices (spice/khafil_cal_ctrl.sp). After cal_done three tones at 0.25, 1.5 and 2.5 MHz go through the filter at once, and benches/measure.py fits the three gains to a second-order low-pass for f0, Q and the f-3dB. The bench reads the code at two of the arrays' switch gates, the replica's code at its pins and each trial's charge time, and prints the replica's current after cal_done. The figures above come from that bench at every corner on the files of commit a4071b5 (`signoff sim signoff/khafil.toml cal`). Over 8 mismatch samples at tt (`signoff sim signoff/khafil.toml cal --corner tt --samples 8`, same files), the replica's code is 13 or 14, the calibrated code 7 in every sample, and the f-3dB 1.9997 to 2.0087 MHz (row cal_f3db_mismatch).
+The figures come from the cal and model benches in the CI run at commit 586388f. At ss_hot the die's replica code 1 maps to code 1, while the trim bench's nearest code is 2 (1.9603 MHz, -1.99%). The table puts that boundary where the worst error over the whole R·C range is least, and code 1 leaves +2.43%.
 
-The logic bench (benches/logic/run.py) runs a self-checking Icarus testbench around a model of the replica and comparator. It sweeps R·C over 0.78 to 1.25 of nominal in 48 steps at comparator offsets of 0 and ±2 mV, checks each result against the search's exact answer and the nearest code, and checks the trial timing, a reset during a search, cal_start during a search, cal_en toggled and a stopped clock. A reset test counts outputs that are unknown after reset. The flow bench (benches/flow/run.py) runs the kit's stock OpenROAD flow on the logic (flow/khafil_cal_ctrl) under build/flow and reads the route violations and each corner's slack with that corner's Liberty alone. The planted logic fault (tests/faults/cal_logic_sense.patch) keeps bit 3 on the wrong sense of the comparator, and the logic bench catches it.
+The comparator has two preamplifier stages, each storing its own offset on its coupling capacitors while dischg is high, ahead of a StrongARM latch. It samples when hold rises, 4.4 (ff_cold) to 9.0 ns (ss_cold) after the strobe's edge. Over 30 mismatch samples of khafil_cal alone at tt (cal_block bench), its input-referred offset lies from 0.34 mV (mean - 3 sigma) to 1.45 mV (mean + 3 sigma).
+
+The model bench sweeps the calibration over R·C from 0.78 to 1.25 of nominal (471 points) at each corner. It applies the replica's decision from a run of khafil_cal alone at all 32 codes, the comparator's offset from 0.02 to 2.20 mV (each corner's offset without mismatch, with 3 sigma either side), the replica's mismatch (±0.3%), the clock (±100 ppm), the table and the fitted filter's f-3dB at the chosen code, each term at its worst in both senses, and prints cal_error_worst_pct. The table was chosen from those sweeps with `python3 -m benches.model.table` on the four corners' model runs. Its rows cal_error_model (within 5%) and cal_error_model_aim (within 4%) are met at every corner. tests/test_model.py checks that with ideal OTAs and no offset the worst error is half the largest step, that the offset's sign moves the error its own way, and that a code beyond the fitted OTAs fails.
+
+The cal bench (benches/cal.sp) runs khafil_lpf_cal at each corner in one ngspice transient, on the extracted core, with rtl/khafil_cal_ctrl.sv in Icarus through d_cosim. The clock and the control inputs come from 1.2 V sources through 1 kOhm with 1 ns edges, and the logic's outputs reach the analog blocks through buffers of the kit's devices (spice/khafil_cal_ctrl.sp). Three tones at 0.25, 1.5 and 2.5 MHz run from the start with the trim pins at 0000 and cal_en low. cal_en rises after cal_done, the clock stops, and benches/measure.py fits the three settled gains to a second-order low-pass for f0, Q and the f-3dB. It takes the edges and levels from the simulator's own time points, counts a trial only with its strobe, reads the code at two of the arrays' switch gates against the table, and takes the kick and settling of the output after cal_en rises. Over 8 mismatch samples at tt in the same run, the replica's code is 12 or 13, the calibrated code 7 in every sample, and the f-3dB 1.9950 to 2.0031 MHz.
+
+`make crossings` runs the cal bench at four crossings of transistors and passives and `make code-step` a step of the trim pins from code 0 to 15 (doc/design_notes.rst, Calibration at the crossings). At commit 800894e the calibrated f-3dB there lay from -1.44 to +1.44%, with the codes that the model predicts, and the code step kicked the output by 38.8 mV and settled within 1 mV in 0.281 us.
+
+The logic bench (benches/logic/run.py) runs a self-checking Icarus testbench around a model of the replica and comparator, built from the replica run's times. It sweeps R·C over 0.78 to 1.25 of nominal in 48 steps at comparator offsets of 0 and ±2 mV, checks each result against the search's exact answer and the table, and checks the trial timing, a reset during a search, cal_start during a search, cal_en toggled and a stopped clock. A reset test counts outputs that are unknown after reset. The flow bench (benches/flow/run.py) runs the kit's stock OpenROAD flow on the logic (flow/khafil_cal_ctrl) under build/flow and reads the route violations and each corner's slack with that corner's Liberty alone. The planted logic fault (tests/faults/cal_logic_sense.patch) keeps bit 3 on the wrong sense of the comparator, and the logic bench catches it.
 
 ## Layout
 
@@ -198,7 +217,7 @@ The row core_gain_2mhz asks for at least 32 dB at every corner.
 
 ## Use
 
-The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The drawn core's signoff/khafil_core.toml ends in SIGNOFF PASS, and the filter's signoff/khafil.toml in SIGNOFF OPEN on the calibration's rows at commit 0642ae0, before the calibration was built. signoff/pending lists, each with its reason, the parts of the specification that are not built yet (the drawn leaves and top, and the fourth-order cascade), the two unmet stretch aims (power_aim and pm_differential_aim_fast_hot), the damping miss at one crossing, the own rule script that is not written and one listed test miss. ngspice with its d_cosim support for Icarus, Icarus Verilog, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT are needed as well, and a python3 with the packages of requirements.txt first on the PATH, for example from a virtual environment:
+The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Both signoff/khafil_core.toml and signoff/khafil.toml end in SIGNOFF PASS at commit 586388f. signoff/pending lists, each with its reason, the parts of the specification that are not built yet (the drawn leaves and top, and the fourth-order cascade), the two unmet stretch aims (power_aim and pm_differential_aim_fast_hot), the damping miss and the missed margin aim at two crossings, the own rule script that is not written and one listed test miss. ngspice with its d_cosim support for Icarus, Icarus Verilog, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT are needed as well, and a python3 with the packages of requirements.txt first on the PATH, for example from a virtual environment:
 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
     export PATH=$PWD/build/venv/bin:$PATH
@@ -209,12 +228,14 @@ The make targets run from the project's root:
     make gds          # the drawn core, build/gds/khafil_core.gds
     make layout-plot  # doc/layout.png from it
     make check        # the pytest suite, the GDS, then signoff run on each configuration in signoff/
-    make crossings    # loop, trim, THD and headroom at five crossings outside the locked corners
+    make crossings    # loop, trim, THD and headroom at five crossings outside the locked corners, the cal bench at four, and the code step
+    make code-step    # the trim pins stepped from code 0 to 15 under the cal bench's tones, fast and hot at 1.08 V
+    make drift        # f-3dB at every code at the typical process, -40 and 105 C
     make plots        # the plots in doc/
 
 On a fresh clone at commit 0642ae0, `make sim` built the GDS, extracted the core and ran the ac and thd benches in 380 CPU-seconds (user and system) on the machine's eight cores, and 4 min 18 s of wall time while other runs shared the cores. It printed f3db_hz = 2.0021e+06 and thd_db = -88.967 at tt. It also runs the thd bench at 105 C and 1.08 V, because `--corner tt` moves the fast-hot THD row to tt with its own temperature and supply.
 
-`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit 88c766b, with an empty HOME, it took 42 min 45 s of wall time and 246 CPU-minutes on 8 cores, with one simulation of ours at low priority beside it. The pytest suite passed (193 tests, 1 listed miss), and both signoff/khafil.toml and signoff/khafil_core.toml ended in SIGNOFF PASS. That is above the 30 minutes we aim at: the cal bench takes about 6 CPU-minutes a run, at four corners and over 8 mismatch samples. Before the calibration, at commit fc9ab0b, CI took 21 min 42 s. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
+`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit 586388f, with an empty HOME, it took 16 min 41 s of wall time and 109.2 CPU-minutes (6,506 s user and 47 s system, from /usr/bin/time) on 8 cores. The pytest suite passed (275 tests, 1 listed miss), and both signoff/khafil.toml and signoff/khafil_core.toml ended in SIGNOFF PASS. The budget is 180 CPU-minutes, aimed at 150, so that CI still lands within 120 minutes on a 2-core machine once the leaves are drawn and the cascade is added. No row's corners or samples were cut to get there: the extraction's parallel fingers are merged into one device with m (178 devices to 21 a core, layout/merge_fingers.py, handed to signoff with `extracted`), THD is taken from two periods after one of settling, and the cal bench's tones run over 2 us with the clock stopped after the search. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
 ## Model
 
@@ -231,15 +252,15 @@ Its parameters come from runs that the model bench (the package benches/model, r
 |---|---|
 | each resistor's value and the capacitance at its ends | one kit rppd of each size in the filter, DC and 2 MHz |
 | Yc and the switch and plate capacitance of each code | khafil_trim alone at each of the 16 codes, its virtual ground at its operating level, Y parameters at 2 MHz |
-| A1(jω), A2(jω) at codes 0, 7 and 15, and each OTA's input capacitance | each integrator cut from the filter with its core, trim arrays, resistors, wire loads, ADC load and the filter's own bias, AC from 1 kHz to 1 GHz; A is fitted by the rational function (AAA) of least degree that meets every sample within 1e-5 (11 poles for each OTA at tt in the model run of `make plots` at commit 0642ae0), and a fit that misses any sample by more than 1e-3 fails the bench |
+| A1(jω), A2(jω) at codes 0, 2, 3, 7 and 15, and each OTA's input capacitance | each integrator cut from the filter with its core, trim arrays, resistors, wire loads, ADC load and the filter's own bias, AC from 1 kHz to 1 GHz; A is fitted by the rational function (AAA) of least degree that meets every sample within 1e-5 (11 poles for each OTA at tt in the model run of `make plots` at commit 0642ae0), and a fit that misses any sample by more than 1e-3 fails the bench |
 | each OTA's input noise, white level and 1/f corner | the same block with its virtual grounds held, .noise referred to the input |
 | each OTA's k3 at 400 kHz | the same block driven so that its output swings 0.8 Vppd at 400 kHz, transient, from the third harmonic at the virtual ground |
 
-The bench then simulates the transistor filter at codes 0, 7 and 15 and prints f3db_err_pct, the worst of the model's three errors in f-3dB, which the locked row model_f3db holds within ±3%. It also prints, at code 7, the model's noise, HD3 at full scale, dynamic range and the SNDR of a coherent record of 2^16 points with the model's noise drawn from a fixed seed (model_noise_uvrms, model_hd3_db, model_dynamic_range_db, model_sndr_db), and leaves the fitted model in model.json of its run folder for doc/model_plots.py. tests/test_model.py checks the model against known answers: an ideal Butterworth biquad, the finite-gain DC gain in closed form, the noise gains of the design review (R3 ΣG at vg1 and (1 + R2/Rlift2) R3/RQ), a white-noise record and integral, a pure third-order term, and the trim's admittance, and it checks that a missing or garbled run file fails.
+The bench then simulates the transistor filter at codes 0, 2, 3, 7 and 15 and prints f3db_err_pct, the worst of the model's five errors in f-3dB, which the locked row model_f3db holds within ±3%. It also prints, at code 7, the model's noise, HD3 at full scale, dynamic range and the SNDR of a coherent record of 2^16 points with the model's noise drawn from a fixed seed (model_noise_uvrms, model_hd3_db, model_dynamic_range_db, model_sndr_db), and leaves the fitted model in model.json of its run folder for doc/model_plots.py. tests/test_model.py checks the model against known answers: an ideal Butterworth biquad, the finite-gain DC gain in closed form, the noise gains of the design review (R3 ΣG at vg1 and (1 + R2/Rlift2) R3/RQ), a white-noise record and integral, a pure third-order term, and the trim's admittance, and it checks that a missing or garbled run file fails.
 
-Across the four corners the model's f-3dB stays within 0.37% of the transistors' at codes 0, 7 and 15 (worst +0.365% at ff_cold, code 0, in the signoff run at commit 0642ae0), against the ±3% of the row model_f3db. On revision 1 it stayed within 0.04%. Every error of revision 2 is positive, and at each corner the largest is at code 0, the highest f-3dB. Its cause has not been traced. Its noise at tt is 118.8 uVrms against the noise bench's 118.3, and its HD3 at full scale lies 0.5 to 1.2 dB below the transistors' THD at every corner (-81.7 against -80.6 dB at ss_hot). Under the planted trim fault it moves with the transistors (doc/design_review.rst, R6). The datasheet gives its figures at each corner.
+Across the four corners the model's f-3dB stays within 0.32% of the transistors' at codes 0, 2, 3, 7 and 15 (worst +0.316% at ff_cold, code 0, in the signoff run of the CI run at commit 586388f), against the ±3% of the row model_f3db. On revision 1 it stayed within 0.04%. Every error of revision 2 is positive, and at each corner the largest is at code 0, the highest f-3dB. Its cause has not been traced. Its noise at tt is 118.8 uVrms against the noise bench's 118.2, and its HD3 at full scale lies 0.5 to 1.1 dB below the transistors' THD at every corner (-81.6 against -80.6 dB at ss_hot). Under the planted trim fault it moves with the transistors (doc/design_review.rst, R6). The datasheet gives its figures at each corner.
 
-The bench has three parts. blocks.py runs the blocks and fits them (the fits themselves are in fitting.py), predict.py gives the fitted model's f-3dB at each code and its figures at code 7, and compare.py runs the transistor filter and takes the error.
+The bench has five parts. blocks.py runs the blocks and fits them (the fits themselves are in fitting.py), replica.py runs khafil_cal alone at its 32 codes and takes each code's charge and the comparator's sampling instant, predict.py gives the fitted model's f-3dB at each code and its figures at code 7, calibrate.py sweeps the calibration over R·C (Corner calibration), and compare.py runs the transistor filter and takes the error. table.py, run by hand on the four corners' model runs, prints the table that the logic holds.
 
 The benches, the tests and the plot scripts import the model as `import khafil_model` from the project's root, and an integrator does the same from a clone, with its root on PYTHONPATH and no install step. A model bench run leaves model.json in its folder, which gives the fitted model at that corner:
 
@@ -252,25 +273,26 @@ Our first model took its blocks' bias from 10 uA bench sources and came out 0.93
 
 ## Benches
 
-Each bench includes benches/fixture.sp. The fixture feeds the input from 200 Ohm per side, loads each output with 100 Ohm and 2 pF, feeds vcm through 1 kOhm and the trim bits through 1 kOhm, and sinks 10 uA into ibias from a current source. The CPU times were taken with `signoff sim signoff/khafil.toml BENCH --corner tt -j 1` of each bench alone at commit 0642ae0, user and system time, with the extraction and the runs of the rows with `at` included.
+Each bench includes benches/fixture.sp. The fixture feeds the input from 200 Ohm per side, loads each output with 100 Ohm and 2 pF, feeds vcm through 1 kOhm and the trim bits through 1 kOhm, and sinks 10 uA into ibias from a current source. The CPU times were taken with `/usr/bin/time signoff sim signoff/khafil.toml BENCH --corner tt -j 1` of each bench alone on a clean clone at commit 586388f, user and system time, with the extraction, the mismatch samples at tt and the runs of the rows with `at` included. Four ran side by side on the eight cores.
 
 | bench | prints | CPU time at tt |
 |---|---|---|
-| ac | f3db_hz, gain_dc_db at code 7, cm_error_mv, and the DC currents out of the IP at vcm and each input pin, vcm_current_ua, inp_current_ua and inn_current_ua | 20 s |
-| trim | f3db_hz at the best of the 16 codes, and each code's f-3dB and the best code's response for the plots | 147 s |
-| loop | ota_gain_db, pm_dm_deg, pm_cm_deg, zeta_dm, zeta_cm for each OTA at codes 0 and 15 | 250 s, three runs at tt |
-| thd | thd_db of the last four periods at 400 kHz, swing_v | 202 s for two runs at tt without samples; the 30 mismatch samples of thd_mismatch add one run each |
-| noise | vn_uvrms, and vn_resistors_uvrms from the resistors alone | 24 s |
-| offset | vos_mv of one mismatch sample, cm_error_mv | 259 s for 30 samples |
-| power | p_mw after a supply ramp from zero, startup_cm_mv | 30 s, two runs at tt |
-| bias | tail1_ua, sink1_ua, tail2_ua and sink2_ua, the current that khafil_bias delivers into each core's tail and sink diodes | 22 s, three runs at tt |
-| startup | cm_error_mv and diff_error_mv at codes 0 and 15: the output common mode less vcm and the differential output less its operating point, 40 us after the bench current arrives, with vdd ramped over 100 us and the bench current 20 us after it | 842 s, with the 30 mismatch samples of startup_difference_mismatch |
-| headroom | least vds - vdsat of each device group over a period at 0.84 Vppd in | 220 s, two runs at tt |
-| model | f3db_err_pct, the worst error of the model's f-3dB against the transistors' at codes 0, 7 and 15, and the model's noise, HD3, dynamic range and SNDR at code 7 | 172 s |
-| miller | khafil_gain_db, miller_gain_db and advantage_db, the least OTA gain at 2 MHz of the filter around Khafil's core and around a Miller-compensated OTA, with each one's least differential margin, and khafil_slope_db_dec and miller_slope_db_dec, the least steep slope of each side's OTA gain from 1 to 10 MHz | 52 s |
-| cal | f3db_hz, f0_hz, q and passband_db of khafil_lpf_cal after its own calibration, replica_code, code_first and code_last (the code at two arrays' switch gates), cal_time_us, charge_ns_min and charge_ns_max, replica_ua | 350 s |
+| ac | f3db_hz, gain_dc_db at code 7, cm_error_mv, and the DC currents out of the IP at vcm and each input pin, vcm_current_ua, inp_current_ua and inn_current_ua | 13 s |
+| trim | f3db_hz at the best of the 16 codes, and each code's f-3dB and the best code's response for the plots | 26 s |
+| loop | ota_gain_db, pm_dm_deg, pm_cm_deg, zeta_dm, zeta_cm for each OTA at codes 0 and 15 | 145 s, three runs |
+| thd | thd_db of two periods at 400 kHz after one of settling, swing_v | 1,146 s, 32 runs (tt, fast and hot, 30 mismatch samples) |
+| noise | vn_uvrms, and vn_resistors_uvrms from the resistors alone | 10 s |
+| offset | vos_mv of one mismatch sample, cm_error_mv | 107 s for 30 samples |
+| power | p_mw after a supply ramp from zero, startup_cm_mv | 10 s, two runs |
+| bias | tail1_ua, sink1_ua, tail2_ua and sink2_ua, the current that khafil_bias delivers into each core's tail and sink diodes | 15 s, three runs |
+| startup | cm_error_mv and diff_error_mv at codes 0 and 15: the output common mode less vcm and the differential output less its operating point, 40 us after the bench current arrives, with vdd ramped over 100 us and the bench current 20 us after it | 258 s, with the 30 mismatch samples of startup_difference_mismatch |
+| headroom | least vds - vdsat of each device group over a period at 0.84 Vppd in | 92 s, two runs |
+| model | f3db_err_pct, the worst error of the model's f-3dB against the transistors' at codes 0, 2, 3, 7 and 15, the model's noise, HD3, dynamic range and SNDR at code 7, and cal_error_worst_pct, the worst calibrated error over R·C 0.78 to 1.25 | 151 s |
+| miller | khafil_gain_db, miller_gain_db and advantage_db, the least OTA gain at 2 MHz of the filter around Khafil's core and around a Miller-compensated OTA, with each one's least differential margin, and khafil_slope_db_dec and miller_slope_db_dec, the least steep slope of each side's OTA gain from 1 to 10 MHz | 29 s |
+| cal | f3db_hz, f0_hz, q and passband_db of khafil_lpf_cal after its own calibration, replica_code, code_first and code_last (the code at two arrays' switch gates), code_agrees, trials, done, cal_time_us, charge_ns_min and charge_ns_max, kick_mv and settle_us after cal_en rises, replica_ua | 2,031 s, nine runs (tt and 8 mismatch samples) |
+| cal_block | offset_mv of khafil_cal's comparator alone, from a search on its input, decision_ns, and replica_ua, the replica's idle current | 445 s, 32 runs (30 mismatch samples at tt, fast and hot at 1.08 and 1.32 V) |
 | logic | failures and unknown_outputs of the logic's testbench and reset test, no corners | 1 s |
-| flow | route_violations, setup and hold slack at the slow and fast corners, derate_percent, no corners | 120 s, 90 s of wall time on 2 cores |
+| flow | route_violations, setup and hold slack at the slow and fast corners, derate_percent, no corners | 86 s |
 
 The loop and headroom benches are commands (benches/run.py) that write their deck for whichever netlist stands in the core, schematic or extracted. Every command bench (loop, headroom, model and miller) stops with an error when the netlist that signoff hands over is missing or holds no khafil_core, so the schematic core never stands in for a missing extraction (tests/test_netlist_lookup.py). The loop bench opens each loop with a series voltage source and a current source (Middlebrook's method), at each OTA's outputs for the differential loop and at the CMFB output for the common-mode loop. benches/probe.py writes the probed copy of the filter in the run's folder, with the core opened at cmc: between the OTA and CMFB instances of the schematic, or in the flat extraction at the gates of the OTA's PMOS loads, found by the devices. At OTA1's output the open loop has a pole in the right half-plane, because the loop through R2, OTA2, R3 and RQ does not pass the probe, so a phase margin there proves nothing alone. The bench therefore also fits one rational model (AAA) to the responses of each current injection run, whose poles are the closed loop's, and prints the least damping ratio of the poles up to 500 MHz, 4.5 times the highest unity crossing (112 MHz, ff_cold), negative for a pole in the right half-plane: zeta_dm for the differential runs and zeta_cm for the common-mode runs. A fit that misses the responses by more than 1e-3 fails the bench.
 

@@ -1,20 +1,20 @@
 # Khafil datasheet
 
-Khafil is a fully differential second-order low-pass filter for the IHP SG13G2 1.2 V core. It sets a 2 MHz Butterworth corner with unity gain in front of a monitor ADC, and it passes a 0.8 Vppd differential signal at 0.54 V common mode with THD below -80 dB at 400 kHz over process, supply and temperature. A 4-bit code on four static pins trims the corner, so that the best code puts it within 2.3% of 2 MHz at every corner.
+Khafil is a fully differential second-order low-pass filter for the IHP SG13G2 1.2 V core. It sets a 2 MHz Butterworth corner with unity gain in front of a monitor ADC, and it passes a 0.8 Vppd differential signal at 0.54 V common mode with THD below -80 dB at 400 kHz over process, supply and temperature. A 4-bit code on four static pins trims the corner, so that the best code puts it within 2% of 2 MHz at every corner, and khafil_lpf_cal finds that code on chip.
 
-The filter is an active-RC Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier with a split Miller capacitor: a resistor Rx runs from the junction of its halves to a shared centre, and a nulling resistor Rz sits in series with each output-side half. In the closed filter the OTA's gain is flat near 54.5 dB up to 1 MHz, since it drives the filter's resistors, and falls at about -37 dB/decade from 2 to 5 MHz, -29 dB/decade across 1 to 10 MHz (doc/ota_gain.png). At 2 MHz it gives 45.2 to 53.8 dB over the corners, 10.1 to 12.4 dB more than a Miller-compensated OTA with the same devices, currents and margin (miller bench). Each OTA has its own continuous-time CMFB, and a cascoded mirror tree hands each core 10 uA from the 10 uA at ibias. Resistors are the kit's rppd, the CMFB sense resistors rhigh and every capacitor cap_cmim.
+The filter is an active-RC Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier with a split Miller capacitor: a resistor Rx runs from the junction of its halves to a shared centre, and a nulling resistor Rz sits in series with each output-side half. In the closed filter the OTA's gain is flat near 54.5 dB up to 1 MHz, since it drives the filter's resistors, and falls at about -37 dB/decade from 2 to 5 MHz, -29 dB/decade across 1 to 10 MHz (doc/ota_gain.png). At 2 MHz it gives 45.3 to 53.8 dB over the corners, 10.1 to 12.4 dB more than a Miller-compensated OTA with the same devices, currents and margin (miller bench). Each OTA has its own continuous-time CMFB, and a cascoded mirror tree hands each core 10 uA from the 10 uA at ibias. Resistors are the kit's rppd, the CMFB sense resistors rhigh and every capacitor cap_cmim.
 
-Every figure below comes from ngspice on the kit's models with the core (one OTA and its CMFB) simulated from its extracted layout, and the bias, the trim arrays and the resistor network from their schematics with estimated wire loads.
+Every figure below comes from ngspice on the kit's models with the core (one OTA and its CMFB) simulated from its extracted layout, and the bias, the trim arrays, the resistor network and the calibration's replica from their schematics with estimated wire loads.
 
 ## Features
 
 - 2 MHz second-order Butterworth low-pass, unity passband gain
 - f-3dB within 1.9 to 2.1 MHz at every corner with the best of 16 trim codes
-- on-chip corner calibration (khafil_lpf_cal) in 4.3 us from a 25 MHz clock, f-3dB within -2.2 to +2.2% at every corner
+- on-chip corner calibration (khafil_lpf_cal) in 4.3 us from a 25 MHz clock, f-3dB within -0.4 to +2.5% at every corner and within ±3.72% over R·C 0.78 to 1.25 of nominal (model, every term at its worst)
 - THD of -80.6 dB or better at 0.8 Vppd and 400 kHz, -89.0 dB at typical
-- 118.3 uVrms of output noise from 1 kHz to 4 MHz at typical, for 67.5 dB of dynamic range (model)
+- 118.2 uVrms of output noise from 1 kHz to 4 MHz at typical, for 67.5 dB of dynamic range (model)
 - 1.72 mW from 1.2 V, bias included
-- OTA gain of at least 45.2 dB at 2 MHz at every corner, the 44 dB that a corner calibration of R·C alone needs
+- OTA gain of at least 45.3 dB at 2 MHz at every corner, the 44 dB that a corner calibration of R·C alone needs
 - 1.08 to 1.32 V supply, -40 to 105 C
 - core drawn in 36,840 um², DRC and LVS clean under the kit's decks
 
@@ -67,105 +67,141 @@ The trim code must be static. The corners of the figures are tt (1.2 V, 27 C), s
 
 ## Electrical characteristics
 
-The figures come from one run of `signoff run signoff/khafil.toml` at commit 0642ae0, with the core extracted. The run ended in SIGNOFF OPEN, whose open rows were those of the corner calibration, not built then. The whole configuration with the calibration ended in SIGNOFF PASS on a clean clone at commit 88c766b. Min and max are taken over the four corners, or over the samples or runs that the conditions name, and typ is the value at tt. The table is written from that run's spec/values.csv by doc/characteristics.py.
+The figures come from the signoff run of `bash .ci/run` on a clean clone at commit 586388f, with the core extracted, which ended in SIGNOFF PASS. Min and max are taken over the four corners, or over the samples or runs that the conditions name, and typ is the value at tt. The table is written from that run's spec/values.csv by doc/characteristics.py.
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| f-3dB, code 7 | tt | 2.0021 | 2.0021 | 2.0021 | MHz |
-| f-3dB, best trim code | every corner | 1.9542 | 2.0026 | 2.0386 | MHz |
+| f-3dB, code 7 | tt | 1.9993 | 1.9993 | 1.9993 | MHz |
+| f-3dB, best trim code | every corner | 1.9603 | 1.9997 | 2.0197 | MHz |
 | passband gain at 1 kHz | code 7 | -0.163 | -0.157 | -0.145 | dB |
 | THD, 0.8 Vppd at 400 kHz | code 7 | -93.1 | -89.0 | -80.6 | dB |
-| THD, 30 mismatch samples | tt, code 7 | -89.0 | -89.0 | -88.9 | dB |
+| THD, 30 mismatch samples | tt, code 7 | -89.0 | -88.9 | -88.8 | dB |
 | output swing of the THD bench | 0.84 Vppd in | 0.819 | 0.822 | 0.823 | Vppd |
-| output noise, 1 kHz to 4 MHz | tt, code 7 | 118.3 | 118.3 | 118.3 | uVrms |
-| output offset, mean and 3 sigma | tt, 30 samples | -8.17 |  | 9.95 | mV |
-| output common mode less vcm | vcm through 1 kOhm | -3.02 | 0.05 | 4.12 | mV |
-| output common mode less vcm, mismatch | tt, 30 samples | -7.04 | 0.26 | 4.83 | mV |
-| output common mode less vcm after start-up | 6 us after a 1 us ramp | -2.78 | 0.39 | 4.54 | mV |
-| output common mode less vcm after start-up | vdd over 100 us, ibias 20 us later, codes 0 and 15 | -3.02 | 0.05 | 4.12 | mV |
+| output noise, 1 kHz to 4 MHz | tt, code 7 | 118.2 | 118.2 | 118.2 | uVrms |
+| output offset, mean and 3 sigma | tt, 30 samples | -10.70 |  | 9.18 | mV |
+| output common mode less vcm | vcm through 1 kOhm | -3.02 | 0.05 | 4.13 | mV |
+| output common mode less vcm, mismatch | tt, 30 samples | -3.81 | 0.77 | 4.69 | mV |
+| output common mode less vcm after start-up | 6 us after a 1 us ramp | -2.78 | 0.39 | 4.55 | mV |
+| output common mode less vcm after start-up | vdd over 100 us, ibias 20 us later, codes 0 and 15 | -3.02 | 0.05 | 4.13 | mV |
 | supply power, bias current included | tt, 1.2 V, 27 C | 1.718 | 1.718 | 1.718 | mW |
 | supply power, bias current included | tt, 11 uA at ibias | 1.878 | 1.878 | 1.878 | mW |
 | current into core 1's tail diode | 10 uA at ibias | 9.955 | 10.006 | 10.032 | uA |
 | current into core 2's sink diode | 10 uA at ibias | 9.953 | 10.005 | 10.032 | uA |
-| OTA gain at 2 MHz, by injection | codes 0 and 15, each OTA | 45.2 | 49.8 | 53.8 | dB |
-| differential loop phase margin | codes 0 and 15, each OTA | 50.3 | 67.8 | 82.5 | deg |
-| CMFB loop phase margin | codes 0 and 15, each OTA | 52.7 | 62.8 | 73.3 | deg |
-| least damping of the closed-loop poles up to 500 MHz, differential | codes 0 and 15, each OTA | 0.537 | 0.617 | 0.748 |  |
-| least damping of the closed-loop poles up to 500 MHz, common mode | codes 0 and 15, each OTA | 0.674 | 0.852 | 0.958 |  |
-| model against transistors, f-3dB | codes 0, 7 and 15 | 0.145 | 0.242 | 0.364 | % |
+| OTA gain at 2 MHz, by injection | codes 0 and 15, each OTA | 45.3 | 49.8 | 53.8 | dB |
+| differential loop phase margin | codes 0 and 15, each OTA | 51.2 | 68.0 | 81.2 | deg |
+| CMFB loop phase margin | codes 0 and 15, each OTA | 53.0 | 63.1 | 72.8 | deg |
+| least damping of the closed-loop poles up to 500 MHz, differential | codes 0 and 15, each OTA | 0.557 | 0.632 | 0.740 |  |
+| least damping of the closed-loop poles up to 500 MHz, common mode | codes 0 and 15, each OTA | 0.671 | 0.838 | 0.958 |  |
+| model against transistors, f-3dB | codes 0, 2, 3, 7 and 15 | 0.128 | 0.197 | 0.316 | % |
+| f-3dB, calibrated code | khafil_lpf_cal, every corner | 1.9926 | 2.0021 | 2.0486 | MHz |
+| f-3dB, calibrated code, 8 mismatch samples | khafil_lpf_cal, tt | 1.9950 | 1.9996 | 2.0031 | MHz |
+| worst calibrated f-3dB error over R·C 0.78 to 1.25 | model, every term at its worst | -3.67 | 3.05 | 3.72 | % |
+| output within 1 mV after cal_en rises | from trim 0000, three tones | 0.104 | 0.257 | 0.287 | us |
+| calibration comparator offset, mean and 3 sigma | tt, 30 samples | 0.34 |  | 1.45 | mV |
+| replica current after cal_done | every corner | 0.0000 | 0.0001 | 0.0019 | uA |
 
-The offset row gives the mean less and plus three sigma of 30 mismatch samples, with the trim untouched, since the trim does not act on offset. The output common mode over mismatch gives the extremes of the 30 samples. The OTA gain and the loop margins are taken by current and voltage injection inside the closed filter at codes 0 and 15, never by cutting a loop.
+The offset rows give the mean less and plus three sigma of 30 mismatch samples, with the trim untouched, since the trim does not act on offset. The output common mode over mismatch gives the extremes of the 30 samples. The OTA gain and the loop margins are taken by current and voltage injection inside the closed filter at codes 0 and 15, never by cutting a loop.
 
 ## The model
 
-The Python package khafil_model is a model of the filter: the Tow-Thomas equations around each OTA's measured gain A(jω), with the negative conductance of the finite gain at each virtual ground, each trim array's capacitance per code with its switch resistance and plate capacitance, the resistors at the corner, the noise of every resistor and of each OTA, and each OTA's third-order term at 400 kHz. The model bench fits it at each corner from runs of its blocks, each cut from the filter's netlist (benches/model), and holds its f-3dB against the transistor filter's at codes 0, 7 and 15. The model then runs the records that are too long for transistors. To use it, put the root of a clone of the project on PYTHONPATH and read the model.json that a model bench run leaves in its folder with khafil_model.from_description. The model's response, output noise and HD3 are then available at any frequency and code.
+The Python package khafil_model is a model of the filter: the Tow-Thomas equations around each OTA's measured gain A(jω), with the negative conductance of the finite gain at each virtual ground, each trim array's capacitance per code with its switch resistance and plate capacitance, the resistors at the corner, the noise of every resistor and of each OTA, and each OTA's third-order term at 400 kHz. The model bench fits it at each corner from runs of its blocks, each cut from the filter's netlist (benches/model), and holds its f-3dB against the transistor filter's at codes 0, 2, 3, 7 and 15. The model then runs the records that are too long for transistors. To use it, put the root of a clone of the project on PYTHONPATH and read the model.json that a model bench run leaves in its folder with khafil_model.from_description. The model's response, output noise and HD3 are then available at any frequency and code.
 
-| corner | f-3dB error, codes 0, 7 and 15 (%) | noise (uVrms) | HD3, model (dB) | THD, transistors (dB) | dynamic range (dB) | SNDR at full scale (dB) |
+| corner | f-3dB error, codes 0, 2, 3, 7 and 15 (%) | noise (uVrms) | HD3, model (dB) | THD, transistors (dB) | dynamic range (dB) | SNDR at full scale (dB) |
 |---|---|---|---|---|---|---|
-| tt | +0.242, +0.100, +0.060 | 118.8 | -89.6 | -89.0 | 67.5 | 67.6 |
-| ss_cold | +0.145, +0.074, +0.090 | 98.2 | -87.3 | -86.1 | 69.2 | 69.2 |
-| ss_hot | +0.172, +0.054, +0.025 | 137.7 | -81.7 | -80.6 | 66.3 | 66.2 |
-| ff_cold | +0.365, +0.161, +0.086 | 102.1 | -93.6 | -93.1 | 68.8 | 68.9 |
+| tt | +0.197, +0.166, +0.154, +0.104, +0.067 | 118.8 | -89.6 | -89.0 | 67.5 | 67.6 |
+| ss_cold | +0.128, +0.093, +0.088, +0.062, +0.046 | 98.5 | -87.3 | -86.2 | 69.2 | 69.2 |
+| ss_hot | +0.142, +0.119, +0.110, +0.071, +0.049 | 137.7 | -81.6 | -80.6 | 66.3 | 66.2 |
+| ff_cold | +0.316, +0.250, +0.223, +0.163, +0.102 | 102.1 | -93.6 | -93.1 | 68.8 | 68.9 |
 
-The model's figures come from the model bench of the same run, and the transistors' THD from its thd bench. The row model_f3db allows ±3%. Every error is positive, and at each corner the largest is at code 0; the cause of that lean has not been traced. The transistors' noise at tt is 118.3 uVrms.
+The model's figures come from the model bench in the CI run at commit 586388f, and the transistors' THD from its thd bench. The row model_f3db allows ±3%. Every error is positive, and at each corner the largest is at code 0. The cause of that lean has not been traced. The transistors' noise at tt is 118.2 uVrms.
 
 The dynamic range is a 0.8 Vppd sine against the output noise from 1 kHz to 4 MHz. The SNDR comes from a coherent record of 2^16 points at 16.384 MHz with the model's noise drawn from a fixed seed. The model gives HD3 alone, and the transistors give THD over nine harmonics.
 
 ## Trim
 
-The best code at each corner is the one whose f-3dB lies nearest 2 MHz. The integrating capacitance runs from 0.74 to 1.30 of its code-7 value in binary steps of about 0.18 pF (3.56, 4.82 and 6.27 pF at codes 0, 7 and 15, from the trim runs of the model bench at tt at commit 0642ae0), so each step moves f-3dB by 3.1% near code 15 to 5.7 to 6.0% near code 0, and the best code can leave up to half a step of error. In the run above the trim bench chose code 7 at tt (2.0026 MHz), 3 at ss_cold (1.9542 MHz, -2.29%), 2 at ss_hot (2.0386 MHz, +1.93%) and 13 at ff_cold (2.0243 MHz, +1.21%). At ss_cold the codes on either side of 2 MHz give 2.0570 and 1.9542 MHz.
+Each integrating capacitor is a khafil_trim: a fixed capacitor of 3.76 pF plus binary units of 0.156, 0.312, 0.624 and 1.248 pF, each switched at the virtual ground by a PMOS. Code 7 gives 4.85 pF and code 15 6.10 pF (trim runs of the model bench at tt), so codes 1 to 14 span the corners' R·C of about 0.80 to 1.23 of nominal with a spare code at each end. A step moves f-3dB by 4.5% near code 0 and 2.7% near code 15. The best code at each corner is the one whose f-3dB lies nearest 2 MHz, and it can leave up to half a step of error.
+
+| corner | best code | f-3dB | the code on the other side of 2 MHz |
+|---|---|---|---|
+| tt | 7 | 1.9997 MHz (-0.02%) | 2.0699 MHz at code 6 |
+| ss_cold | 2 | 1.9903 MHz (-0.49%) | 2.0761 MHz at code 1 |
+| ss_hot | 2 | 1.9603 MHz (-1.99%) | 2.0457 MHz at code 1 |
+| ff_cold | 14 | 2.0197 MHz (+0.98%) | 1.9664 MHz at code 15 |
+
+The figures come from the trim bench in the CI run at commit 586388f (`bash .ci/run` on a clean clone).
+
+rppd moves about 2.5% between -40 and 105 C, so f-3dB drifts at a fixed code once the calibration has set it. At the typical process and 1.2 V, code 7 gives 2.0124 MHz at -40 C and 1.9754 MHz at 105 C, -1.84% (`make drift`, the trim bench at -40 and 105 C, at commit fd003b7, the circuit of commit 586388f), and the drift runs from -1.18% at code 0 to -2.17% at code 15 over the range. A calibrated code should therefore be found again after the die's temperature has moved by 50 K, which moves f-3dB by at most 0.75%.
 
 ## Corner calibration
 
-khafil_lpf_cal is the filter with its calibration: khafil_lpf, the RC replica khafil_cal and the search logic khafil_cal_ctrl. The replica charges a copy of the trim array through eight of the network's rppd units (127 kOhm) from vdd, and a StrongARM comparator compares the charged node with an rppd tap at 1 - exp(-640/636) of vdd exactly 16 cycles of the 25 MHz clock after the discharge ends. At tt and replica code 14 the time constant 8·R·C is 636 ns, so the node crosses the tap right at the strobe. The comparison is ratiometric, and R and C are the filter's own devices and unit sizes, so the decision tracks the filter's R·C over process and temperature. A five-step search sets one replica bit a trial, most significant first, with a half-step unit of 0.09 pF last, and keeps a bit when the node has crossed the tap. The filter's code is (replica + 1) / 2 with 15 as the ceiling, so the rounding is measured rather than built into the tap.
+khafil_lpf_cal is the filter with its calibration: khafil_lpf, the RC replica khafil_cal and the search logic khafil_cal_ctrl. The replica charges a copy of the trim array through eight of the network's rppd units (127 kOhm) from vdd. A comparator compares the charged node with a tap of 37 of 57 rppd units of a divider exactly 16 cycles of the 25 MHz clock (640 ns) after the discharge ends. The tap sits at 0.643 of vdd at the strobe at tt (0.642 to 0.644 over the corners), a little below 37/57 because of the header's drop, so the node reaches it after about 1.03 time constants. R and C are the filter's own devices and unit sizes, and the comparison is ratiometric, so the decision tracks the filter's R·C over process and temperature.
+
+The replica has the trim array's units and a half-step unit of 0.078 pF below them, so its code has five bits and each replica code moves 8·R·C by about 10 ns. At tt, 8·R·C runs from 485.9 ns at replica code 0 through 624.0 ns at code 14 to 791.9 ns at code 31 (replica run of the model bench in the CI run at commit 586388f). The search sets one replica bit a trial, most significant first, and keeps a bit when the node has crossed the tap. A table in the logic then maps the replica's code to the filter's:
+
+| replica code | 0, 1 | 2, 3 | 4, 5 | 6, 7 | 8, 9 | 10, 11 | 12, 13 | 14, 15 | 16, 17 | 18, 19 | 20, 21 | 22, 23 | 24, 25 | 26 to 28 | 29 to 31 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| filter code | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+
+The table was chosen from the model bench's sweeps at the four corners so that each rounding boundary falls where the filter's own f-3dB, the OTA's finite gain included, crosses 2 MHz, and the worst calibrated error over the whole R·C range is least. Codes 0 and 15 are the spare codes at the ends.
 
 | pin | direction | description |
 |---|---|---|
 | cal_en | input | high: the arrays take the calibrated code; low: trim3..trim0 drive them |
-| cal_start | input | a rising edge starts a calibration; an edge during one is ignored |
-| clk | input | 25 MHz reference clock, needed only during a calibration |
+| cal_start | input | a rising edge starts a calibration. It passes a two-flop synchroniser, so a pulse shorter than two clock cycles can be lost. An edge during a calibration is ignored. |
+| clk | input | 25 MHz reference clock within ±100 ppm, needed only during a calibration |
 | rst_n | input | active-low asynchronous reset; the calibrated code is 7 after it |
 | cal_done | output | high from the end of a calibration until the next starts or a reset |
 
-The other pins are those of the filter (Pins). cal_start passes a two-flop synchroniser, so the replica's enable rises on the third clock edge after it. Each trial holds the replica discharged for 4 cycles, charges it for 16 and strobes the comparator for one, 21 cycles a trial and 105 for the five, and cal_done rises 4.28 us after cal_start. The replica's header is on only during the search, so the replica, its divider and the comparator's preamplifier draw nothing once cal_done is high, and the clock may then be stopped.
+The other pins are those of the filter (Pins). The replica's enable rises on the third clock edge after cal_start. Each trial holds the replica discharged for 4 cycles, charges it for 16 and strobes the comparator for one, 21 cycles a trial and 105 for the five, and cal_done rises 4.28 us after cal_start. The replica's header is on only during the search, so the replica, its divider and the comparator draw nothing once cal_done is high, and the clock may then be stopped.
 
 | event | behaviour |
 |---|---|
 | cal_start during a calibration | ignored, and not kept for later |
 | cal_start high when reset ends | counts as a rising edge and starts a calibration |
 | cal_en changed during a calibration | the code mux follows at once; the arrays keep the previous calibrated code until the search ends |
-| clock stopped | everything holds, the enable included; a search stopped while charging strobes a node that charged too long, so start a new one |
+| clock stopped during a calibration | everything holds, the enable included. A trial stopped while charging strobes a node that charged too long, and cal_start is ignored until the search ends, so pulse rst_n and then start a new calibration. |
 | rst_n low | asynchronous reset: enable off, the replica held discharged, code 7 |
 
-The cal bench runs the whole khafil_lpf_cal in one transient at each corner, with the logic's RTL in Icarus inside ngspice: reset, cal_start, the search, then three tones at 0.25, 1.5 and 2.5 MHz whose gains give the filter's passband gain, f0, Q and f-3dB. The code is read at two of the arrays' switch gates. The trim bench's best code is the one nearest 2 MHz (Trim).
+Raising cal_en changes the arrays' code, and the units that switch in move their inner plates from vdd to the virtual grounds. The output is then not valid for a short time. With cal_en raised after cal_done on a filter that ran at code 0 under three tones, the output departs from its settled tones by 3.3 mV (ss_hot) to 39.1 mV (ff_cold) and stays within 1 mV of them after 0.104 to 0.287 us. A step of the trim pins from code 0 to 15 at the fast process, 105 C and 1.08 V with fast passives, the largest change, kicks the output by 38.8 mV and settles within 1 mV in 0.281 us (`make code-step` at commit 800894e). Allow 1 us after a code change.
+
+The cal bench runs the whole khafil_lpf_cal in one transient at each corner, with the logic's RTL in Icarus inside ngspice. The tones at 0.25, 1.5 and 2.5 MHz run through the search with the trim pins at 0000 and cal_en low, and cal_en rises after cal_done. The gains of the settled tones give the filter's passband gain, f0, Q and f-3dB. The code is read at two of the arrays' switch gates.
 
 | corner | replica code | calibrated code | trim bench's best code | f-3dB, calibrated | f0 | Q | replica current after cal_done |
 |---|---|---|---|---|---|---|---|
-| tt | 14 | 7 | 7 | 2.0057 MHz (+0.29%) | 2.0912 MHz | 0.679 | 0.7 nA |
-| ss_cold | 5 | 3 | 3 | 1.9572 MHz (-2.14%) | 2.0509 MHz | 0.676 | below 1 pA |
-| ss_hot | 4 | 2 | 2 | 2.0423 MHz (+2.12%) | 2.1143 MHz | 0.684 | 2.3 nA |
-| ff_cold | 27 | 14 | 13 | 1.9649 MHz (-1.76%) | 2.0548 MHz | 0.677 | 0.3 nA |
+| tt | 13 | 7 | 7 | 2.0022 MHz (+0.11%) | 2.0836 MHz | 0.681 | 0.1 nA |
+| ss_cold | 3 | 2 | 2 | 1.9926 MHz (-0.37%) | 2.0745 MHz | 0.680 | below 1 pA |
+| ss_hot | 1 | 1 | 2 | 2.0486 MHz (+2.43%) | 2.1187 MHz | 0.684 | 1.9 nA |
+| ff_cold | 28 | 14 | 14 | 2.0220 MHz (+1.10%) | 2.1089 MHz | 0.679 | 10 pA |
 
-The figures come from `signoff sim signoff/khafil.toml cal` at every corner on the files of commit a4071b5, with the core extracted. The calibrated code lies within one code of the trim bench's best at every corner, and at ff_cold it is the next code up, whose f-3dB is 1.76% low against the best code's 1.21% high. Over 8 mismatch samples at tt (`signoff sim signoff/khafil.toml cal --corner tt --samples 8`, same files), the replica's code is 13 or 14, the calibrated code 7 in every sample, and the f-3dB 1.9997 to 2.0087 MHz (row cal_f3db_mismatch).
+The figures come from the cal bench in the CI run at commit 586388f, with the core extracted. Every search took five trials, with every charge 639.945 to 639.975 ns. Over 8 mismatch samples at tt in the same run, the replica's code is 12 or 13, the calibrated code 7 in every sample, and the f-3dB 1.9950 to 2.0031 MHz. At ss_hot the table's boundary for the die's own replica code lies on the high side of the trim bench's nearest code (Error budget, below). The replica's current after cal_done rises to 70.4 nA at the fast process, 105 C and 1.32 V (64.7 nA at 1.08 V), the header's leakage (cal_block bench in the same run).
 
-The calibrated f-3dB errs by the sum of these terms. The architecture's budget is in the first column and our figure, where we have one, in the second.
+### Error budget
 
-| term | budget | measured |
+The calibrated f-3dB errs by the sum of these terms. The model bench sweeps the calibration at each corner over R·C from 0.78 to 1.25 of nominal (471 points), with the corner's fitted OTAs, the replica's decision from the replica run, the table, and the filter's f-3dB at the chosen code. Each term is taken at its worst in both senses.
+
+| term | size |
+|---|---|
+| rounding to a filter code | half the step at each code: ±2.3% near code 0 to ±1.4% near code 15, with the table's boundaries placed on the filter's own crossings of 2 MHz |
+| OTA term, the finite gain's shift of f-3dB at fixed R·C | +1.6 to +2.9% at code 0 and -0.2 to +0.3% at code 15 (model bench, every corner), taken into the table |
+| comparator offset | 0.02 to 2.20 mV, each corner's offset without mismatch with 3 sigma of 30 samples either side; 1 mV moves the decision by about 0.23% of R·C |
+| comparator sampling instant | 4.4 (ff_cold) to 9.0 ns (ss_cold) after the strobe's edge, taken from a strobed replica run |
+| replica against filter, R and C mismatch | ±0.3% |
+| reference clock | ±100 ppm |
+
+| corner | worst calibrated error over R·C 0.78 to 1.25 | at R·C |
 |---|---|---|
-| rounding with the half-step unit | ±1.2% | the trim steps are 3.1 to 6.0% (Trim); the calibrated codes at tt, ss_cold and ss_hot are the nearest codes, at -2.3 to +1.9% on the trim bench |
-| comparator offset, 2 mV | ±0.5% | 6.1 mV at mean + 3 sigma (sigma 1.99 mV over 20 mismatch samples of khafil_cal alone, a bench not landed yet), about ±1.5%, so the 2 mV aim is not met (Open items); with the replica's mismatch, the replica's code moves by at most one half step over 8 mismatch samples of the cal bench at tt (13 or 14) |
-| replica node parasitic, after the fixed capacitor is reduced | ±0.3% | the replica's fixed capacitor is 47.94 um square against the trim array's 48.64 um, for the node's own parasitic (khafil_cal) |
-| OTA term (the finite gain's shift of f-3dB at fixed R·C) | ±0.8% | +0.41% (ss_cold) to +1.19% (ff_cold) at code 7, +2.0 to +3.4% at code 0 and -0.3 to +0.2% at code 15 (model bench) |
-| replica against filter, R and C mismatch | ±0.3% | with the comparator's offset: 1.9997 to 2.0087 MHz over 8 mismatch samples at tt, -0.02% to +0.43% |
-| total | ±3.1% | -2.14% to +2.12% over the corners |
+| tt | +3.05% | 0.793 |
+| ss_cold | -3.67% | 0.886 |
+| ss_hot | +3.72% | 0.796 |
+| ff_cold | +2.86% | 0.790 |
 
-The OTA term comes from the model: it is the model's f-3dB with the fitted OTAs against the same model with ideal ones (model_gain_term_pct and the lines before it, model bench at every corner on the files of commit a4071b5). Its spread at code 7, 0.41 to 1.19%, is centred near +0.8%, and the tap at 1 - exp(-640/636) with 636 ns at tt leaves the ideal filter at code 7 0.73% below 2 MHz (1.9855 MHz in the same model), so the tap is centred on the spread within 0.1%. The term grows toward code 0, where the slow corners calibrate.
+The figures come from the model bench in the CI run at commit 586388f. Every corner meets the ±5% of the specification and the ±4% that we aim at. The comparator alone (cal_block bench, 30 mismatch samples at tt in the same run) has an input-referred offset of 0.34 mV at mean - 3 sigma and 1.45 mV at mean + 3 sigma. A die calibrated anywhere in the range and then moved by 50 K drifts by at most 0.75% more (Trim), which keeps it within 4.5%.
 
-The logic synthesises to 168 cells of the kit's standard cells with 29 flip-flops. Through the kit's stock OpenROAD flow at 25 MHz with a 5% derate it routes with no violation, with 23.3 ns of setup slack and 0.29 ns of hold slack at the slow corner and 23.7 and 0.12 ns at the fast one (flow bench).
+The logic synthesises to 162 cells of the kit's standard cells with 29 flip-flops (synthesis report of the same flow run). Through the kit's stock OpenROAD flow at 25 MHz with a 5% derate it routes with no violation, with 23.3 ns of setup slack and 0.28 ns of hold slack at the slow corner and 23.7 and 0.12 ns at the fast one (flow bench in the CI run at commit 586388f).
 
 ## Typical curves
 
-All curves come from `make plots` at commit 0642ae0, the circuits of the table above, each PNG naming its run in its metadata.
+All curves come from `make plots` at commit 0642ae0, each PNG naming its run in its metadata. That was before the trim was narrowed to its present units, so the trim and corner plots show the earlier steps (3.1 to 6.0%), and the other curves the same core with the earlier trim arrays.
 
 ![Magnitude at every corner with its best code](corners.png)
 
@@ -206,10 +242,10 @@ These are listed in signoff/pending with their reasons.
 | item | state |
 |---|---|
 | drawn leaves and top: khafil_rnet, khafil_trim, khafil_bias and khafil_cal drawn, and khafil_lpf_cal drawn with its LEF | not built; they are schematics with estimated wire loads |
-| damping of 0.5 at the fast process, -40 C, 1.32 V with slow passives | own row missed at a crossing outside the corners: 0.4988 |
+| damping of 0.5 at the fast process, -40 C, 1.32 V with slow passives | own row missed at a crossing outside the corners: 0.4973 |
+| differential margin of 50 deg at the slow process, 105 C with fast passives | own stretch aim missed at a crossing outside the corners: 49.1 deg at 1.32 V |
 | fourth-order cascade | not built |
 | power aimed at 1.6 mW | own stretch aim, unmet after three recorded attempts: 1.718 mW at tt |
-| differential margin of 50 deg at the fast process and 105 C | own stretch aim, unmet after three recorded attempts: 48.8 deg at 1.32 V, 49.3 deg at 1.08 V (the specification's 45 deg is met) |
+| differential margin of 50 deg at the fast process and 105 C | own stretch aim, unmet after three recorded attempts: 49.4 deg at 1.32 V (the specification's 45 deg is met) |
 | own script for LU.b and wide-metal spacing | not written, since the kit's DRC deck that signoff runs checks both rules |
-| comparator offset of khafil_cal within 2 mV (3 sigma) | unmet: 6.1 mV at mean + 3 sigma over 20 samples, no attempt recorded yet |
 | phase margin of a positive-feedback loop | listed test miss, so stability is judged by the closed-loop poles |
