@@ -136,13 +136,28 @@ rppd moves about 2.5% between -40 and 105 C, so f-3dB drifts at a fixed code onc
 
 khafil_lpf_cal is the filter with its calibration: khafil_lpf, the RC replica khafil_cal and the search logic khafil_cal_ctrl. The replica charges a copy of the trim array through eight of the network's rppd units (127 kOhm) from vdd. A comparator compares the charged node with a tap of 37 of 57 rppd units of a divider exactly 16 cycles of the 25 MHz clock (640 ns) after the discharge ends. The tap sits at 0.643 of vdd at the strobe at tt (0.642 to 0.644 over the corners), a little below 37/57 because of the header's drop, so the node reaches it after about 1.03 time constants. R and C are the filter's own devices and unit sizes, and the comparison is ratiometric, so the decision tracks the filter's R·C over process and temperature.
 
-The replica has the trim array's units and a half-step unit of 0.078 pF below them, so its code has five bits and each replica code moves 8·R·C by about 10 ns. At tt, 8·R·C runs from 485.9 ns at replica code 0 through 624.0 ns at code 14 to 791.9 ns at code 31 (replica run of the model bench in the CI run at commit 586388f). The search sets one replica bit a trial, most significant first, and keeps a bit when the node has crossed the tap. A table in the logic then maps the replica's code to the filter's:
+The replica has the trim array's units and a half-step unit of 0.078 pF below them, so its code has five bits and each replica code moves 8·R·C by about 10 ns. At tt, 8·R·C runs from 485.9 ns at replica code 0 through 624.0 ns at code 14 to 791.9 ns at code 31 (replica run of the model bench in the CI run at commit 586388f). The search sets one replica bit a trial, most significant first, and keeps a bit when the node has crossed the tap. A table in the logic then maps the replica's code to the filter's. The table below gives both, with 8·R·C at tt from the replica run.
 
-| replica code | 0, 1 | 2, 3 | 4, 5 | 6, 7 | 8, 9 | 10, 11 | 12, 13 | 14, 15 | 16, 17 | 18, 19 | 20, 21 | 22, 23 | 24, 25 | 26 to 28 | 29 to 31 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| filter code | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+| replica code | 8·R·C at tt | filter code | replica code | 8·R·C at tt | filter code |
+|---|---|---|---|---|---|
+| 0 | 485.9 ns | 1 | 16 | 644.1 ns | 9 |
+| 1 | 495.7 ns | 1 | 17 | 653.9 ns | 9 |
+| 2 | 505.6 ns | 2 | 18 | 663.8 ns | 10 |
+| 3 | 515.4 ns | 2 | 19 | 673.5 ns | 10 |
+| 4 | 525.4 ns | 3 | 20 | 683.5 ns | 11 |
+| 5 | 535.1 ns | 3 | 21 | 693.3 ns | 11 |
+| 6 | 545.0 ns | 4 | 22 | 703.2 ns | 12 |
+| 7 | 554.8 ns | 4 | 23 | 712.9 ns | 12 |
+| 8 | 564.9 ns | 5 | 24 | 723.1 ns | 13 |
+| 9 | 574.7 ns | 5 | 25 | 732.8 ns | 13 |
+| 10 | 584.6 ns | 6 | 26 | 742.7 ns | 14 |
+| 11 | 594.4 ns | 6 | 27 | 752.5 ns | 14 |
+| 12 | 604.3 ns | 7 | 28 | 762.5 ns | 14 |
+| 13 | 614.1 ns | 7 | 29 | 772.2 ns | 15 |
+| 14 | 624.0 ns | 8 | 30 | 782.2 ns | 15 |
+| 15 | 633.8 ns | 8 | 31 | 791.9 ns | 15 |
 
-The table was chosen from the model bench's sweeps at the four corners so that each rounding boundary falls where the filter's own f-3dB, the OTA's finite gain included, crosses 2 MHz, and the worst calibrated error over the whole R·C range is least. Codes 0 and 15 are the spare codes at the ends.
+The table was chosen from the model bench's sweeps at the four corners so that each rounding boundary falls where the filter's own f-3dB, the OTA's finite gain included, crosses 2 MHz, and the worst calibrated error over the whole R·C range is least. The search never chooses code 0, which stays for the trim pins, and code 15 takes the replica codes above 28, which only a die slower than every corner reaches.
 
 | pin | direction | description |
 |---|---|---|
