@@ -157,7 +157,7 @@ The replica has the trim array's units and a half-step unit of 0.078 pF below th
 | 14 | 624.0 ns | 8 | 30 | 782.2 ns | 15 |
 | 15 | 633.8 ns | 8 | 31 | 791.9 ns | 15 |
 
-The table was chosen from the model bench's sweeps at the four corners so that each rounding boundary falls where the filter's own f-3dB, the OTA's finite gain included, crosses 2 MHz, and the worst calibrated error over the whole R·C range is least. The search never chooses code 0, which stays for the trim pins, and code 15 takes the replica codes above 28, which only a die slower than every corner reaches.
+The table was chosen from the model bench's sweeps at the four corners so that each rounding boundary falls where the filter's own f-3dB, the OTA's finite gain included, crosses 2 MHz, and the worst calibrated error over the whole R·C range is least. The search never chooses code 0, which stays for the trim pins, and code 15 takes the replica codes above 28, which only a die with a shorter R·C than the fast corner reaches.
 
 | pin | direction | description |
 |---|---|---|
