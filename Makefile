@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim check test signoff plots gds netlist layout-plot plan-case crossings code-step drift clean
+.PHONY: all sim check test signoff plots gds top lef netlist layout-plot plan-case crossings code-step drift clean
 
 all: build/rtl/khafil_cal_ctrl
 
@@ -22,7 +22,7 @@ sim: netlist
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all netlist
+signoff: all netlist top
 	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 
 check: test signoff
@@ -46,9 +46,28 @@ plots: all netlist
 	$(PYTHON) -m doc.plots build/plots doc
 	$(PYTHON) -m doc.model_plots build/plots doc
 
-# The drawn core, rebuilt every time since it takes seconds
+# The drawn leaves, rebuilt every time since they take seconds. The kit's PCells fail when two
+# KLayout runs draw them at once, so they are drawn one after the other.
+LEAVES := khafil_core khafil_bias
 gds:
-	$(KLAYOUT) -r layout/khafil_core.py
+	@for leaf in $(LEAVES); do echo "$(KLAYOUT) -r layout/$$leaf.py"; $(KLAYOUT) -r layout/$$leaf.py || exit 1; done
+
+# The logic's block through the stock flow, for the top level (the flow bench reruns it)
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/khafil_cal_ctrl/base
+$(FLOW_RESULTS)/6_final.gds: rtl/khafil_cal_ctrl.sv $(wildcard flow/khafil_cal_ctrl/*)
+	$(PYTHON) benches/flow/run.py
+
+# The top level from the drawn leaves and the logic's block, with its LEF, and the netlist that its
+# LVS matches: the logic as the flow's standard cells, and the filter without its estimated wire
+# loads, which the top's extraction replaces
+top: gds $(FLOW_RESULTS)/6_final.gds
+	@mkdir -p build/lvs
+	$(PYTHON) flow/netlist.py $(FLOW_RESULTS)/6_final.v build/lvs/khafil_cal_ctrl.sp
+	sed '/^cw_/d' spice/khafil_lpf.sp > build/lvs/khafil_lpf.sp
+	sed '/^cw_/d' spice/khafil_lpf_cal.sp > build/lvs/khafil_lpf_cal.sp
+	$(KLAYOUT) -r layout/khafil_lpf_cal.py
+
+lef: top
 
 # The netlist that the benches simulate in place of the core: Magic's extraction, matched to the
 # schematic, with each group of parallel fingers as one device (signoff/khafil.toml, extracted)

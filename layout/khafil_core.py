@@ -357,9 +357,12 @@ for (net, y), xs in TRACKS.items():
     rect("m2", min(xs) - 0.19, y - 0.19, max(xs) + 0.19, y + 0.19)
 for (net, x), ys in SPANS.items():
     rect("m3", x - 0.19, min(ys) - 0.19, x + 0.19, max(ys) + 0.19)
+# every port's spine runs down to the bottom edge, where the level above meets it
+EDGE = -1.0
 for net in ("inp", "inn", "outp", "outn", "vcm", "ib_tail", "ib_sink", "vdd", "vss"):
     x = SPINES[net][0]
-    top.shapes(ly.layer(30, 25)).insert(db.DText(net, db.DTrans(db.DVector(x, min(SPANS[net, x])))))
+    rect("m3", x - 0.19, EDGE, x + 0.19, min(SPANS[net, x]))
+    top.shapes(ly.layer(30, 25)).insert(db.DText(net, db.DTrans(db.DVector(x, EDGE + 0.2))))
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)

@@ -36,9 +36,4 @@ xmp3 psource3 pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 xmpc4 ib_sink2 pcasc psource4 vdd sg13_lv_pmos w=8u l=1u ng=2
 xmp4 psource4 pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 
-* estimated wire loads
-cw_ibias ibias vss 20f
-cw_nmirror nmirror vss 20f
-cw_pgate pgate vss 20f
-cw_pcasc pcasc vss 20f
 .ends khafil_bias
