@@ -19,7 +19,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # differently from the report's one corner at a time.
 export HOLD_SLACK_MARGIN = 0.1
 
-# Floorplan
+# Floorplan. Every pin on the top edge, which faces the top level's wiring channel.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -exclude bottom:*
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(KHAFIL_FLOW_DIR)/make_tracks.tcl
