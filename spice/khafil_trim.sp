@@ -5,12 +5,24 @@
 * code 7 at 2.00 MHz at tt
 xcf vg out cap_cmim w=50.01u l=50.01u
 
-* units 0.156, 0.312, 0.624, 1.248 pF with their perimeters, so that codes 1 to 14 span the
-* corners' R*C
+* Units of 1, 2, 4 and 8 squares of 0.156 pF, as drawn in the common-centroid array, so that codes
+* 1 to 14 span the corners' R*C. With the perimeters counted, units 1, 2 and 3 come within
+* +0.09%, +0.03% and -0.03% of the single 14.37, 20.35 and 28.81 um squares that they replace.
 xc0 u0 out cap_cmim w=10.15u l=10.15u
-xc1 u1 out cap_cmim w=14.37u l=14.37u
-xc2 u2 out cap_cmim w=20.35u l=20.35u
-xc3 u3 out cap_cmim w=28.81u l=28.81u
+xc1a u1 out cap_cmim w=10.15u l=10.15u
+xc1b u1 out cap_cmim w=10.15u l=10.15u
+xc2a u2 out cap_cmim w=10.15u l=10.15u
+xc2b u2 out cap_cmim w=10.15u l=10.15u
+xc2c u2 out cap_cmim w=10.15u l=10.15u
+xc2d u2 out cap_cmim w=10.15u l=10.15u
+xc3a u3 out cap_cmim w=10.15u l=10.15u
+xc3b u3 out cap_cmim w=10.15u l=10.15u
+xc3c u3 out cap_cmim w=10.15u l=10.15u
+xc3d u3 out cap_cmim w=10.15u l=10.15u
+xc3e u3 out cap_cmim w=10.15u l=10.15u
+xc3f u3 out cap_cmim w=10.15u l=10.15u
+xc3g u3 out cap_cmim w=10.15u l=10.15u
+xc3h u3 out cap_cmim w=10.15u l=10.15u
 
 * Series switches at the virtual ground, width in step with the unit. At ss_cold they have
 * little overdrive, and their resistance in series with the units lowers Q and f-3dB in a way
@@ -35,8 +47,4 @@ xmip2 tb2 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmin2 tb2 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmip3 tb3 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmin3 tb3 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* estimated wire loads
-cw_vg vg vss 10f
-cw_out out vss 10f
 .ends khafil_trim
