@@ -286,11 +286,69 @@ def test_blocks_are_cut_from_the_filter(tmp_path, monkeypatch):
     assert any(line.startswith("vdrive_o1p o1p 0") and "ac 0.5 0" in line for line in deck)
     assert any(line.startswith("vdrive_o1n o1n 0") and "ac 0.5 180" in line for line in deck)
     assert any(line.startswith("vhold_vg1n vg1n 0 0.62") for line in deck)
+    # the network whole, with the first integrator's nodes and the input held
+    assert "xrnet inp inn vg1p vg1n o1p o1n vg2p vg2n outp outn vdd 0 khafil_rnet" in deck
+    assert any(line.startswith("vhold_inp inp_source 0 0.54") for line in deck)
     assert any(line.startswith("radcp outp") for line in deck) and any(line.startswith("cadcp adcp") for line in deck)
     run.block(1, levels, "noise")
     deck = written["ota1_noise"].splitlines()
     assert any(line.startswith("rsourcep inp_source inp 200") for line in deck)
     assert any(line.startswith("vhold_p vg1p vg1p_hold") for line in deck)
+
+
+def test_network_is_found_in_the_filter():
+    name, ports = netlist.Netlist().network()
+    assert name == "xrnet"
+    assert ports["vg1n"] == "vg1n" and ports["o1p"] == "o1p" and ports["vss"] == "vss"
+
+
+NETWORK_CELL = ".subckt khafil_rnet inp inn vg1p vg1n o1p o1n vg2p vg2n outp outn vdd vss\n.ends khafil_rnet\n"
+
+
+def network_log(twin_rq=10.75e3):
+    values = {"rin": 15.83e3, "r2": 15.83e3, "r3": 15.83e3, "rq": 10.75e3, "rlift1": 33.0e3, "rlift2": 114.6e3}
+    lines = [f"r_{role} = {value:e}" for role, value in values.items()]
+    lines += [f"t_{role} = {twin_rq if role == 'rq' else value:e}" for role, value in values.items()]
+    lines += [f"c_{index} = {(index + 1) * 1e-14:e}" for index in range(4)]
+    return "\n".join(lines) + "\n"
+
+
+def test_passives_from_the_network_as_handed_over(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(NETWORK_CELL)
+    written = {}
+
+    def fake(folder, name, text):
+        written[name] = text
+        return network_log()
+
+    monkeypatch.setattr(blocks, "spice_run", fake)
+    passives = blocks.Blocks(tmp_path, "header.spice", str(cells), 1.2).passives()
+    deck = written["passives"].splitlines()
+    assert "xrnet inp inn vg1p vg1n o1p o1n vg2p vg2n outp outn vdd 0 khafil_rnet" in deck
+    # each resistor from the current at its far port while its virtual ground alone is raised
+    raised = deck.index("alter v_vg1n dc = 0.1")
+    assert deck[raised + 1] == "op" and "let r_rin = 0.1/i(v_inp)" in deck[raised:deck.index("alter v_vg1n dc = 0")]
+    assert "let t_rq = 0.1/i(v_o1n)" in deck[deck.index("alter v_vg1p dc = 0.1"):]
+    assert "let r_r2 = 0.1/i(v_o1p)" in deck[deck.index("alter v_vg2n dc = 0.1"):deck.index("alter v_vg2n dc = 0")]
+    # Rin with the 200 Ohm source, each virtual ground's capacitance with its estimated wire load
+    assert passives.rin == approx(15.83e3 + 200) and passives.rq == approx(10.75e3) and passives.rlift2 == approx(114.6e3)
+    assert passives.c_ground1 == approx(1e-14 + 20e-15) and passives.c_ground2 == approx(3e-14 + 20e-15)
+
+
+def test_passives_refuse_twins_that_differ(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(NETWORK_CELL)
+    monkeypatch.setattr(blocks, "spice_run", lambda folder, name, text: network_log(twin_rq=11.0e3))
+    with pytest.raises(BenchError, match="rq"):
+        blocks.Blocks(tmp_path, "header.spice", str(cells), 1.2).passives()
+
+
+def test_passives_need_the_network_among_the_cells(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt khafil_core inp inn outp outn vcm ib_tail ib_sink vdd vss\n.ends khafil_core\n")
+    with pytest.raises(BenchError, match="holds no khafil_rnet"):
+        blocks.Blocks(tmp_path, "header.spice", str(cells), 1.2).passives()
 
 
 # R*C scaling

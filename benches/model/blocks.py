@@ -4,13 +4,15 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import probe
 from benches.measure import read_wrdata
 from benches.model import CODES, FULL_SCALE, THD_HZ, replica
 from benches.model.fitting import fit_noise, fit_rational, harmonic_phasors, read_trims, third_order
-from benches.model.netlist import INTEGRATORS, BenchError, Netlist, printed_values, spice_run, value
+from benches.model.netlist import INTEGRATORS, NETWORK, BenchError, Netlist, printed_values, spice_run, value
 from khafil_model import Ota, Passives, Replica
 
-ROLES = {"rin": "xrinp", "r2": "xr2p", "r3": "xr3p", "rq": "xrqp", "rlift1": "xrl1p", "rlift2": "xrl2p"}
+TEST = 0.1           # V on a virtual ground while the network's other ports sit at 0
+TWINS = 0.01         # largest relative difference between a resistor and its twin
 
 
 @dataclass
@@ -41,34 +43,55 @@ class Blocks:
     def head(self, title):
         return [f"* {title}", f".include {self.header}", f".include {self.cells}"]
 
-    # passives: one kit resistor of each size, R at DC and the capacitance at one end at 2 MHz
+    def roles(self):
+        """{role: (far node, virtual ground)} of each resistor of the model on the p side of the
+        filter, and the same for their n-side twins."""
+        one, two = self.netlist.cores[1], self.netlist.cores[2]
+        roles = {"rin": ("inp", one["inn"]), "r2": (one["outp"], two["inn"]), "r3": (two["outn"], one["inn"]),
+                 "rq": (one["outp"], one["inn"]), "rlift1": ("vdd", one["inn"]), "rlift2": ("vdd", two["inn"])}
+        twin = {"inp": "inn", one["inn"]: one["inp"], one["outp"]: one["outn"], two["inn"]: two["inp"],
+                two["outn"]: two["outp"]}
+        return roles, {role: (twin.get(far, far), twin[ground]) for role, (far, ground) in roles.items()}
+
+    # passives: the network as handed over, each virtual ground raised in turn for R at DC and
+    # driven alone at 2 MHz for its capacitance
     def passives(self):
-        sizes = self.netlist.resistors()
-        distinct = sorted(set(sizes.values()))
-        lines = self.head("khafil model: the filter's resistors at this corner")
-        for index, (width, length) in enumerate(distinct):
-            lines += [f"xr{index} a{index} 0 0 rppd w={width} l={length}", f"va{index} a{index} 0 dc 0.1 ac 1"]
-        lines += [".control", "op"]
-        lines += [f"let r_{index} = -0.1/i(va{index})" for index in range(len(distinct))]
-        lines += ["print " + " ".join(f"r_{index}" for index in range(len(distinct))), "ac lin 1 2meg 2meg"]
-        lines += [f"let c_{index} = imag(-i(va{index}))/(2*pi*2e6)" for index in range(len(distinct))]
-        lines += ["print " + " ".join(f"c_{index}" for index in range(len(distinct))), ".endc", ".end"]
-        found = printed_values(spice_run(self.folder, "passives", "\n".join(lines) + "\n"),
-                               [f"{kind}_{index}" for kind in "rc" for index in range(len(distinct))])
-        resistance = {name: found[f"r_{distinct.index(size)}"] for name, size in sizes.items()}
-        end = {name: found[f"c_{distinct.index(size)}"] for name, size in sizes.items()}
-        for role, name in ROLES.items():
-            twin = name[:-1] + "n"
-            if sizes.get(twin) != sizes[name]:
-                raise BenchError(f"{name} and {twin} differ")
-        values = {role: resistance[name] for role, name in ROLES.items()}
+        if not probe.has_subcircuit(Path(self.cells).read_text(), NETWORK):
+            raise BenchError(f"{self.cells} holds no {NETWORK}; signoff hands the network over as a cell")
+        name, ports = self.netlist.network()
+        roles, twins = self.roles()
+        grounds = sorted({ground for _, ground in list(roles.values()) + list(twins.values())})
+        missing = {node for pair in list(roles.values()) + list(twins.values()) for node in pair} - set(ports.values())
+        if missing:
+            raise BenchError(f"{name} does not reach {', '.join(sorted(missing))}")
+        lines = self.head("khafil model: the filter's resistor network at this corner")
+        lines += [f"v_{node} {node} 0 dc 0 ac 0" for node in sorted(set(ports.values()) - {"vss"})]
+        lines.append(" ".join([name] + ["0" if node == "vss" else node for node in ports.values()] + [NETWORK]))
+        lines.append(".control")
+        names = []
+        for index, ground in enumerate(grounds):
+            lines += [f"alter v_{ground} dc = {TEST}", "op"]
+            for prefix, table in (("r", roles), ("t", twins)):
+                for role, (far, end) in table.items():
+                    if end == ground:
+                        lines += [f"let {prefix}_{role} = {TEST}/i(v_{far})", f"print {prefix}_{role}"]
+                        names.append(f"{prefix}_{role}")
+            lines += [f"alter v_{ground} dc = 0", f"alter v_{ground} acmag = 1", "ac lin 1 2meg 2meg",
+                      f"let c_{index} = imag(-i(v_{ground}))/(2*pi*2e6)", f"print c_{index}", f"alter v_{ground} acmag = 0"]
+            names.append(f"c_{index}")
+        lines += [".endc", ".end"]
+        found = printed_values(spice_run(self.folder, "passives", "\n".join(lines) + "\n"), names)
+        for role in roles:
+            if abs(found[f"t_{role}"] / found[f"r_{role}"] - 1) > TWINS:
+                raise BenchError(f"{role} is {found[f'r_{role}']:.6g} Ohm on the p side and {found[f't_{role}']:.6g} on the n side")
+        values = {role: found[f"r_{role}"] for role in roles}
         values["rin"] += value(self.netlist.fixture_source("rsourcep"))
-        grounds = {number: self.netlist.cores[number]["inn"] for number in INTEGRATORS}
         capacitance = {}
-        for number, node in grounds.items():
-            total = sum(end[name] for name, nodes, rest in self.netlist.lpf if name in sizes and node in nodes)
-            total += sum(value(rest[-1]) for name, nodes, rest in self.netlist.lpf
-                         if name[0].lower() == "c" and node in nodes)
+        for number in INTEGRATORS:
+            node = self.netlist.cores[number]["inn"]
+            total = found[f"c_{grounds.index(node)}"]
+            total += sum(value(rest[-1]) for item, nodes, rest in self.netlist.lpf
+                         if item[0].lower() == "c" and node in nodes)
             capacitance[number] = total
         return Passives(c_ground1=capacitance[1], c_ground2=capacitance[2], **values)
 

@@ -6,6 +6,7 @@ from benches import probe, run
 
 INTEGRATORS = {1: {"core": "xcore1", "drive": ("inp", "inn")},
                2: {"core": "xcore2", "drive": ("o1p", "o1n")}}
+NETWORK = "khafil_rnet"
 
 
 class BenchError(Exception):
@@ -52,14 +53,13 @@ class Netlist:
                 return rest[-1]
         raise BenchError(f"the fixture has no {name}")
 
-    def resistors(self):
-        """{name: (w, l)} of every rppd of the filter."""
-        sizes = {}
+    def network(self):
+        """The instance of the resistor network: its name and {port of khafil_rnet: node of the filter}."""
+        ports = probe.subcircuit(run.spice(NETWORK), NETWORK)[0]
         for name, nodes, rest in self.lpf:
-            if rest and rest[0] == "rppd":
-                parameters = dict(word.split("=") for word in rest[1:])
-                sizes[name] = (parameters["w"], parameters["l"])
-        return sizes
+            if rest and rest[0] == NETWORK:
+                return name, dict(zip(ports, nodes))
+        raise BenchError(f"khafil_lpf has no {NETWORK}")
 
 
 def spice_run(folder, name, text):
