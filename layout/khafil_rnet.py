@@ -23,15 +23,16 @@ RESISTORS = dict(
     rl1p=("vdd", "vg1n", LIFT1, 2), rl1n=("vdd", "vg1p", LIFT1, 2),
     rl2p=("vdd", "vg2n", LIFT2, 7), rl2n=("vdd", "vg2p", LIFT2, 7))
 
-# The array in three sections between substrate tie strips, each unit within 15 um of a strip.
-# The network units sit in the middle section with each p unit beside its n twin, so a gradient
-# along the row moves R2/Rin and RQ/Rin equally on both sides. The lift units interleave p and n
-# outside them, and every p unit has an n unit at the mirrored place.
+# The array in three sections between substrate tie strips, so that every unit lies within 15 um
+# of a tie. The network units fill the middle section, Rin, R2 and RQ each beside its twin and R3
+# either side of Rin, so a gradient along the row moves R2/Rin and RQ/Rin equally on both sides.
+# The lift units interleave p and n outside them, each p unit mirrored by an n unit, and dummies
+# close both ends.
 SECTIONS = [
     ["dummy", "dummy", "rl2p", "rl2n", "rl2p", "rl2n", "rl2p", "rl2n", "rl2p", "rl1n"],
     ["rl1p", "r2p", "r2n", "r3p", "rinp", "rinn", "r3n", "rqp", "rqn", "rl1n"],
     ["rl1p", "rl2n", "rl2p", "rl2n", "rl2p", "rl2n", "rl2p", "rl2n", "dummy", "dummy"]]
-DUMMY = LIFT2
+DUMMY = LIFT2      # as long as its neighbours, both heads on vss so that LVS drops it
 
 PITCH = 3.0        # poly gap 1 um, which clears SalBlock's 0.42 um space
 STRIP = 1.0        # ptap1 width
@@ -39,6 +40,7 @@ CLEAR = 0.8        # poly to tie Activ, for the EXTBlock and SalBlock spacings
 LEVEL = 0.8        # Metal2 track pitch
 LEFT_PORTS = ["inp", "vg1n", "outn", "o1p", "vg2n", "vdd"]
 RIGHT_PORTS = ["inn", "vg1p", "outp", "o1n", "vg2p", "vss"]
+PORTS = LEFT_PORTS + RIGHT_PORTS
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -82,7 +84,7 @@ def place(name, x, y, **params):
 
 # units along the row, x of each unit's left edge and of each tie strip
 units, strips, x = [], [], 0.0
-for index, section in enumerate(SECTIONS):
+for section in SECTIONS:
     strips.append(x)
     x += STRIP + CLEAR
     for name in section:
@@ -129,28 +131,27 @@ left_edge, right_edge = strips[0] - 0.6, strips[-1] + STRIP + 0.6
 
 
 def levels(side):
-    # Metal2 tracks, ports first and each on its own level out to its edge, then the series
-    # joins packed into levels where they do not overlap
+    # Metal2 tracks: each port on a level of its own out to its edge, then the series joins
+    # packed into shared levels wherever they stay 1 um apart
     pins = PINS[side]
     spans = []
-    for net in LEFT_PORTS + RIGHT_PORTS:
+    for net in PORTS:
         if net in pins:
             xs = [x for x, _ in pins[net]]
             spans.append((net, left_edge if net in LEFT_PORTS else min(xs), right_edge if net in RIGHT_PORTS else max(xs)))
-    joins = sorted((min(x for x, _ in spots), net) for net, spots in pins.items() if net not in LEFT_PORTS + RIGHT_PORTS)
+    joins = sorted((min(x for x, _ in spots), net) for net, spots in pins.items() if net not in PORTS)
     for _, net in joins:
         xs = [x for x, _ in pins[net]]
         spans.append((net, min(xs), max(xs)))
     rows, placed = [], {}
     for net, low, high in spans:
-        for number, row in enumerate(rows):
-            if net in pins and net not in LEFT_PORTS + RIGHT_PORTS and all(high + 1 < a or low - 1 > b for a, b in row):
-                row.append((low, high))
-                placed[net] = (number, low, high)
-                break
-        else:
-            rows.append([(low, high)])
-            placed[net] = (len(rows) - 1, low, high)
+        free = [number for number, row in enumerate(rows)
+                if net not in PORTS and all(high + 1 < a or low - 1 > b for a, b in row)]
+        if not free:
+            rows.append([])
+            free = [len(rows) - 1]
+        rows[free[0]].append((low, high))
+        placed[net] = (free[0], low, high)
     return placed
 
 
@@ -171,7 +172,7 @@ for side in ("top", "bottom"):
 rect("m3", spine - 0.19, TRACKS["bottom", "vdd"] - 0.19, spine + 0.19, TRACKS["top", "vdd"] + 0.19)
 
 # ports at the ends of their tracks
-for net in LEFT_PORTS + RIGHT_PORTS:
+for net in PORTS:
     side = "top" if ("top", net) in TRACKS else "bottom"
     x = left_edge if net in LEFT_PORTS else right_edge
     top.shapes(L["m2_text"]).insert(db.DText(net, db.DTrans(db.DVector(x, TRACKS[side, net]))))
