@@ -48,7 +48,7 @@ plots: all netlist
 
 # The drawn leaves, rebuilt every time since they take seconds. The kit's PCells fail when two
 # KLayout runs draw them at once, so they are drawn one after the other.
-LEAVES := khafil_core khafil_bias
+LEAVES := khafil_core khafil_bias khafil_trim khafil_rnet
 gds:
 	@for leaf in $(LEAVES); do echo "$(KLAYOUT) -r layout/$$leaf.py"; $(KLAYOUT) -r layout/$$leaf.py || exit 1; done
 

@@ -15,9 +15,7 @@ OUT = "build/gds/khafil_lpf_cal.gds"
 LEF = "build/lef/khafil_lpf_cal.lef"
 
 # Above the channel, left to right, each with its ports' nets: the replica, the first core between
-# its two arrays, the network, and the second core between its arrays. Every port of these leaves
-# meets the channel at the leaf's bottom edge, except each array's out, which leaves on Metal5 at
-# the array's left edge and comes down beside it.
+# its two arrays, the network, and the second core between its arrays
 CODE = {f"t{bit}": f"code{bit}" for bit in range(4)}
 SUPPLY = {"vdd": "vdd", "vss": "vss"}
 ABOVE = [
@@ -27,7 +25,8 @@ ABOVE = [
     ("xcore1", "khafil_core", dict(inp="vg1p", inn="vg1n", outp="o1p", outn="o1n", vcm="vcm", ib_tail="ibt1",
                                    ib_sink="ibs1", **SUPPLY)),
     ("xc1p", "khafil_trim", dict(vg="vg1n", out="o1p", **CODE, **SUPPLY)),
-    ("xrnet", "khafil_rnet", {}),
+    ("xrnet", "khafil_rnet", dict(inp="inp", inn="inn", vg1p="vg1p", vg1n="vg1n", o1p="o1p", o1n="o1n",
+                                  vg2p="vg2p", vg2n="vg2n", outp="outp", outn="outn", **SUPPLY)),
     ("xc2n", "khafil_trim", dict(vg="vg2p", out="outn", **CODE, **SUPPLY)),
     ("xcore2", "khafil_core", dict(inp="vg2p", inn="vg2n", outp="outp", outn="outn", vcm="vcm", ib_tail="ibt2",
                                    ib_sink="ibs2", **SUPPLY)),
@@ -45,7 +44,7 @@ BELOW = [
 ]
 PINS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "trim0", "trim1", "trim2", "trim3", "cal_en", "cal_start",
         "clk", "rst_n", "cal_done", "vdd", "vss"]
-GAP = 6.0          # between leaves, where an array's out comes down on Metal5
+GAP = 4.0          # least gap between leaves
 PITCH = 0.8        # of the channel's Metal4 tracks
 POWER = 3.0        # width of the vdd and vss tracks
 MARGIN = 2.0       # between the channel and the leaves
@@ -99,28 +98,43 @@ CELLS = {}
 for name in {cell for _, cell, _ in ABOVE} | {cell for _, cell, _, _ in BELOW}:
     CELLS[name] = load(LOGIC if name == "khafil_cal_ctrl" else GDS.format(name), name)
 
-# placement: the leaves above stand on the channel's top, the blocks below hang from its bottom
-ENDS = []          # (net, layer, x, y): where each route leaves its leaf, toward the channel
-SIDE = []          # (net, x, y): an array's out, which comes down on Metal5
-x = 0.0
+# Placement: the leaves above stand on the channel's top, the blocks below hang from its bottom.
+# A pin at a leaf's bottom edge on Metal3 runs straight down. A pin at its left or right edge leaves
+# on its own layer into the gap beside the leaf and comes down on Metal5; the lowest pin takes the
+# vertical nearest the leaf, so that no stub crosses a vertical of its own side.
+ENDS = []          # (net, side, x, y): Metal3 verticals at the channel's edges
+DROPS = []         # (net, layer, pin x, x, y): side pins, with the x of their Metal5 vertical
+placed = []
 for instance, name, nets in ABOVE:
     cell, box, pins = CELLS[name]
-    left = x - box.left
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(left, -box.bottom))))
+    sides = dict(bottom=[], left=[], right=[])
     for port, net in nets.items():
         if port not in pins:
             raise LayoutError(f"{name} has no pin {port}")
         layer, px, py = pins[port][0]
         if layer == "m3" and py - box.bottom < 1.0:
-            ENDS.append((net, "above", left + px, py - box.bottom))
-        elif layer == "m5" and px - box.left < 1.0:
-            SIDE.append((net, left + px, py - box.bottom))
+            sides["bottom"].append((net, layer, px, py))
+        elif layer in ("m2", "m3", "m5") and min(px - box.left, box.right - px) < 1.0:
+            sides["left" if px - box.left < 1.0 else "right"].append((net, layer, px, py))
         else:
-            raise LayoutError(f"{name}'s pin {port} is neither at its bottom edge on Metal3 nor an out on Metal5")
-    x = left + box.right + GAP
-WIDTH = x - GAP
+            raise LayoutError(f"{name}'s pin {port} is on neither its bottom edge on Metal3 nor a side")
+    placed.append((cell, box, sides))
 
-NETS = sorted({net for net, *_ in ENDS + SIDE} | {net for _, _, _, nets in BELOW for net in nets.values()} | set(PINS))
+x = 0.0
+for index, (cell, box, sides) in enumerate(placed):
+    if index:
+        x += max(GAP, 2 + PITCH * (len(placed[index - 1][2]["right"]) + len(sides["left"])) + 2)
+    left = x - box.left
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(left, -box.bottom))))
+    for net, layer, px, py in sides["bottom"]:
+        ENDS.append((net, "above", left + px, py - box.bottom))
+    for side, sign, edge in (("left", -1, left + box.left), ("right", 1, left + box.right)):
+        for rank, (net, layer, px, py) in enumerate(sorted(sides[side], key=lambda pin: pin[3])):
+            DROPS.append((net, layer, left + px, edge + sign * (1.0 + PITCH * rank), py - box.bottom))
+    x = left + box.right
+WIDTH = x
+
+NETS = sorted({net for net, *_ in ENDS + DROPS} | {net for _, _, _, nets in BELOW for net in nets.values()} | set(PINS))
 TRACKS = [net for net in NETS if net not in ("vdd", "vss")]
 HEIGHT = MARGIN + POWER + 1 + PITCH * len(TRACKS) + 1 + POWER + MARGIN
 below_ends = []
@@ -174,21 +188,22 @@ for net, side, x, y in ENDS:
     rect("m3", x - 0.19, level, x + 0.19, y)
     via(x, level, 3, 4)
     SPAN[net].append(x)
-for net, x, y in SIDE:
-    rect("m5", x - GAP / 2, y - 0.19, x, y + 0.19)
-    rect("m5", x - GAP / 2 - 0.19, LEVEL[net], x - GAP / 2 + 0.19, y + 0.19)
-    via(x - GAP / 2, LEVEL[net], 4, 5)
-    SPAN[net].append(x - GAP / 2)
+for net, layer, px, x, y in DROPS:
+    rect(layer, px, y - 0.19, x, y + 0.19)
+    via(x, y, int(layer[1]), 5)
+    rect("m5", x - 0.19, LEVEL[net], x + 0.19, y + 0.19)
+    via(x, LEVEL[net], 4, 5)
+    SPAN[net].append(x)
 
 # the logic's supplies: its TopMetal1 rings carried up into the channel
 cell, box, _ = CELLS["khafil_cal_ctrl"]
 logic_left, logic_bottom = BELOW[0][2] - box.left, -HEIGHT - box.top
 for net, (x1, x2, end) in (("vdd", (1.26, 6.26, 126.12)), ("vss", (8.26, 13.26, 119.12))):
     rect("tm1", logic_left + x1, logic_bottom + end - 1, logic_left + x2, LEVEL[net] + POWER / 2)
+    rect("m5", logic_left + x1 + 0.3, LEVEL[net] - 0.6, logic_left + x2 - 0.3, LEVEL[net] + 0.6)
     for k in range(5):
-        x = logic_left + x1 + 0.6 + k * 0.95
+        x = logic_left + x1 + 0.7 + k * 0.9
         square("tv1", x, LEVEL[net], 0.42)
-        square("m5", x, LEVEL[net], 0.9)
         square("v4", x, LEVEL[net], 0.19)
     SPAN[net].append(logic_left + (x1 + x2) / 2)
 
