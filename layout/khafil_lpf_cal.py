@@ -56,7 +56,7 @@ top = ly.create_cell("khafil_lpf_cal")
 LAYERS = dict(m2=(10, 0), v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0),
               tm1=(126, 0), m4_label=(50, 25), m4_pin=(50, 2))
 L = {name: ly.layer(*pair) for name, pair in LAYERS.items()}
-LABELS = {(10, 25): "m2", (30, 25): "m3", (67, 25): "m5", (126, 25): "tm1"}
+LABELS = {(10, 25): "m2", (30, 25): "m3", (50, 25): "m4", (67, 25): "m5", (126, 25): "tm1"}
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -114,7 +114,7 @@ for instance, name, nets in ABOVE:
         layer, px, py = pins[port][0]
         if layer == "m3" and py - box.bottom < 1.0:
             sides["bottom"].append((net, layer, px, py))
-        elif layer in ("m2", "m3", "m5") and min(px - box.left, box.right - px) < 1.0:
+        elif layer in ("m2", "m3", "m4", "m5") and min(px - box.left, box.right - px) < 1.0:
             sides["left" if px - box.left < 1.0 else "right"].append((net, layer, px, py))
         else:
             raise LayoutError(f"{name}'s pin {port} is on neither its bottom edge on Metal3 nor a side")
