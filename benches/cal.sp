@@ -40,11 +40,22 @@ vinn3 tone_n2 0 sin(0.54 {-tone} 2.5meg)
 xdut inp inn outp outn vcm ibias pin0 pin1 pin2 pin3 cal_en cal_start clk rst_n cal_done vdd 0
 + khafil_lpf_cal
 
+* The header's current through a replica of xmh, which copies its terminal voltages through ideal
+* sources, since the extracted replica renumbers its devices but keeps its nets
+.subckt replica_header d g s b
+ed dr 0 d 0 1
+eg gr 0 g 0 1
+es sr 0 s 0 1
+eb br 0 b 0 1
+xm dr gr sr br sg13_lv_pmos w=40u l=0.5u ng=8
+.ends replica_header
+xheader xdut.xcal.top xdut.xcal.enb vdd vdd replica_header
+
 .control
 save outp outn in_source_p in_source_n vdd cal_start cal_done cal_en pin3
 + xdut.xlpf.xc1p.tb0 xdut.xlpf.xc1p.tb1 xdut.xlpf.xc1p.tb2 xdut.xlpf.xc1p.tb3
 + xdut.xlpf.xc2n.tb0 xdut.xlpf.xc2n.tb1 xdut.xlpf.xc2n.tb2 xdut.xlpf.xc2n.tb3
-+ xdut.r0 xdut.r1 xdut.r2 xdut.r3 xdut.r4 xdut.dischg xdut.strobe @n.xdut.xcal.xmh.nsg13_lv_pmos[ids]
++ xdut.r0 xdut.r1 xdut.r2 xdut.r3 xdut.r4 xdut.dischg xdut.strobe @n.xheader.xm.nsg13_lv_pmos[ids]
 tran 2n 9u 0 2n
 
 * Edges and levels are taken from the simulator's own time points, since the 2 ns grid below
@@ -57,7 +68,7 @@ wrdata cal_logic.txt v(vdd) v(cal_start) v(cal_done) v(cal_en) v(pin3) v(xdut.di
 * all of khafil_cal that draws a static current hangs from its header xmh
 linearize
 let source = v(in_source_p)-v(in_source_n)
-let header = @n.xdut.xcal.xmh.nsg13_lv_pmos[ids]
+let header = @n.xheader.xm.nsg13_lv_pmos[ids]
 wrdata cal_tones.txt source v(outp) v(outn) header
 .endc
 .end

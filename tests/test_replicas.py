@@ -35,3 +35,15 @@ def test_replicas_copy_the_output_cascodes_in_size_and_nets():
         assert f"xdut.xbias.{cascodes[port][0]}" == gate
         assert f"xdut.xbias.{cascodes[port][1]}" == source
         assert cascodes[port][2] == size
+
+
+def test_header_replica_copies_xmh_of_the_replica():
+    deck = (run.ROOT / "benches" / "cal.sp").read_text()
+    _, body = probe.subcircuit(run.spice("khafil_cal"), "khafil_cal")
+    header = next(line for line in body if line.startswith("xmh "))
+    _, (drain, gate, source, bulk), rest = probe.element(header)
+    size = re.search(r"^xm dr gr sr br sg13_lv_pmos (.*)$", deck.split(".subckt replica_header")[1], re.M)[1].split()
+    assert size == rest[1:]
+    instance = next(line.split() for line in deck.splitlines() if line.startswith("xheader "))
+    assert instance[1:5] == [f"xdut.xcal.{drain}", f"xdut.xcal.{gate}", source, bulk]
+    assert "@n.xheader.xm.nsg13_lv_pmos[ids]" in deck and "xdut.xcal.xmh" not in deck
