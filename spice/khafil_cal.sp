@@ -36,12 +36,24 @@ xmd node dischg vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 * after the strobe, where the table rounds best over the corners (model bench sweep).
 xcf node vss cap_cmim w=49.80u l=49.80u
 
-* units: the trim array's, and a half-step unit of 0.078 pF below them
+* Units: the trim array's unit of 0.156 pF, once for bit 1 and two, four and eight times for bits
+* 2 to 4, as drawn, and a half-step unit of 0.078 pF below them
 xc0 node b0 cap_cmim w=7.16u l=7.16u
 xc1 node b1 cap_cmim w=10.15u l=10.15u
-xc2 node b2 cap_cmim w=14.37u l=14.37u
-xc3 node b3 cap_cmim w=20.35u l=20.35u
-xc4 node b4 cap_cmim w=28.81u l=28.81u
+xc2_1 node b2 cap_cmim w=10.15u l=10.15u
+xc2_2 node b2 cap_cmim w=10.15u l=10.15u
+xc3_1 node b3 cap_cmim w=10.15u l=10.15u
+xc3_2 node b3 cap_cmim w=10.15u l=10.15u
+xc3_3 node b3 cap_cmim w=10.15u l=10.15u
+xc3_4 node b3 cap_cmim w=10.15u l=10.15u
+xc4_1 node b4 cap_cmim w=10.15u l=10.15u
+xc4_2 node b4 cap_cmim w=10.15u l=10.15u
+xc4_3 node b4 cap_cmim w=10.15u l=10.15u
+xc4_4 node b4 cap_cmim w=10.15u l=10.15u
+xc4_5 node b4 cap_cmim w=10.15u l=10.15u
+xc4_6 node b4 cap_cmim w=10.15u l=10.15u
+xc4_7 node b4 cap_cmim w=10.15u l=10.15u
+xc4_8 node b4 cap_cmim w=10.15u l=10.15u
 xms0 b0 r0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xms1 b1 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xms2 b2 r2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
