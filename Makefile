@@ -48,7 +48,7 @@ plots: all netlist
 
 # The drawn leaves, rebuilt every time since they take seconds. The kit's PCells fail when two
 # KLayout runs draw them at once, so they are drawn one after the other.
-LEAVES := khafil_core khafil_bias khafil_trim khafil_rnet
+LEAVES := khafil_core khafil_bias khafil_trim khafil_rnet khafil_cal
 gds:
 	@for leaf in $(LEAVES); do echo "$(KLAYOUT) -r layout/$$leaf.py"; $(KLAYOUT) -r layout/$$leaf.py || exit 1; done
 
@@ -75,7 +75,7 @@ netlist: gds
 	signoff extract signoff/khafil_core.toml khafil_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/khafil_core.spice build/extracted/khafil_core_merged.spice
 
-layout-plot: gds
+layout-plot: top
 	$(KLAYOUT) -r doc/layout_plot.py
 
 # The plan's NMOS second stage, at the crossings where its input pair loses drain headroom
