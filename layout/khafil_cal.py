@@ -156,22 +156,32 @@ HOOKS = []                      # (net, x0, x1, y levels) of each Metal5 strip
 TIES = []                       # (net, y of its Metal2 strip, x0, x1)
 CHANNELS = []
 
-# The comparison is made on the quiet nets, and the noisy ones switch around the sampling instant.
-# The first cut ran them side by side on long wires and moved the comparator's offset by 6 mV, so a
-# quiet wire never runs beside a noisy one: spines keep 2.4 um apart, tracks and hooks skip a level.
-QUIET = {"node", "tap", "ref", "st", "sx", "xs", "ts", "pox", "pot", "ix", "it", "qox", "qot", "lx", "lt",
-         "nb", "pcs", "qcs"}
+# The comparison is made on the sensitive nets. The first cut ran them beside switching wires, and
+# couplings of a few fF moved the comparator's offset by 6 mV, so each sensitive spine and track has
+# vss beside it, and the x and t sides of the comparator lie mirrored on spines of their own at the
+# two edges of the MOS rows. Bias nets keep 2.4 um from switching ones.
+TWINS = dict(xs="ts", sx="st", ix="it", pox="pot", lx="lt", qox="qot", dx="dt", ox="ot")
+X_SIDE = set(TWINS)
+TWINS.update({b: a for a, b in list(TWINS.items())})
+# A unit that is off has its bottom plate tied to the node, so the bit nets are the node's as well.
+SENSITIVE = set(TWINS) | {"node", "tap", "ref", "b0", "b1", "b2", "b3", "b4"}
+QUIET = {"nb", "pcs", "qcs"}
 NOISY = {"strobe", "sb", "sd", "h1", "hd1", "hd2", "holdb", "hold", "hd5", "hold2", "win", "winb", "wp", "az",
-         "azb", "d0", "dl1", "lp", "lclk", "lcs", "dx", "dt", "ox", "ot", "oxb", "otb", "q", "qb", "qp", "qbp",
-         "comp", "dischg", "en", "enb", "ens"}
+         "azb", "d0", "dl1", "lp", "lclk", "lcs", "oxb", "otb", "q", "qb", "qp", "qbp", "comp", "dischg", "en",
+         "enb", "ens"}
+
+
+SHIELDED_TRACKS = True
 
 
 def clash(a, b):
-    return (a in QUIET and b in NOISY) or (a in NOISY and b in QUIET)
+    if a == b or "vss" in (a, b) or TWINS.get(a) == b:
+        return False
+    return a in SENSITIVE or b in SENSITIVE or (a in QUIET and b in NOISY) or (a in NOISY and b in QUIET)
 
 
 def spacing(a, b):
-    return 2.4 if clash(a, b) else 1.6 if a in QUIET and b in QUIET else 0.8
+    return 2.4 if clash(a, b) else 0.8
 
 
 def apart(a, b, margin):
@@ -184,6 +194,7 @@ class Channel:
         self.pins = []          # (net, x)
         self.levels = {}
         self.spans = {}
+        self.shields = []
         self.base = None        # y of the track nearest the pins
         CHANNELS.append(self)
 
@@ -192,7 +203,7 @@ class Channel:
 
     @property
     def depth(self):
-        return max(self.levels.values(), default=-1) + 1
+        return max([level + 1 for level in self.levels.values()] + [level + 1 for level, _ in self.shields] + [0])
 
     def pack(self):
         pins = defaultdict(list)
@@ -205,19 +216,55 @@ class Channel:
             elif len(xs) < 2:
                 raise RuntimeError(f"net {net} has a single pin and no spine")
             self.spans[net] = (min(xs), max(xs))
-        placed = []
+        # A sensitive track has vss shields on the levels beside it and never takes level 0, so that
+        # each has two; the x and t twins take the same level, or levels two apart where they meet.
+        placed = []             # (level, span, net)
+
+        def fits(items):
+            return not any(other_net != net and ((other_level == level and not apart(span, other, 0.7))
+                           or (abs(other_level - level) == 1 and clash(net, other_net)
+                               and not apart(span, other, 0.5)))
+                           for level, span, net in items for other_level, other, other_net in placed)
+
+        def shielded(net, level):
+            span = self.spans[net]
+            if net not in SENSITIVE or not SHIELDED_TRACKS:
+                return [(level, span, net)]
+            spine = nearest(net, sum(span) / 2)
+            guard = (min(span[0], spine - 0.8) - 0.3, max(span[1], spine + 0.8) + 0.3)
+            return [(level, span, net), (level - 1, guard, "vss"), (level + 1, guard, "vss")]
+
         for net in sorted(self.spans, key=lambda n: self.spans[n]):
-            span, level = self.spans[net], 0
-            while any((other_level == level and not apart(span, other, 0.7))
-                      or (abs(other_level - level) == 1 and clash(net, other_net) and not apart(span, other, 0.5))
-                      for other_level, other, other_net in placed):
+            if net in self.levels:
+                continue
+            twin = TWINS.get(net) if TWINS.get(net) in self.spans else None
+            level = 1 if net in SENSITIVE and SHIELDED_TRACKS else 0
+            while True:
+                mine = shielded(net, level)
+                if twin is None and fits(mine):
+                    break
+                if twin is not None:
+                    # where the twins meet, the x side lies deeper in every other channel
+                    step = 0 if apart(self.spans[net], self.spans[twin], 2.0) else 2 if SHIELDED_TRACKS else 1
+                    deeper = twin if (len(CHANNELS) and CHANNELS.index(self) % 2) == (net in X_SIDE) else net
+                    first, second = (net, twin) if deeper == twin else (twin, net)
+                    both = shielded(first, level) + shielded(second, level + step)
+                    if fits(both) and (step == 0 or fits(shielded(first, level))
+                                       and fits(shielded(second, level + step))):
+                        mine = both
+                        break
                 level += 1
-            placed.append((level, span, net))
-            self.levels[net] = level
+            placed += mine
+            for item_level, span, item_net in mine:
+                if item_net == "vss" and item_net not in (net, twin):
+                    self.shields.append((item_level, span))
+                else:
+                    self.levels[item_net] = item_level
 
     def draw(self):
-        for net, (low, high) in self.spans.items():
-            y = self.y(net)
+        tracks = [(net, self.y(net), span) for net, span in self.spans.items()]
+        tracks += [("vss", self.base + self.sign * 0.8 * level, span) for level, span in self.shields]
+        for net, y, (low, high) in tracks:
             rect("m2", low - 0.19, y - 0.19, high + 0.19, y + 0.19, net)
             for x in SPINE.get(net, []):
                 if low - 0.01 <= x <= high + 0.01:
@@ -233,21 +280,22 @@ def nearest(net, x):
 # one for the gates above. Pins on the tie's own net drop straight onto it, and gates on the net of
 # the next tie rise onto that.
 GAP = 0.5
-PLACED = {}                     # device: x of its first unit
 
 
 class Row:
-    def __init__(self, kind, tie, units, x0=2.0):
+    # units left of the mirrored group, the group centred on the axis, units right of it
+    def __init__(self, kind, tie, middle, left=(), right=()):
         self.kind, self.tie, self.units = kind, tie, []
         self.below, self.above = Channel(-1), Channel(+1)
-        self.height = max(unit[1][0] / unit[1][2] for unit in units if len(unit) > 1)
-        x = x0
-        for name, *unit in units:
-            if name[0] == "@":
-                x = max(x, PLACED[name[1:]])
-                continue
-            size, fingers, gate, nets = unit
-            PLACED.setdefault(name, x)
+        units = list(left) + list(middle) + list(right)
+        self.height = max(unit[1][0] / unit[1][2] for unit in units)
+
+        def width(group):
+            return sum(unit[2] * (unit[1][1] + 0.38) + 0.3 + GAP for unit in group)
+
+        self.inner = (width(middle) - GAP) / 2      # half the mirrored group
+        x = AXIS - self.inner - width(left)
+        for name, size, fingers, gate, nets in units:
             self.units.append((x, size, fingers, gate, nets))
             x += fingers * (size[1] + 0.38) + 0.3 + GAP
         self.x1 = x - GAP
@@ -279,7 +327,7 @@ class Row:
         return max(edge, self.ceiling + 1.1) if self.kind == "pmos" else edge
 
     def draw(self):
-        tie(self.tie[0], self.tie[1], self.y_tie, 0.0, MOS_RIGHT)
+        tie(self.tie[0], self.tie[1], self.y_tie, MOS_LEFT, MOS_RIGHT)
         y = self.base
         for x, size, fingers, gate, nets in self.units:
             (w, l, ng), pitch = size, size[1] + 0.38
@@ -314,8 +362,6 @@ class Row:
 
 
 def device(name, fingers=None, flip=False):
-    if name[0] == "@":
-        return (name,)
     size, drain, gate, source = NMOS[name] if name in NMOS else PMOS[name]
     fingers = fingers or size[2]
     nets = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
@@ -446,34 +492,58 @@ def cap_row(names, x):
 
 
 # ---------------------------------------------------------------------------------------------
-# MOS rows, bottom to top: the vdd well, the switches and the preamplifiers, the latch beside the
-# logic, and the dtop well with the latch's PMOS above its NMOS
+# MOS rows, bottom to top, all centred on one axis: in the vdd well the headers and the sampling
+# switches' PMOS; the NMOS rows; in the dtop well the logic's PMOS and the latch's. The comparator's
+# rows are mirrored, x side left and t side right, and its quads are common-centroid.
 
+MOS_LEFT = 14.4                 # the x side's caps stand left of this, the t side's right of the rows
+MOS_WIDTH = 100.0
+AXIS = MOS_LEFT + MOS_WIDTH / 2
+MOS_RIGHT = MOS_LEFT + MOS_WIDTH
 LOGIC_N = ["xmsbn", "xmsdn", "xmh1n", "xmh2n", "xmh3n", "xmh4n", "xmh5n", "xmh6n", "xmw1n", "xmw2n", "xmwbn",
-           "xmazbn", "xmazn", "xmd1n", "xmd2n", "xmd3n", "xmbxn", "xmbtn", "xmqn1", "xmqn2", "xmqbn1", "xmqbn2",
-           "xmon"]
+           "xmazbn", "xmazn", "xmd1n", "xmd2n", "xmd3n", "xmqn1", "xmqn2", "xmqbn1", "xmqbn2", "xmon"]
+LOGIC_P = ["xmsbp", "xmsdp", "xmh1p", "xmh2p", "xmh3p", "xmh4p", "xmh5p", "xmh6p", "xmw1p", "xmw2p", "xmwbp",
+           "xmazbp", "xmazp", "xmd1p", "xmd2p", "xmd3p", "xmqp1", "xmqp2", "xmqbp1", "xmqbp2", "xmop"]
+
+
+def pairs(order, flip=False):
+    # two fingers of each named pair on the x side, mirrored by their twins on the t side
+    x_side = []
+    for name in order:
+        x_side += [device(name, 1, flip), device(name, 1, not flip)] if name in NMOS and NMOS[name][0][2] > 1 \
+            else [device(name)]
+    twin = {"xmpx": "xmpt", "xmqx": "xmqt", "xmli1": "xmli2", "pair_dummy": "pair_dummy",
+            "latch_dummy": "latch_dummy", "xmpt": "xmpx", "xmqt": "xmqx", "xmli2": "xmli1"}
+    t_side = []
+    for name in reversed(order):
+        t_side += [device(twin[name], 1, flip), device(twin[name], 1, not flip)] \
+            if twin[name] in NMOS and NMOS[twin[name]][0][2] > 1 else [device(twin[name])]
+    return x_side + t_side
+
+
+SWITCHES = ["xmlx", "xmzx", "xmrx", "xmst", "xmsx", "xmss", "xmrt", "xmzt", "xmlt"]
 MOS_ROWS = [
-    Row("pmos", ("ntap1", "vdd"), devices("xmenp", "xmh", "xmhd", "xmip0", "xmip1", "xmip2", "xmip3", "xmip4",
-                                           "xmssp", "xmsxp", "xmstp", "xmrxp", "xmrtp", "xmzxp", "xmztp",
-                                           "xmlxp", "xmltp")),
-    Row("nmos", ("ptap1", "vss"), devices("xmenn2", "xmenn1", "xmoff", "xmd", "@xmip0", "xmin0", "xmin1", "xmin2",
-                                           "xmin3", "xmin4", "@xmssp", "xmssn", "xmsxn", "xmstn", "xmrxn", "xmrtn",
-                                           "xmzxn", "xmztn", "xmlxn", "xmltn", "xms0", "xmt0", "xms1", "xmt1",
-                                           "xms2", "xmt2", "xms3", "xmt3", "xms4", "xmt4")),
-    Row("nmos", ("ptap1", "vss"), devices("xmb", "xmtail1", "xmtail2") + quad("xmpx", "xmpt", "pair_dummy")
-        + quad("xmqx", "xmqt", "pair_dummy")),
-    Row("nmos", ("ptap1", "vss"), [device("@pair_dummy")] + quad("xmpt", "xmpx", "pair_dummy")
-        + quad("xmqt", "xmqx", "pair_dummy")),
-    Row("nmos", ("ptap1", "vss"), devices(*LOGIC_N[:12]) + [device("xmlt")] + quad("xmli1", "xmli2", "latch_dummy")),
-    Row("nmos", ("ptap1", "vss"), devices(*LOGIC_N[12:]) + [device("@xmlt"), device("xmln1")]
-        + quad("xmli2", "xmli1", "latch_dummy") + [device("xmln2")]),
-    Row("pmos", ("ntap1", "dtop"), devices("xmsbp", "xmsdp", "xmh1p", "xmh2p", "xmh3p", "xmh4p", "xmh5p", "xmh6p",
-                                            "xmw1p", "xmw2p", "xmwbp", "xmazbp", "xmazp", "xmd1p", "xmd2p",
-                                            "xmd3p", "xmbxp", "xmbtp", "xmqp1", "xmqp2", "xmqbp1", "xmqbp2",
-                                            "xmop", "@xmlt", "xmrx", "xmlp1", "xmrox", "xmrot", "xmlp2", "xmrt")),
+    Row("pmos", ("ntap1", "vdd"), devices(*[name + "p" for name in SWITCHES]),
+        devices("xmenp", "xmh", "xmhd"), devices("xmip0", "xmip1", "xmip2", "xmip3", "xmip4")),
+    Row("nmos", ("ptap1", "vss"), devices(*[name + "n" for name in SWITCHES]),
+        devices("xmenn2", "xmenn1", "xmoff", "xmin0", "xmin1", "xmin2", "xmin3", "xmin4"),
+        devices("xmd", "xms0", "xmt0", "xms1", "xmt1", "xms2", "xmt2", "xms3", "xmt3", "xms4", "xmt4")),
+    # The three pairs in two rows: in each row the x side mirrors the t side, and the second row
+    # swaps them, so that each device's four fingers share the centroid of all.
+    Row("nmos", ("ptap1", "vss"), [device("pair_dummy", 1)] + pairs(["xmpx", "xmqx", "latch_dummy", "xmli1"])
+        + [device("pair_dummy", 1)], [device("xmtail1"), device("xmb")], [device("xmlt"), device("xmtail2")]),
+    Row("nmos", ("ptap1", "vss"), [device("pair_dummy", 1)] + pairs(["xmpt", "xmqt", "latch_dummy", "xmli2"])[:8]
+        + [device("xmln2"), device("xmln1")] + pairs(["xmpt", "xmqt", "latch_dummy", "xmli2"])[8:]
+        + [device("pair_dummy", 1)]),
+    Row("nmos", ("ptap1", "vss"), devices("xmbxn", "xmbtn"), devices(*LOGIC_N[:11]), devices(*LOGIC_N[11:])),
+    Row("pmos", ("ntap1", "dtop"), devices("xmbxp", "xmrx", "xmrox", "xmlp1", "xmlp2", "xmrot", "xmrt", "xmbtp"),
+        devices(*LOGIC_P[:11]), devices(*LOGIC_P[11:])),
 ]
+# The last PMOS row of a well gets a second tie above its gates (LU.a).
 for index, row in enumerate(MOS_ROWS):
-    row.route(MOS_ROWS[index + 1].tie[1] if index + 1 < len(MOS_ROWS) else None)
+    following = MOS_ROWS[index + 1] if index + 1 < len(MOS_ROWS) else None
+    row.closing = row.kind == "pmos" and (following is None or following.kind != "pmos")
+    row.route(row.tie[1] if row.closing else following.tie[1])
 
 # Divider: the 20 units above the tap spread evenly and symmetrically among the 37 below it, so that
 # both share one centroid, with a dummy at each end
@@ -491,8 +561,8 @@ for dummy in dummies:
     divider.pins += [(dummy, "bottom", "vss"), (dummy, "top", "vss")]
 
 # Tall band: the string between two pairs of dummies, then the comparator's resistors, each drawn as
-# two series halves so that both its ends lie at the bottom. A pair of dummies keeps the two RC
-# delays away from xrref.
+# two series halves so that both its ends lie at the bottom. The loads stand mirrored between
+# dummies, and a pair of dummies keeps the two RC delays away from xrref.
 tall = Band()
 
 
@@ -501,18 +571,53 @@ def dummy_pair(w, l):
     tall.chain(pair, "vss", "vss", f"dummy{pair[0]}_")
 
 
+def halves(name):
+    w, l, start, end = RESISTORS[name]
+    tall.chain([tall.add(w, l / 2), tall.add(w, l / 2)], start, end, f"{name}_")
+
+
 dummy_pair(*STRING)
 tall.chain([tall.add(*STRING) for _ in range(8)], "top", "node", "s")
 dummy_pair(*STRING)
-for name, (w, l, start, end) in RESISTORS.items():
-    if name == "xrd":
-        dummy_pair(w, l / 2)
-    tall.chain([tall.add(w, l / 2), tall.add(w, l / 2)], start, end, f"{name}_")
+halves("xrb")
+tall.x = max(tall.x, AXIS - 11.5)     # the loads' group centred on the comparator's axis
+dummy_pair(1, 96)
+for name in ("xr2x", "xrlx", "xrlt", "xr2t"):
+    halves(name)
+dummy_pair(1, 96)
+assert abs((tall.units[-1][0] + 1 + tall.units[-12][0]) / 2 - AXIS) < 0.01
+halves("xrref")
+dummy_pair(0.5, 77)
+halves("xrd")
+halves("xrh")
 for band in (divider, tall):
     band.route()
 
-# Spines: each net that joins two places gets one, at the free x nearest the median of its pins,
-# quiet nets first. The caps' hooks come to them.
+# Spines. The comparator's nets lie mirrored at the two edges of the MOS rows, every other slot a
+# vss shield; the rest go to the free x nearest the median of their pins.
+EDGE = ["tap", "xs", "sx", "ix", "pox", "lx", "qox", "node"]
+SPINE["vss"] = [MOS_LEFT + 0.4, MOS_RIGHT - 0.4]
+SPINE["vdd"] = [MOS_LEFT + 1.2]
+held = [(x, "vss") for x in SPINE["vss"]] + [(MOS_LEFT + 1.2, "vdd")]
+
+
+def mirrored(net, x, twin_x):
+    for position, name in ((x, net), (twin_x, TWINS.get(net, "ref" if net == "tap" else None))):
+        for shield in (position - 0.8, position + 0.8):
+            if all(abs(shield - other) > 0.01 for other in SPINE["vss"]):
+                SPINE["vss"].append(shield)
+                held.append((shield, "vss"))
+        if name:
+            SPINE[name] = [position]
+            held.append((position, name))
+
+
+INNER = max(row.inner for row in MOS_ROWS) + 2.0
+for index, net in enumerate(reversed(EDGE)):
+    mirrored(net, AXIS - INNER - 1.6 * index, AXIS + INNER + 1.6 * index)
+# The latch's own nets stay short, on spines beside the axis above its devices.
+for index, net in enumerate(["dx", "ox"]):
+    mirrored(net, AXIS - 1.6 - 1.6 * index, AXIS + 1.6 + 1.6 * index)
 PLACES = defaultdict(set)
 REACH = defaultdict(list)
 for index, item in enumerate(CHANNELS):
@@ -522,26 +627,41 @@ for index, item in enumerate(CHANNELS):
 for name, (side, top_net, bottom_net) in CAPS.items():
     PLACES[top_net].add(name)
     PLACES[bottom_net].add(name)
-for net in ("node", "b0", "b1", "b2", "b3", "b4"):
+for net in ("b0", "b1", "b2", "b3", "b4"):
     PLACES[net].add("array")
-SPINE["vdd"] = [1.2]
-held = [(1.2, "vdd")]
-for net in sorted(REACH, key=lambda n: (n not in QUIET, -len(REACH[n]), n)):
-    if net in SPINE or net == "vss" or (len(PLACES[net]) < 2 and net not in PORTS):
+for net in sorted(REACH, key=lambda n: (-len(REACH[n]), n)):
+    if net in SPINE or (len(PLACES[net]) < 2 and net not in PORTS):
         continue
     xs = sorted(REACH[net])
     slot = round(xs[len(xs) // 2] / 0.8)
-    for step in range(1000):
+    shields = [-0.8, 0.8] if net in SENSITIVE else []
+    for step in range(200):
         free = [s * 0.8 for s in (slot - step, slot + step)
-                if s > 2 and all(abs(s * 0.8 - x) >= spacing(net, other) - 0.01 for x, other in held)]
+                if MOS_LEFT + 2.0 < s * 0.8 < MOS_RIGHT - 2.0
+                and all(abs(s * 0.8 - x) >= spacing(net, other) - 0.01 for x, other in held)
+                and all(abs(s * 0.8 + shield - x) >= 0.79 or other == "vss" for shield in shields for x, other in held)]
         if free:
             break
+    else:
+        raise RuntimeError(f"no room for the spine of {net}")
     held.append((free[0], net))
     SPINE[net] = [free[0]]
-MOS_RIGHT = max(max(row.x1 for row in MOS_ROWS), max(x for x, _ in held)) + 2.0
-SPINE["vss"] = [0.4, MOS_RIGHT - 0.4]
+    for shield in shields:
+        if all(abs(free[0] + shield - x) > 0.01 for x in SPINE["vss"]):
+            SPINE["vss"].append(free[0] + shield)
+            held.append((free[0] + shield, "vss"))
 for item in CHANNELS:
     item.pack()
+if os.environ.get("DEBUG"):
+    print("depths", [(row.below.depth, row.above.depth) for row in MOS_ROWS], divider.below.depth,
+          divider.above.depth, tall.below.depth, tall.above.depth)
+
+# Caps. The x side's stand in a column left of the MOS rows and the t side's mirrored right of
+# them, one to a row, so that no hook passes under another cap; the switching ones and the large
+# ones stand in a row above the MOS rows, xct and xcref at its ends.
+LEFT_COLUMN = ["xcsx", "xccx", "xcdx", "xcqx"]
+TWIN_CAPS = dict(xcsx="xcst", xccx="xcct", xcdx="xcdt", xcqx="xcqt")
+TOP_ROW = ["xct", "xcdtop", "xch", "xcd", "xchd2", "xclclk", "xcref"]
 
 # The replica's capacitors right of the tall band: xcf, then the units in four rows of four, bit 4
 # in the upper two rows, bit 3 below them, and bits 2, 1 and the half step in the lowest row. Each
@@ -552,10 +672,6 @@ ARRAY_X = FIXED_X + FIXED + 2.85
 ARRAY = [["b2", "b2", "b1", "b0"], ["b3"] * 4, ["b4"] * 4, ["b4"] * 4]
 HOOKED = dict(b4=(2, 0), b3=(1, 0), b2=(0, 0), b1=(0, 2), b0=(0, 3))  # row and column of each bit's hook
 
-# the comparator's caps right of the MOS rows, in rows whose hooks pass under quiet strips only
-CAP_ROWS = [["xct", "xcref", "xcdtop"], ["xcsx", "xcst", "xccx", "xcct", "xcdx", "xcdt"], ["xcqx", "xcqt"],
-            ["xch", "xcd", "xchd2", "xclclk"]]
-
 # ---------------------------------------------------------------------------------------------
 # Placement, bottom to top
 
@@ -564,26 +680,34 @@ for index, row in enumerate(MOS_ROWS):
     if index:
         previous = MOS_ROWS[index - 1]
         y = previous.top_edge()
-        if previous.kind != row.kind:
+        if previous.closing:
+            previous.next_tie = y
+            y += 3.5
+        elif previous.kind != row.kind:
             y = max(y, previous.ceiling + 2.5)
-        previous.next_tie = y
+        if not previous.closing:
+            previous.next_tie = y
     row.place(y)
-MOS_TOP = MOS_ROWS[-1].top_edge()
+MOS_ROWS[-1].next_tie = MOS_ROWS[-1].top_edge()
+MOS_TOP = MOS_ROWS[-1].next_tie + 1.5
 
-comparator_caps = []
-y = 0.0
-for names in CAP_ROWS:
-    levels = len(names)
-    side = max(CAPS[name][0] for name in names)
-    for name, x in cap_row(names, MOS_RIGHT + 2.0):
-        comparator_caps.append((name, x, y + 0.6 + tab_depth(levels), levels))
-    y += cap_height(side, levels) + 0.8
-CAPS_TOP = y
+column_caps = []
+y = 1.0
+for name in LEFT_COLUMN:
+    side = CAPS[name][0]
+    column_caps.append((name, MOS_LEFT - 1.4 - side, y + 0.6 + tab_depth(1)))
+    column_caps.append((TWIN_CAPS[name], MOS_RIGHT + 1.4, y + 0.6 + tab_depth(1)))
+    y += cap_height(side, 1) + 1.0
+top_row = []
+y = max(MOS_TOP, y) + 1.0 + 0.6 + tab_depth(len(TOP_ROW))
+for name, x in cap_row(TOP_ROW, MOS_LEFT - 14.0):
+    top_row.append((name, x, y))
+TOP_ROW_TOP = y + max(CAPS[name][0] for name in TOP_ROW) + 1.6 + tab_depth(len(TOP_ROW))
 
-divider.place(max(MOS_TOP, CAPS_TOP) + 1.0)
+divider.place(TOP_ROW_TOP + 1.0)
 tall.place(divider.top_edge() + 0.5)
 FIXED_Y = tall.base
-PORT_X = -1.0
+Y_EDGE = -1.5
 
 # ---------------------------------------------------------------------------------------------
 # Drawing
@@ -594,18 +718,21 @@ wells = []
 for index, row in enumerate(MOS_ROWS):
     if row.kind != "pmos":
         continue
-    if index and MOS_ROWS[index - 1].kind == "pmos":
-        wells[-1][1] = row.ceiling + 1.0
-    else:
-        wells.append([row.y_tie - 0.5, row.ceiling + 1.0])
+    if not (index and MOS_ROWS[index - 1].kind == "pmos"):
+        wells.append([row.y_tie - 0.5, None])
+    if row.closing:
+        wells[-1][1] = row.next_tie + 1.5
+        tie(row.tie[0], row.tie[1], row.next_tie, MOS_LEFT, MOS_RIGHT)
 for low, high in wells:
-    rect("nwell", -0.6, low, MOS_RIGHT + 0.6, high)
+    rect("nwell", MOS_LEFT - 0.6, low, MOS_RIGHT + 0.6, high)
 
 divider.draw()
 tall.draw()
 
-for name, x, y, levels in comparator_caps:
-    cap(x, y, *CAPS[name], levels)
+for name, x, y in column_caps:
+    cap(x, y, *CAPS[name], 1)
+for name, x, y in top_row:
+    cap(x, y, *CAPS[name], len(TOP_ROW))
 cap(FIXED_X, FIXED_Y, FIXED, "node", "vss")
 
 # unit array: plates, Metal5 joins within each bit, TopMetal1 to xcf and between the units
@@ -634,7 +761,7 @@ for net, (r, c) in HOOKED.items():
     HOOKS.append((net, x, x + 1.0, [y + 1.0 + 0.8 * k for k in range(5)]))
 
 # hooks: each takes the first of its levels whose Metal4 meets no other net's, nor runs beside a
-# wire of the other class
+# wire that it must keep away from
 taken = []
 for net, x0, x1, levels in HOOKS:
     spine = nearest(net, (x0 + x1) / 2)
@@ -662,23 +789,56 @@ for net, y, x0, x1 in TIES:
             SPAN[net, x].append(y)
     rect("m2", x0 + 0.2, y - 0.19, x1 - 0.2, y + 0.19, net)
 
-# Ports on the left edge, each on a Metal4 stub from its spine at the first free level on it
+# shields run as far as the spines beside them
+for x in SPINE["vss"]:
+    for other, spines in SPINE.items():
+        for neighbour in spines:
+            if other != "vss" and abs(neighbour - x) < 0.81 and SPAN[other, neighbour]:
+                SPAN["vss", x] += [min(SPAN[other, neighbour]), max(SPAN[other, neighbour])]
+
+# ports at the bottom edge
 for net in PORTS:
     x = SPINE[net][0]
-    for y in sorted(SPAN[net, x]):
-        box = db.DBox(PORT_X, y - 0.19, x + 0.19, y + 0.19)
-        if all(other == net or not box.enlarged(db.DVector(0.3, 0.3)).overlaps(held) for other, held in taken):
-            break
-    else:
-        raise RuntimeError(f"no free level for the port {net}")
-    taken.append((net, box))
-    rect("m4", box.left, box.bottom, box.right, box.top, net)
-    stack(x, y, 3, 4, net)
-    top.shapes(ly.layer(50, 2)).insert(db.DBox(PORT_X, y - 0.19, PORT_X + 0.6, y + 0.19))
-    top.shapes(ly.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(PORT_X + 0.3, y))))
-
+    SPAN[net, x].append(Y_EDGE + 0.19)
+    top.shapes(ly.layer(30, 2)).insert(db.DBox(x - 0.19, Y_EDGE, x + 0.19, Y_EDGE + 0.6))
+    top.shapes(ly.layer(30, 25)).insert(db.DText(net, db.DTrans(db.DVector(x, Y_EDGE + 0.3))))
+if os.environ.get("DEBUG"):
+    for net in ("xs", "sx", "ix", "pox", "lx", "qox", "dx", "ox"):
+        for name in (net, TWINS[net]):
+            x = SPINE[name][0]
+            print(name, round(x, 2), round(min(SPAN[name, x]), 2), round(max(SPAN[name, x]), 2),
+                  [(round(y, 1)) for y in sorted(SPAN[name, x])][:12])
+    length = defaultdict(float)
+    for item in CHANNELS:
+        for net, (low, high) in item.spans.items():
+            length[net, "m2"] += high - low
+    for net, box in taken:
+        length[net, "m4"] += box.width()
+    for (net, x), ys in SPAN.items():
+        if ys:
+            length[net, "m3"] += max(ys) - min(ys)
+    for net in ("xs", "sx", "ix", "pox", "lx", "qox", "dx", "ox", "oxb"):
+        print(net, TWINS.get(net, "otb"), [(layer, round(length[net, layer], 1), round(length[TWINS.get(net, "otb"), layer], 1))
+                                           for layer in ("m2", "m3", "m4")])
+    for item in []:
+        for net in item.spans:
+            if net in TWINS and TWINS[net] in item.spans:
+                a, b = item.spans[net], item.spans[TWINS[net]]
+                if abs((a[1] - a[0]) - (b[1] - b[0])) > 1:
+                    print("channel", CHANNELS.index(item), net, a, TWINS[net], b)
 for (net, x), ys in SPAN.items():
-    rect("m3", x - 0.19, min(ys) - 0.19, x + 0.19, max(ys) + 0.19, net)
+    if ys:
+        rect("m3", x - 0.19, min(ys) - 0.19, x + 0.19, max(ys) + 0.19, net)
+
+if os.environ.get("DEBUG"):
+    for net in ("xs", "ix", "pox", "lx", "qox", "dx"):
+        row = []
+        for name in (net, TWINS[net]):
+            for layer in ("m1", "m2", "m3", "m4", "m5"):
+                region = db.Region([box.to_itype(ly.dbu)
+                                    for other, box in SHAPES[layer] if other == name]).merged()
+                row.append((name, layer, round(region.area() * ly.dbu ** 2, 1), round(region.perimeter() * ly.dbu, 1)))
+        print(row)
 
 # shorts between nets on the wiring
 SPACE = dict(m1=0.18, m2=0.21, m3=0.21, m4=0.21, m5=0.21)
