@@ -39,7 +39,7 @@ RESISTORS = dict(               # (w, l, net at the start, net at the end), in t
     xrd=(0.5, 154, "d0", "dl1"), xrh=(0.5, 111, "h1", "hd1"))
 
 # cap_cmim sides, um
-FIXED = 49.80                   # xcf
+FIXED = 49.40                   # xcf
 UNIT = 10.15                    # xc1, xc2_*, xc3_*, xc4_*, the trim array's unit
 HALF = 7.16                     # xc0
 CAPS = dict(                    # side, top plate, bottom plate
@@ -152,26 +152,22 @@ def place(name, x, y, **params):
 # not meet share a track; the capacitors reach them through Metal4 hooks.
 SPINE = {}                      # net: x of its spines
 SPAN = defaultdict(list)        # (net, x): y reached on that spine
-HOOKS = []                      # (net, x0, x1, y levels) of each Metal5 strip
+HOOKS = []                      # (net, x0, x1, y levels, spine or None) of each Metal5 strip
 TIES = []                       # (net, y of its Metal2 strip, x0, x1)
 CHANNELS = []
 
-# The comparison is made on the sensitive nets. The first cut ran them beside switching wires, and
-# couplings of a few fF moved the comparator's offset by 6 mV, so each sensitive spine and track has
-# vss beside it, and the x and t sides of the comparator lie mirrored on spines of their own at the
-# two edges of the MOS rows. Bias nets keep 2.4 um from switching ones.
+# A few fF between the comparator's nets and a switching wire, or between its x and t sides unequally,
+# move its offset by millivolts. So every spine and track of a sensitive net has vss beside it, the
+# x and t sides lie mirrored about one axis with their spines, and bias nets keep 2.4 um from
+# switching ones.
 TWINS = dict(xs="ts", sx="st", ix="it", pox="pot", lx="lt", qox="qot", dx="dt", ox="ot")
 X_SIDE = set(TWINS)
 TWINS.update({b: a for a, b in list(TWINS.items())})
-# A unit that is off has its bottom plate tied to the node, so the bit nets are the node's as well.
-SENSITIVE = set(TWINS) | {"node", "tap", "ref", "b0", "b1", "b2", "b3", "b4"}
+SENSITIVE = set(TWINS) | {"node", "tap", "ref"}
 QUIET = {"nb", "pcs", "qcs"}
 NOISY = {"strobe", "sb", "sd", "h1", "hd1", "hd2", "holdb", "hold", "hd5", "hold2", "win", "winb", "wp", "az",
          "azb", "d0", "dl1", "lp", "lclk", "lcs", "oxb", "otb", "q", "qb", "qp", "qbp", "comp", "dischg", "en",
          "enb", "ens"}
-
-
-SHIELDED_TRACKS = True
 
 
 def clash(a, b):
@@ -228,7 +224,7 @@ class Channel:
 
         def shielded(net, level):
             span = self.spans[net]
-            if net not in SENSITIVE or not SHIELDED_TRACKS:
+            if net not in SENSITIVE:
                 return [(level, span, net)]
             spine = nearest(net, sum(span) / 2)
             guard = (min(span[0], spine - 0.8) - 0.3, max(span[1], spine + 0.8) + 0.3)
@@ -238,14 +234,14 @@ class Channel:
             if net in self.levels:
                 continue
             twin = TWINS.get(net) if TWINS.get(net) in self.spans else None
-            level = 1 if net in SENSITIVE and SHIELDED_TRACKS else 0
+            level = 1 if net in SENSITIVE else 0
             while True:
                 mine = shielded(net, level)
                 if twin is None and fits(mine):
                     break
                 if twin is not None:
                     # where the twins meet, the x side lies deeper in every other channel
-                    step = 0 if apart(self.spans[net], self.spans[twin], 2.0) else 2 if SHIELDED_TRACKS else 1
+                    step = 0 if apart(self.spans[net], self.spans[twin], 2.0) else 2
                     deeper = twin if (len(CHANNELS) and CHANNELS.index(self) % 2) == (net in X_SIDE) else net
                     first, second = (net, twin) if deeper == twin else (twin, net)
                     both = shielded(first, level) + shielded(second, level + step)
@@ -284,8 +280,9 @@ GAP = 0.5
 
 class Row:
     # units left of the mirrored group, the group centred on the axis, units right of it
-    def __init__(self, kind, tie, middle, left=(), right=()):
+    def __init__(self, kind, tie, middle, left=(), right=(), centre=None, span=None):
         self.kind, self.tie, self.units = kind, tie, []
+        self.span = span or (MOS_LEFT, MOS_RIGHT)
         self.below, self.above = Channel(-1), Channel(+1)
         units = list(left) + list(middle) + list(right)
         self.height = max(unit[1][0] / unit[1][2] for unit in units)
@@ -294,12 +291,13 @@ class Row:
             return sum(unit[2] * (unit[1][1] + 0.38) + 0.3 + GAP for unit in group)
 
         self.inner = (width(middle) - GAP) / 2      # half the mirrored group
-        x = AXIS - self.inner - width(left)
+        x = (centre or AXIS) - self.inner - width(left)
         for name, size, fingers, gate, nets in units:
             self.units.append((x, size, fingers, gate, nets))
             x += fingers * (size[1] + 0.38) + 0.3 + GAP
         self.x1 = x - GAP
         self.next_tie = None
+        self.closing = False
 
     def route(self, upper_tie):
         self.upper_tie = upper_tie
@@ -327,7 +325,7 @@ class Row:
         return max(edge, self.ceiling + 1.1) if self.kind == "pmos" else edge
 
     def draw(self):
-        tie(self.tie[0], self.tie[1], self.y_tie, MOS_LEFT, MOS_RIGHT)
+        tie(self.tie[0], self.tie[1], self.y_tie, *self.span, getattr(self, "strip", None))
         y = self.base
         for x, size, fingers, gate, nets in self.units:
             (w, l, ng), pitch = size, size[1] + 0.38
@@ -372,18 +370,14 @@ def devices(*names):
     return [device(name) for name in names]
 
 
-def quad(a, b, dummy):
-    # one row of a common-centroid quad of single fingers, with a dummy at each end
-    return [device(dummy, 1), device(a, 1), device(b, 1, True), device(b, 1), device(a, 1, True), device(dummy, 1)]
-
-
-def tie(kind, net, y, x0, x1):
+def tie(kind, net, y, x0, x1, strip=None):
+    # strip: where the tie's Metal2 begins, when it must reach a spine beyond the tie
     place(kind, x0, y, w=um(x1 - x0), l="1u")
     SHAPES["m1"].append((net, db.DBox(x0 + 0.07, y + 0.03, x1 - 0.07, y + 0.97)))
     count = int(x1 - x0 - 1)
     for k in range(count + 1):
         square("v1", x0 + 0.5 + k * (x1 - x0 - 1) / count, y + 0.5, 0.19)
-    TIES.append((net, y + 0.5, x0, x1))
+    TIES.append((net, y + 0.5, x0 if strip is None else strip, x1))
 
 
 # Resistor bands: units stand on a common base and are joined in series at alternate ends, by
@@ -463,18 +457,24 @@ def tab_depth(levels):
     return 1.6 * (levels - 1) + 1.8
 
 
-def cap(x, y, side, top_net, bottom_net, levels=2):
+def cap(x, y, side, top_net, bottom_net, levels=2, spine=None):
     depth = tab_depth(levels)
     place("cmim", x, y, w=um(side), l=um(side))
     rect("m5", x - 0.6, y - 0.6 - depth, x + side + 0.6, y - 0.6, bottom_net)
     SHAPES["m5"].append((bottom_net, db.DBox(x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)))
-    HOOKS.append((bottom_net, x - 0.6, x + side + 0.6, [y - 1.4 - 0.8 * k for k in range(2 * levels - 1)]))
+    HOOKS.append((bottom_net, x - 0.6, x + side + 0.6, [y - 1.4 - 0.8 * k for k in range(2 * levels - 1)], None))
+    return island(x, y, side, top_net, levels, spine)
+
+
+def island(x, y, side, net, levels=2, spine=None):
+    # TopMetal1 from the top plate of the cap at (x, y) up onto a Metal5 island above it
+    depth = tab_depth(levels)
     strip = y + side + 1.6
     rect("tm1", x + 0.6, y + side / 2, x + side - 0.6, strip + 0.94)
     for k in range(int((side - 2.46) / 0.84) + 1):
         square("tv1", x + 1.23 + k * 0.84, strip + 0.31, 0.42)
-    rect("m5", x - 0.6, strip, x + side + 0.6, strip + depth, top_net)
-    HOOKS.append((top_net, x - 0.6, x + side + 0.6, [strip + 1.0 + 0.8 * k for k in range(2 * levels - 1)]))
+    rect("m5", x - 0.6, strip, x + side + 0.6, strip + depth, net)
+    HOOKS.append((net, x - 0.6, x + side + 0.6, [strip + 1.0 + 0.8 * k for k in range(2 * levels - 1)], spine))
     return strip + depth
 
 
@@ -506,19 +506,12 @@ LOGIC_P = ["xmsbp", "xmsdp", "xmh1p", "xmh2p", "xmh3p", "xmh4p", "xmh5p", "xmh6p
            "xmazbp", "xmazp", "xmd1p", "xmd2p", "xmd3p", "xmqp1", "xmqp2", "xmqbp1", "xmqbp2", "xmop"]
 
 
-def pairs(order, flip=False):
-    # two fingers of each named pair on the x side, mirrored by their twins on the t side
-    x_side = []
-    for name in order:
-        x_side += [device(name, 1, flip), device(name, 1, not flip)] if name in NMOS and NMOS[name][0][2] > 1 \
-            else [device(name)]
-    twin = {"xmpx": "xmpt", "xmqx": "xmqt", "xmli1": "xmli2", "pair_dummy": "pair_dummy",
-            "latch_dummy": "latch_dummy", "xmpt": "xmpx", "xmqt": "xmqx", "xmli2": "xmli1"}
-    t_side = []
-    for name in reversed(order):
-        t_side += [device(twin[name], 1, flip), device(twin[name], 1, not flip)] \
-            if twin[name] in NMOS and NMOS[twin[name]][0][2] > 1 else [device(twin[name])]
-    return x_side + t_side
+def pairs(order):
+    # two single fingers of each device on one side, mirrored by two of its twin on the other
+    twin = dict(xmpx="xmpt", xmqx="xmqt", xmli1="xmli2", pair_dummy="pair_dummy", latch_dummy="latch_dummy")
+    twin.update({b: a for a, b in list(twin.items())})
+    return ([unit for name in order for unit in (device(name, 1), device(name, 1, True))]
+            + [unit for name in reversed(order) for unit in (device(twin[name], 1), device(twin[name], 1, True))])
 
 
 SWITCHES = ["xmlx", "xmzx", "xmrx", "xmst", "xmsx", "xmss", "xmrt", "xmzt", "xmlt"]
@@ -527,7 +520,7 @@ MOS_ROWS = [
         devices("xmenp", "xmh", "xmhd"), devices("xmip0", "xmip1", "xmip2", "xmip3", "xmip4")),
     Row("nmos", ("ptap1", "vss"), devices(*[name + "n" for name in SWITCHES]),
         devices("xmenn2", "xmenn1", "xmoff", "xmin0", "xmin1", "xmin2", "xmin3", "xmin4"),
-        devices("xmd", "xms0", "xmt0", "xms1", "xmt1", "xms2", "xmt2", "xms3", "xmt3", "xms4", "xmt4")),
+        devices("xmd")),
     # The three pairs in two rows: in each row the x side mirrors the t side, and the second row
     # swaps them, so that each device's four fingers share the centroid of all.
     Row("nmos", ("ptap1", "vss"), [device("pair_dummy", 1)] + pairs(["xmpx", "xmqx", "latch_dummy", "xmli1"])
@@ -593,8 +586,26 @@ halves("xrh")
 for band in (divider, tall):
     band.route()
 
-# Spines. The comparator's nets lie mirrored at the two edges of the MOS rows, every other slot a
-# vss shield; the rest go to the free x nearest the median of their pins.
+# The replica's capacitors right of the tall band: xcf, then the units in four rows of four, bit 4
+# in the lower two rows, bit 3 above them, and bits 2, 1 and the half step in the top row, next to
+# their switches. Each bit's plates are joined on Metal5, and a hook runs from one of them to the
+# bit's spine.
+PITCH = UNIT + 2.85
+FIXED_X = tall.x + 3.6
+ARRAY_X = FIXED_X + FIXED + 2.85
+ARRAY = [["b4"] * 4, ["b4"] * 4, ["b3"] * 4, ["b2", "b2", "b1", "b0"]]
+HOOKED = dict(b4=(1, 0), b3=(2, 0), b2=(3, 0), b1=(3, 2), b0=(3, 3))  # row and column of each bit's hook
+
+# The bottom-plate switches stand in a row of their own above the array. An off unit's plate is tied
+# to the node, so the wiring of its bit counts as the node's: far from the array it added 70 to
+# 110 fF to each bit, against 78 fF for the half step.
+BITS_ROW = Row("nmos", ("ptap1", "vss"), devices("xmt4", "xms4", "xmt3", "xms3", "xmt2", "xms2", "xmt1", "xms1",
+                                                  "xmt0", "xms0"),
+               centre=ARRAY_X + 2 * PITCH - 1.425, span=(ARRAY_X - 0.6, ARRAY_X + 4 * PITCH - 2.25))
+BITS_ROW.route(None)
+
+# Spines. The comparator's nets lie mirrored just outside its devices, the latch's beside the axis,
+# each between two vss shields; the rest go to the free x nearest the median of their pins.
 EDGE = ["tap", "xs", "sx", "ix", "pox", "lx", "qox", "node"]
 SPINE["vss"] = [MOS_LEFT + 0.4, MOS_RIGHT - 0.4]
 SPINE["vdd"] = [MOS_LEFT + 1.2]
@@ -615,6 +626,13 @@ def mirrored(net, x, twin_x):
 INNER = max(row.inner for row in MOS_ROWS) + 2.0
 for index, net in enumerate(reversed(EDGE)):
     mirrored(net, AXIS - INNER - 1.6 * index, AXIS + INNER + 1.6 * index)
+# The node reaches the bit switches through the array's TopMetal1 and an island of its own.
+NODE_ISLAND = ARRAY_X + 2 * PITCH
+SPINE["node"].append(NODE_ISLAND + 3.0)
+held.append((NODE_ISLAND + 3.0, "node"))
+for shield in (NODE_ISLAND + 2.2, NODE_ISLAND + 3.8):
+    SPINE["vss"].append(shield)
+    held.append((shield, "vss"))
 # The latch's own nets stay short, on spines beside the axis above its devices.
 for index, net in enumerate(["dx", "ox"]):
     mirrored(net, AXIS - 1.6 - 1.6 * index, AXIS + 1.6 + 1.6 * index)
@@ -635,9 +653,12 @@ for net in sorted(REACH, key=lambda n: (-len(REACH[n]), n)):
     xs = sorted(REACH[net])
     slot = round(xs[len(xs) // 2] / 0.8)
     shields = [-0.8, 0.8] if net in SENSITIVE else []
-    for step in range(200):
+    # the bits' spines by the array; the codes' right of the tall band, clear of the string and loads
+    low, high = (ARRAY_X - 0.6, ARRAY_X + 4 * PITCH) if net[0] == "b" and net[1:].isdigit() \
+        else (tall.x + 2.0, MOS_RIGHT - 2.0) if net[0] == "r" and net[-1].isdigit() else (MOS_LEFT + 2.0, MOS_RIGHT - 2.0)
+    for step in range(400):
         free = [s * 0.8 for s in (slot - step, slot + step)
-                if MOS_LEFT + 2.0 < s * 0.8 < MOS_RIGHT - 2.0
+                if low < s * 0.8 < high
                 and all(abs(s * 0.8 - x) >= spacing(net, other) - 0.01 for x, other in held)
                 and all(abs(s * 0.8 + shield - x) >= 0.79 or other == "vss" for shield in shields for x, other in held)]
         if free:
@@ -652,9 +673,6 @@ for net in sorted(REACH, key=lambda n: (-len(REACH[n]), n)):
             held.append((free[0] + shield, "vss"))
 for item in CHANNELS:
     item.pack()
-if os.environ.get("DEBUG"):
-    print("depths", [(row.below.depth, row.above.depth) for row in MOS_ROWS], divider.below.depth,
-          divider.above.depth, tall.below.depth, tall.above.depth)
 
 # Caps. The x side's stand in a column left of the MOS rows and the t side's mirrored right of
 # them, one to a row, so that no hook passes under another cap; the switching ones and the large
@@ -662,15 +680,6 @@ if os.environ.get("DEBUG"):
 LEFT_COLUMN = ["xcsx", "xccx", "xcdx", "xcqx"]
 TWIN_CAPS = dict(xcsx="xcst", xccx="xcct", xcdx="xcdt", xcqx="xcqt")
 TOP_ROW = ["xct", "xcdtop", "xch", "xcd", "xchd2", "xclclk", "xcref"]
-
-# The replica's capacitors right of the tall band: xcf, then the units in four rows of four, bit 4
-# in the upper two rows, bit 3 below them, and bits 2, 1 and the half step in the lowest row. Each
-# bit's plates are joined on Metal5, and a hook runs from one of them to the bit's spine.
-PITCH = UNIT + 2.85
-FIXED_X = tall.x + 3.6
-ARRAY_X = FIXED_X + FIXED + 2.85
-ARRAY = [["b2", "b2", "b1", "b0"], ["b3"] * 4, ["b4"] * 4, ["b4"] * 4]
-HOOKED = dict(b4=(2, 0), b3=(1, 0), b2=(0, 0), b1=(0, 2), b0=(0, 3))  # row and column of each bit's hook
 
 # ---------------------------------------------------------------------------------------------
 # Placement, bottom to top
@@ -707,6 +716,9 @@ TOP_ROW_TOP = y + max(CAPS[name][0] for name in TOP_ROW) + 1.6 + tab_depth(len(T
 divider.place(TOP_ROW_TOP + 1.0)
 tall.place(divider.top_edge() + 0.5)
 FIXED_Y = tall.base
+ARRAY_TOP = FIXED_Y + 3 * PITCH + UNIT
+BITS_ROW.place(ARRAY_TOP + 1.6 + tab_depth(2) + 1.5)
+BITS_ROW.strip = MOS_RIGHT - 1.0
 Y_EDGE = -1.5
 
 # ---------------------------------------------------------------------------------------------
@@ -733,7 +745,9 @@ for name, x, y in column_caps:
     cap(x, y, *CAPS[name], 1)
 for name, x, y in top_row:
     cap(x, y, *CAPS[name], len(TOP_ROW))
-cap(FIXED_X, FIXED_Y, FIXED, "node", "vss")
+cap(FIXED_X, FIXED_Y, FIXED, "node", "vss", spine=SPINE["node"][0])
+island(NODE_ISLAND, FIXED_Y + 3 * PITCH, UNIT, "node", spine=SPINE["node"][1])
+BITS_ROW.draw()
 
 # unit array: plates, Metal5 joins within each bit, TopMetal1 to xcf and between the units
 for r, bits in enumerate(ARRAY):
@@ -758,13 +772,13 @@ for r, bits in enumerate(ARRAY):
 for net, (r, c) in HOOKED.items():
     offset = (UNIT - HALF) / 2 if net == "b0" else 0.0
     x, y = ARRAY_X + c * PITCH + offset, FIXED_Y + r * PITCH + offset
-    HOOKS.append((net, x, x + 1.0, [y + 1.0 + 0.8 * k for k in range(5)]))
+    HOOKS.append((net, x, x + 1.0, [y + 1.0 + 0.8 * k for k in range(5)], None))
 
 # hooks: each takes the first of its levels whose Metal4 meets no other net's, nor runs beside a
 # wire that it must keep away from
 taken = []
-for net, x0, x1, levels in HOOKS:
-    spine = nearest(net, (x0 + x1) / 2)
+for net, x0, x1, levels, spine in HOOKS:
+    spine = spine or nearest(net, (x0 + x1) / 2)
     start = min(max(spine, x0 + 0.5), x1 - 0.5)
     for y in levels:
         box = db.DBox(min(start, spine) - 0.19, y - 0.19, max(start, spine) + 0.19, y + 0.19)
@@ -802,43 +816,9 @@ for net in PORTS:
     SPAN[net, x].append(Y_EDGE + 0.19)
     top.shapes(ly.layer(30, 2)).insert(db.DBox(x - 0.19, Y_EDGE, x + 0.19, Y_EDGE + 0.6))
     top.shapes(ly.layer(30, 25)).insert(db.DText(net, db.DTrans(db.DVector(x, Y_EDGE + 0.3))))
-if os.environ.get("DEBUG"):
-    for net in ("xs", "sx", "ix", "pox", "lx", "qox", "dx", "ox"):
-        for name in (net, TWINS[net]):
-            x = SPINE[name][0]
-            print(name, round(x, 2), round(min(SPAN[name, x]), 2), round(max(SPAN[name, x]), 2),
-                  [(round(y, 1)) for y in sorted(SPAN[name, x])][:12])
-    length = defaultdict(float)
-    for item in CHANNELS:
-        for net, (low, high) in item.spans.items():
-            length[net, "m2"] += high - low
-    for net, box in taken:
-        length[net, "m4"] += box.width()
-    for (net, x), ys in SPAN.items():
-        if ys:
-            length[net, "m3"] += max(ys) - min(ys)
-    for net in ("xs", "sx", "ix", "pox", "lx", "qox", "dx", "ox", "oxb"):
-        print(net, TWINS.get(net, "otb"), [(layer, round(length[net, layer], 1), round(length[TWINS.get(net, "otb"), layer], 1))
-                                           for layer in ("m2", "m3", "m4")])
-    for item in []:
-        for net in item.spans:
-            if net in TWINS and TWINS[net] in item.spans:
-                a, b = item.spans[net], item.spans[TWINS[net]]
-                if abs((a[1] - a[0]) - (b[1] - b[0])) > 1:
-                    print("channel", CHANNELS.index(item), net, a, TWINS[net], b)
 for (net, x), ys in SPAN.items():
     if ys:
         rect("m3", x - 0.19, min(ys) - 0.19, x + 0.19, max(ys) + 0.19, net)
-
-if os.environ.get("DEBUG"):
-    for net in ("xs", "ix", "pox", "lx", "qox", "dx"):
-        row = []
-        for name in (net, TWINS[net]):
-            for layer in ("m1", "m2", "m3", "m4", "m5"):
-                region = db.Region([box.to_itype(ly.dbu)
-                                    for other, box in SHAPES[layer] if other == name]).merged()
-                row.append((name, layer, round(region.area() * ly.dbu ** 2, 1), round(region.perimeter() * ly.dbu, 1)))
-        print(row)
 
 # shorts between nets on the wiring
 SPACE = dict(m1=0.18, m2=0.21, m3=0.21, m4=0.21, m5=0.21)
