@@ -39,7 +39,8 @@ RESISTORS = dict(               # (w, l, net at the start, net at the end), in t
     xrd=(0.5, 154, "d0", "dl1"), xrh=(0.5, 111, "h1", "hd1"))
 
 # cap_cmim sides, um
-FIXED = 49.40                   # xcf
+FIXED = 49.40                   # footprint of xcf
+FIXED_CAP = 48.93               # xcf, right-aligned in its footprint
 UNIT = 10.15                    # xc1, xc2_*, xc3_*, xc4_*, the trim array's unit
 HALF = 7.16                     # xc0
 CAPS = dict(                    # side, top plate, bottom plate
@@ -745,7 +746,7 @@ for name, x, y in column_caps:
     cap(x, y, *CAPS[name], 1)
 for name, x, y in top_row:
     cap(x, y, *CAPS[name], len(TOP_ROW))
-cap(FIXED_X, FIXED_Y, FIXED, "node", "vss", spine=SPINE["node"][0])
+cap(FIXED_X + FIXED - FIXED_CAP, FIXED_Y, FIXED_CAP, "node", "vss", spine=SPINE["node"][0])
 island(NODE_ISLAND, FIXED_Y + 3 * PITCH, UNIT, "node", spine=SPINE["node"][1])
 BITS_ROW.draw()
 
@@ -766,7 +767,7 @@ for r, bits in enumerate(ARRAY):
             right = ux + PITCH + (UNIT - HALF) / 2 * (bits[c + 1] == "b0")
             rect("tm1", ux + UNIT - 0.5, uy + 2.5, right + 0.5, uy + UNIT - 2.5)
         if c == 0:
-            rect("tm1", FIXED_X + FIXED - 0.5, uy + 2.5, ux + 0.5, uy + UNIT - 2.5)
+            rect("tm1", FIXED_X + FIXED - 2.0, uy + 2.5, ux + 0.5, uy + UNIT - 2.5)
     if r + 1 < len(ARRAY):
         rect("tm1", ARRAY_X + 2.5, uy + UNIT - 0.5, ARRAY_X + UNIT - 2.5, uy + PITCH + 0.5)
 for net, (r, c) in HOOKED.items():

@@ -31,13 +31,10 @@ xr8 s7 node vss rppd w=2u l=122.2u
 * discharge
 xmd node dischg vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
-* Fixed capacitor. With the node's own parasitic of about 0.11 pF, the node is about 0.075 pF
-* above the trim array at the same code, which puts the replica's decisions, sampled 4 to 9 ns
-* after the strobe, where the table rounds best over the corners (model bench sweep). The drawn
-* node carries 0.17 pF of its own at code 14 (the off units' bottom plates, the wiring and the
-* switches), found by an ac run of the extracted cell against this schematic, so xcf is 0.06 pF
-* smaller than the 49.80 um square that was sized for 0.11 pF, and the node's total stays as it was.
-xcf node vss cap_cmim w=49.40u l=49.40u
+* Fixed capacitor, placed by the model bench's sweep at the four corners with the drawn trim
+* arrays and this drawn replica, whose node carries about 0.17 pF of its own at code 14: 0.07 pF
+* below the node with a 49.40 um square gave the least worst calibrated error
+xcf node vss cap_cmim w=48.93u l=48.93u
 
 * Units: the trim array's unit of 0.156 pF, once for bit 1 and two, four and eight times for bits
 * 2 to 4, as drawn, and a half-step unit of 0.078 pF below them
