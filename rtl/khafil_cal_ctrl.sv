@@ -59,7 +59,8 @@ module khafil_cal_ctrl (
   // that the worst calibrated f-3dB error over R*C 0.78 to 1.25 is least. Remake it with
   // python3 -m benches.model.table build/runs/model_tt build/runs/model_ss_cold
   // build/runs/model_ss_hot build/runs/model_ff_cold, each folder a run of
-  // signoff sim signoff/khafil.toml model --corner CORNER --samples 0 (here at commit 6ed9236).
+  // signoff sim signoff/khafil.toml model --corner CORNER --samples 0 (here on the drawn
+  // leaves at commit 971e31b).
   always_comb begin
     case (kept)
       5'd0: mapped = 4'd1;
@@ -76,19 +77,19 @@ module khafil_cal_ctrl (
       5'd11: mapped = 4'd6;
       5'd12: mapped = 4'd7;
       5'd13: mapped = 4'd7;
-      5'd14: mapped = 4'd8;
+      5'd14: mapped = 4'd7;
       5'd15: mapped = 4'd8;
-      5'd16: mapped = 4'd9;
+      5'd16: mapped = 4'd8;
       5'd17: mapped = 4'd9;
-      5'd18: mapped = 4'd10;
+      5'd18: mapped = 4'd9;
       5'd19: mapped = 4'd10;
-      5'd20: mapped = 4'd11;
+      5'd20: mapped = 4'd10;
       5'd21: mapped = 4'd11;
-      5'd22: mapped = 4'd12;
+      5'd22: mapped = 4'd11;
       5'd23: mapped = 4'd12;
-      5'd24: mapped = 4'd13;
+      5'd24: mapped = 4'd12;
       5'd25: mapped = 4'd13;
-      5'd26: mapped = 4'd14;
+      5'd26: mapped = 4'd13;
       5'd27: mapped = 4'd14;
       5'd28: mapped = 4'd14;
       5'd29: mapped = 4'd15;

@@ -4,15 +4,16 @@
 
 module khafil_cal_ctrl_tb;
 
-  // replica and comparator, from the replica run of the model bench at tt (commit 6ed9236)
+  // replica and comparator, from the replica run of the model bench at tt on the drawn replica
+  // (files of commit 971e31b)
   localparam real Period = 40.0;
   localparam real ChargeTime = 640.0;
-  localparam real TauCode14 = 624.0;  // 8 R C in ns at replica code 14
+  localparam real TauCode14 = 629.2;  // 8 R C in ns at replica code 14
   localparam real Tap = 0.6485;  // of the level that the node charges toward
-  localparam real CapCode0 = 3.840;  // pF, the node at replica code 0, its parasitic included
+  localparam real CapCode0 = 3.891;  // pF, the node at replica code 0, its parasitic included
   localparam real CapHalfStep = 0.078;  // pF
   localparam real CapCode14 = CapCode0 + 14 * CapHalfStep;
-  localparam real DecisionDelay = 5.0;
+  localparam real DecisionDelay = 8.8;
   localparam real OffsetLimit = 0.002 / 1.2;  // 2 mV at 1.2 V, as a fraction of vdd
 
   logic       clk = 1'b0;
@@ -70,7 +71,7 @@ module khafil_cal_ctrl_tb;
   endfunction
 
   // filter code for each replica code, typed from the RTL's table
-  logic [3:0] table_codes[32] = '{1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7, 8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13, 13, 14, 14, 14, 15, 15, 15};
+  logic [3:0] table_codes[32] = '{1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7, 7, 8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13, 13, 14, 14, 15, 15, 15};
 
   always @(negedge dischg) begin
     charge_start = $realtime;
@@ -245,7 +246,7 @@ module khafil_cal_ctrl_tb;
     if (en !== 1'b0 || cal_done !== 1'b1) fail("en or cal_done wrong after the search");
   endtask
 
-  // replica codes worked by hand as the largest r with 624.0 ns x ratio x (3.840 + 0.078 r) / 4.932
+  // replica codes worked by hand as the largest r with 629.2 ns x ratio x (3.891 + 0.078 r) / 4.983
   // below the 612.1 ns that reaches the tap in 640 ns, and the table's code for each
   task automatic known_answer(input real ratio, input int replica_code, input int filter_code);
     calibrate(ratio, 0.0);
@@ -268,12 +269,12 @@ module khafil_cal_ctrl_tb;
 
     // known answers, the ceiling at 0.70 (replica 31) among them
     known_answer(0.70, 31, 15);
-    known_answer(0.78, 30, 15);
-    known_answer(0.80, 28, 14);
+    known_answer(0.78, 29, 15);
+    known_answer(0.80, 27, 14);
     known_answer(0.90, 19, 10);
     known_answer(0.985, 13, 7);
     known_answer(1.00, 12, 7);
-    known_answer(1.10, 7, 4);
+    known_answer(1.10, 6, 4);
     known_answer(1.24, 0, 1);
     known_answer(1.50, 0, 1);
 
