@@ -39,7 +39,7 @@ BELOW = [
                                            cal_done="cal_done", **{f"trim[{bit}]": f"trim{bit}" for bit in range(4)},
                                            **{f"code[{bit}]": f"code{bit}" for bit in range(4)},
                                            **{f"replica[{bit}]": f"r{bit}" for bit in range(5)})),
-    ("xbias", "khafil_bias", 10.0, dict(ibias="ibias", ib_tail1="ibt1", ib_sink1="ibs1", ib_tail2="ibt2",
+    ("xbias", "khafil_bias", 110.0, dict(ibias="ibias", ib_tail1="ibt1", ib_sink1="ibs1", ib_tail2="ibt2",
                                          ib_sink2="ibs2", **SUPPLY)),
 ]
 PINS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "trim0", "trim1", "trim2", "trim3", "cal_en", "cal_start",
