@@ -179,9 +179,17 @@ The logic bench (benches/logic/run.py) runs a self-checking Icarus testbench aro
 
 ## Layout
 
-![khafil_core as drawn](doc/layout.png)
+![khafil_lpf_cal as drawn](doc/layout.png)
 
-The core is drawn by layout/khafil_core.py, a klayout.db script that places the kit's PCells (library SG13_dev) and wires them by hand. `make gds` writes build/gds/khafil_core.gds in a few seconds, and `make layout-plot` draws doc/layout.png from it (doc/layout_plot.py). Every device's W, L and ng, each resistor's w and l and each cap's side are constants at the top of the script.
+The whole filter is drawn from its leaves. Each leaf is a klayout.db script that places the kit's PCells (library SG13_dev) and wires them by hand, and `make gds` draws them one after the other into build/gds. `make top` runs the logic through the kit's stock OpenROAD flow, and layout/khafil_lpf_cal.py places the leaves' cells and the logic's block (the flow's 6_final.gds) on one wiring channel and joins them with straight wires, with no general router. It also writes the LEF abstract (`make lef`, build/lef/khafil_lpf_cal.lef).
+
+Above the channel stand, from the left, the replica khafil_cal, the first core between its two trim arrays, the network khafil_rnet, and the second core between its arrays, so that each core's virtual grounds reach their arrays through the channel beside the core. The bias hangs below the channel under the replica, and the logic's block below it at the far left, away from the virtual grounds, with every one of its pins on its top edge (the flow's PLACE_PINS_ARGS). A pin at a leaf's bottom edge runs straight down on Metal3 to its net's Metal4 track in the channel. A pin at a leaf's side leaves into the gap beside the leaf and comes down on Metal5, the lowest pin nearest the leaf, so that no stub crosses a vertical of its own side. Where a vertical from above and one from below would meet, the net from above takes the higher track, and the script stops if the tracks can't be ordered so. The logic's supplies reach the channel on TopMetal1 from its rings. Every pin of the filter is a Metal4 track's end at the left edge.
+
+@TOP_TABLE@
+
+![khafil_core as drawn](doc/layout_core.png)
+
+The core is drawn by layout/khafil_core.py, a klayout.db script that places the kit's PCells (library SG13_dev) and wires them by hand. `make gds` writes build/gds/khafil_core.gds in a few seconds, and `make layout-plot` draws doc/layout_core.png from it and doc/layout.png from the top (doc/layout_plot.py). Every device's W, L and ng, each resistor's w and l and each cap's side are constants at the top of the script.
 
 The rows run across the core and are mirrored about its vertical axis, with the p half on the left. From the bottom up come the tail mirror with the CMFB tails, the input quad with the CMFB caps of the outputs beside it, the CMFB pairs with their degeneration resistors, the sink mirror, and one n-well with the first-stage loads, the CMFB diodes and two rows of drivers. Above them lie the sense dividers, and the split Cc on top of them. Sources and drains reach Metal2 tracks below their row and gates a Metal2 track above it. Metal3 spines join the tracks, the shared nets near the axis and each half's nets and the supplies outside the rows; the spines of the first-stage outputs x1p and x1n run 25 um from the axis, just outside the rows and clear of the other spines, since those nodes carry the second pole. Metal4 stubs bring the caps' plates to the spines. Substrate ties run between the NMOS bands, and n-well ties below, between and above the PMOS rows.
 
@@ -226,7 +234,8 @@ The make targets run from the project's root:
 
     make sim          # the GDS, then f-3dB and THD at typical (ac and thd benches, no mismatch samples)
     make gds          # the drawn core, build/gds/khafil_core.gds
-    make layout-plot  # doc/layout.png from it
+    make top          # the logic through the flow, then the whole filter and its LEF
+    make layout-plot  # doc/layout.png of the whole filter and doc/layout_core.png of one core
     make check        # the pytest suite, the GDS, then signoff run on each configuration in signoff/
     make crossings    # loop, trim, THD and headroom at five crossings outside the locked corners, the cal bench at four, and the code step
     make code-step    # the trim pins stepped from code 0 to 15 under the cal bench's tones, fast and hot at 1.08 V
