@@ -51,6 +51,10 @@ xm dr gr sr br sg13_lv_pmos w=40u l=0.5u ng=8
 .ends replica_header
 xheader xdut.xcal.top xdut.xcal.enb vdd vdd replica_header
 
+* KLU: with the extracted replica and arrays the default sparse solver took about 15 CPU-minutes
+* at ff_cold, and KLU 1.5 with the same figures
+.option klu
+
 .control
 save outp outn in_source_p in_source_n vdd cal_start cal_done cal_en pin3
 + xdut.xlpf.xc1p.tb0 xdut.xlpf.xc1p.tb1 xdut.xlpf.xc1p.tb2 xdut.xlpf.xc1p.tb3

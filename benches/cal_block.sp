@@ -51,6 +51,8 @@ ibench 0 xdut.node dc {first_current}
 * Trapezoidal integration: with gear, about one run in 30 stopped with "timestep too small" where a
 * slow edge inside the comparator crossed an inverter's threshold, and the same runs pass with trap.
 .option method=trap
+* KLU, as in the cal bench, for the extracted replica
+.option klu
 
 .control
 save v(comp) v(xdut.node) v(xdut.tap) v(xdut.hold) v(xdut.oxb) v(xdut.otb) i(vsup)

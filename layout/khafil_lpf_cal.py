@@ -208,7 +208,7 @@ for net, (x1, x2, end) in (("vdd", (1.26, 6.26, 126.12)), ("vss", (8.26, 13.26, 
     SPAN[net].append(logic_left + (x1 + x2) / 2)
 
 # pins on the left edge, where every pin's track ends
-EDGE = min(x for xs in SPAN.values() for x in xs) - 3
+EDGE = min(top.dbbox().left, min(x for xs in SPAN.values() for x in xs)) - 3
 for net, xs in SPAN.items():
     start = EDGE if net in PINS else min(xs) - 0.19
     width = POWER if net in ("vdd", "vss") else 0.38

@@ -38,7 +38,8 @@ def deck(head, ports):
         if port not in ports:
             raise BenchError(f"khafil_cal has no port {port}")
         lines += [f"v{port} {port}_source 0 {drives[port]}", f"r{port} {port}_source {port} 1k"]
-    lines += [f"xcal {' '.join(nodes)} khafil_cal", ".control", "save xcal.node xcal.tap dischg",
+    # KLU, as in the cal bench: the extracted replica is many times slower on the default solver
+    lines += [f"xcal {' '.join(nodes)} khafil_cal", ".option klu", ".control", "save xcal.node xcal.tap dischg",
               f"foreach code {' '.join(str(code) for code in range(REPLICA_CODES))}",
               # Steps of at most 1 ns: with 2 ns the run at code 30 stopped with "timestep too small"
               # at the release, fast at -40 C and 1.32 V with slow passives (code 11 with trap).
