@@ -4,7 +4,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCells write fixed files under /tmp, so two KLayout runs that draw at once break each
+# other (signoff builds its planted faults side by side): every run here takes one lock.
+KLAYOUT := flock /tmp/khafil-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all sim check test signoff plots gds top lef netlist layout-plot plan-case crossings code-step drift clean
 
