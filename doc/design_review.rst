@@ -339,8 +339,12 @@ commit 586388f, with the core extracted, unless the row names another run.
      - A drawn top that leaves out khafil_cal and the logic could not pass LVS against the
        netlist, and the replica's parasitic would never be extracted.
      - moderate
-     - Not built yet: khafil_cal and the top are still schematics (signoff/pending).
-     - none yet
+     - khafil_cal is drawn as a leaf, and layout/khafil_lpf_cal.py places it with the other leaves
+       and the logic's block from the flow; the top's LVS matches the logic as the flow's standard
+       cells, and the filter's benches simulate the extracted replica.
+     - signoff/khafil_lpf_cal.toml in the CI run at commit f425717: DRC clean, LVS matched, top
+       f-3dB at code 7 1.9892 MHz; the cal bench on the extracted replica at every corner, codes
+       7, 1, 1 and 14 at tt, ss_cold, ss_hot and ff_cold (the ss_cold decision is listed in signoff/pending)
 
 Calibration between the corners
 -------------------------------

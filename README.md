@@ -51,7 +51,7 @@ The DC pin currents are those that the ac bench prints at the operating point at
 
 ## Results
 
-The figures come from the signoff run of `bash .ci/run` on a clean clone at commit 586388f with an empty HOME, on the extracted core, with the worst value over the corners that each row names. That run ended in SIGNOFF PASS on signoff/khafil.toml and on signoff/khafil_core.toml. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt, and the calibration's 8. signoff's table marks each row "met on the schematic", since the bias, the trim arrays, the resistor network and the replica have no layout yet.
+The figures come from the signoff run of `bash .ci/run` on a clean clone at commit 586388f with an empty HOME, on the extracted core, with the worst value over the corners that each row names. That run ended in SIGNOFF PASS on signoff/khafil.toml and on signoff/khafil_core.toml. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at wcs for the slow corners and bcs for the fast one. Mismatch rows use 30 samples at tt, and the calibration's 8. signoff's table marks each row "met on the schematic", since the bias, the trim arrays, the resistor network and the replica had no layout yet in that run.
 
 | row | limit | extracted core | where | status |
 |---|---|---|---|---|
@@ -73,6 +73,34 @@ The figures come from the signoff run of `bash .ci/run` on a clean clone at comm
 | failed checks of the calibration logic's self-checking bench (cal_logic) | 0 | 0 | RTL | met |
 | outputs unknown after reset (cal_reset) | 0 | 0 | RTL | met |
 | the logic through the stock OpenROAD flow, 5% derate (cal_flow_*) | no violation, slack at least 0 | 0 violations; setup 23.3 ns, hold 0.12 ns | hold at the fast corner | met |
+
+### On the drawn leaves
+
+With every leaf drawn and simulated from its extraction (khafil_core, khafil_trim, khafil_rnet, khafil_bias and khafil_cal), the same configuration passes every row in the CI run at commit f425717. The calibration table and the replica's fixed capacitor were set again on the drawn leaves (doc/design_notes.rst, The calibration on the drawn leaves). The rows that moved most and the calibration's own rows:
+
+| row | figure on the drawn leaves, worst |
+|---|---|
+| f-3dB, best trim code (f3db_trimmed) | 2042887 Hz (at least 1900000, at most 2100000) at ss_hot; 4 values from 1.9852e+06 to 2.0429e+06 |
+| f-3dB, code 7 (corner_typical) | 1988561 Hz (at least 1900000, at most 2100000) at tt |
+| passband gain (passband_gain) | -0.1626801 dB (at least -0.5, at most 0.5) at ss_hot; 4 values from -0.16268 to -0.14501 |
+| OTA gain at 2 MHz (ota_gain_2mhz) | 45.2402 dB (at least 32) at ss_hot; 16 values from 45.24 to 53.786 |
+| differential margin (pm_differential) | 51.188 deg (at least 45) at ff_cold; 16 values from 51.188 to 80.352 |
+| CMFB margin (pm_common_mode) | 52.535 deg (at least 45) at ff_cold; 16 values from 52.535 to 72.141 |
+| THD, 0.8 Vppd, 400 kHz (thd) | -80.557 dB (at most -60) at ss_hot; 4 values from -93.063 to -80.557 |
+| output noise (noise) | 118.0475 uVrms (at most 180) at tt |
+| output offset, mean ± 3 sigma (offset) | -8.826888 mV (at least -20, at most 20) at tt, 3sigma of 30 samples; 2 values from -8.8269 to 8.1381 |
+| power at tt (power) | 1.717607 mW (at most 2.4) at tt |
+| model against transistors (model_f3db) | 0.2458 % (at least -3, at most 3) at ff_cold; 4 values from 0.1013 to 0.2458 |
+| f-3dB with the calibrated code (cal_f3db) | 2074970 Hz (at least 1900000, at most 2100000) at ss_cold; 4 values from 1.9915e+06 to 2.075e+06 |
+| the same, 8 mismatch samples (cal_f3db_mismatch) | 1986040 Hz (at least 1900000, at most 2100000) at tt sample 4; 8 values from 1.986e+06 to 1.9969e+06 |
+| worst calibrated error over R·C, model (cal_error_model) | -3.981 % (at least -5, at most 5) at ss_cold; 4 values from -3.981 to 3.869 |
+| the same, aimed at 4% (stretch) (cal_error_model_aim) | -3.981 % (at least -4, at most 4) at ss_cold; 4 values from -3.981 to 3.869 |
+| output settled after cal_en rises (cal_settle) | 0.2927 us (at most 1) at ff_cold; 4 values from 0.1104 to 0.2927 |
+| comparator offset, 30 samples (cal_comparator_offset) | 1.150735 mV (at least -2, at most 2) at tt, 3sigma of 30 samples; 2 values from -0.93642 to 1.1507 |
+| differential margin aimed at 50 deg, fast and hot (stretch) (pm_differential_aim_fast_hot) | 49.355 deg (at least 50) at ff_cold temp=105 vdd=1.32; 8 values from 49.355 to 65.693, 2 outside, missed |
+| power aimed at 1.6 mW (stretch) (power_aim) | 1.717607 mW (at most 1.6) at tt, missed |
+
+At ss_cold the drawn comparator decides 39.0 ns after the strobe's edge, at the end of the 40 ns cycle in which the logic reads it, and the cal bench there keeps replica code 1 where the model predicts 3, so the die lands at 2.0750 MHz (+3.75%) inside the row. This is listed in signoff/pending until the strobe cycle or the comparator changes. The detailed tables below come from the run at commit 586388f, with the leaves as schematics.
 
 The configuration adds rows of the project's own. All of them are met, except two stretch rows that gate nothing, power_aim and pm_differential_aim_fast_hot, which stay in signoff/pending with their best figures after three recorded attempts each (doc/design_notes.rst):
 
@@ -156,22 +184,22 @@ The THD sweep (benches/thd_sweep.sp) is not part of CI. It lives in signoff/plot
 
 ## Corner calibration
 
-khafil_lpf_cal calibrates its own corner. On a rising edge of cal_start, the logic runs five trials on the replica khafil_cal, each 4 clock cycles of discharge, 16 of charge through eight rppd units into a copy of the trim array, and a strobe of the comparator against a tap of 37 of 57 rppd units of a divider (0.643 of vdd at the strobe at tt, after the header's drop). The replica's code is searched from the most significant bit, with a half-step unit of 0.078 pF last, and a table in the logic maps it to the filter's code. cal_done rises 4.28 us after cal_start at 25 MHz, and the replica's header is then off. The datasheet gives the pins, the special cases, the table, 8·R·C at each replica code, the error budget, the drift after calibration and the output's recovery after a code change.
+khafil_lpf_cal calibrates its own corner. On a rising edge of cal_start, the logic runs five trials on the replica khafil_cal, each 4 clock cycles of discharge, 16 of charge through eight rppd units into a copy of the trim array, and a strobe of the comparator against a tap of 37 of 57 rppd units of a divider (0.643 of vdd at the strobe at tt, after the header's drop). The replica's code is searched from the most significant bit, with a half-step unit of 0.078 pF last, and a table in the logic maps it to the filter's code. The table and the replica's fixed capacitor were set on the drawn leaves from the model bench's sweeps at the four corners. cal_done rises 4.28 us after cal_start at 25 MHz, and the replica's header is then off. The datasheet gives the pins, the special cases, the table, 8·R·C at each replica code, the error budget, the drift after calibration and the output's recovery after a code change.
 
 | corner | replica code | calibrated code | trim bench's best code | f-3dB, calibrated | model's worst over R·C 0.78 to 1.25 |
 |---|---|---|---|---|---|
-| tt | 13 | 7 | 7 | 2.0022 MHz (+0.11%) | +3.05% |
-| ss_cold | 3 | 2 | 2 | 1.9926 MHz (-0.37%) | -3.67% |
-| ss_hot | 1 | 1 | 2 | 2.0486 MHz (+2.43%) | +3.72% |
-| ff_cold | 28 | 14 | 14 | 2.0220 MHz (+1.10%) | +2.86% |
+| tt | 13 | 7 | 7 | 1.9915 MHz (-0.43%) | +3.68% |
+| ss_cold | 1 | 1 | 2 | 2.0750 MHz (+3.75%) | -3.98% |
+| ss_hot | 1 | 1 | 1 | 2.0457 MHz (+2.29%) | +3.87% |
+| ff_cold | 28 | 14 | 14 | 2.0003 MHz (+0.01%) | +3.74% |
 
-The figures come from the cal and model benches in the CI run at commit 586388f. At ss_hot the die's replica code 1 maps to code 1, while the trim bench's nearest code is 2 (1.9603 MHz, -1.99%). The table puts that boundary where the worst error over the whole R·C range is least, and code 1 leaves +2.43%.
+The figures come from the cal and model benches in the CI run at commit f425717, on the drawn and extracted leaves. At ss_cold the replica keeps code 1 where the model predicts 3: the drawn comparator decides 39.0 ns after the strobe's edge there, at the end of the 40 ns strobe cycle in which the logic reads it, so a late decision can clear a bit that should stay. That die still lands inside the row at +3.75%, and the fault is listed in signoff/pending.
 
-The comparator has two preamplifier stages, each storing its own offset on its coupling capacitors while dischg is high, ahead of a StrongARM latch. It samples when hold rises, 4.4 (ff_cold) to 9.0 ns (ss_cold) after the strobe's edge. Over 30 mismatch samples of khafil_cal alone at tt (cal_block bench), its input-referred offset lies from 0.34 mV (mean - 3 sigma) to 1.45 mV (mean + 3 sigma).
+The comparator has two preamplifier stages, each storing its own offset on its coupling capacitors while dischg is high, ahead of a StrongARM latch. It samples when hold rises, 6.7 (ff_cold) to 13.4 ns (ss_cold) after the strobe's edge on the drawn replica. Over 30 mismatch samples of the drawn khafil_cal alone at tt (cal_block bench in the same run), its input-referred offset lies from -0.94 mV (mean - 3 sigma) to 1.15 mV (mean + 3 sigma).
 
 The model bench sweeps the calibration over R·C from 0.78 to 1.25 of nominal (471 points) at each corner. It applies the replica's decision from a run of khafil_cal alone at all 32 codes, the comparator's offset from 0.02 to 2.20 mV (each corner's offset without mismatch, with 3 sigma either side), the replica's mismatch (±0.3%), the clock (±100 ppm), the table and the fitted filter's f-3dB at the chosen code, each term at its worst in both senses, and prints cal_error_worst_pct. The table was chosen from those sweeps with `python3 -m benches.model.table` on the four corners' model runs. Its rows cal_error_model (within 5%) and cal_error_model_aim (within 4%) are met at every corner. tests/test_model.py checks that with ideal OTAs and no offset the worst error is half the largest step, that the offset's sign moves the error its own way, and that a code beyond the fitted OTAs fails.
 
-The cal bench (benches/cal.sp) runs khafil_lpf_cal at each corner in one ngspice transient, on the extracted core, with rtl/khafil_cal_ctrl.sv in Icarus through d_cosim. The clock and the control inputs come from 1.2 V sources through 1 kOhm with 1 ns edges, and the logic's outputs reach the analog blocks through buffers of the kit's devices (spice/khafil_cal_ctrl.sp). Three tones at 0.25, 1.5 and 2.5 MHz run from the start with the trim pins at 0000 and cal_en low. cal_en rises after cal_done, the clock stops, and benches/measure.py fits the three settled gains to a second-order low-pass for f0, Q and the f-3dB. It takes the edges and levels from the simulator's own time points, counts a trial only with its strobe, reads the code at two of the arrays' switch gates against the table, and takes the kick and settling of the output after cal_en rises. Over 8 mismatch samples at tt in the same run, the replica's code is 12 or 13, the calibrated code 7 in every sample, and the f-3dB 1.9950 to 2.0031 MHz.
+The cal bench (benches/cal.sp) runs khafil_lpf_cal at each corner in one ngspice transient, on the extracted core, with rtl/khafil_cal_ctrl.sv in Icarus through d_cosim. The clock and the control inputs come from 1.2 V sources through 1 kOhm with 1 ns edges, and the logic's outputs reach the analog blocks through buffers of the kit's devices (spice/khafil_cal_ctrl.sp). Three tones at 0.25, 1.5 and 2.5 MHz run from the start with the trim pins at 0000 and cal_en low. cal_en rises after cal_done, the clock stops, and benches/measure.py fits the three settled gains to a second-order low-pass for f0, Q and the f-3dB. It takes the edges and levels from the simulator's own time points, counts a trial only with its strobe, reads the code at two of the arrays' switch gates against the table, and takes the kick and settling of the output after cal_en rises. Over 8 mismatch samples at tt in the same run, the replica's code is 12 or 13, the calibrated code 7 in every sample, and the f-3dB 1.9860 to 1.9969 MHz.
 
 `make crossings` runs the cal bench at four crossings of transistors and passives and `make code-step` a step of the trim pins from code 0 to 15 (doc/design_notes.rst, Calibration at the crossings). At commit 800894e the calibrated f-3dB there lay from -1.44 to +1.44%, with the codes that the model predicts, and the code step kicked the output by 38.8 mV and settled within 1 mV in 0.281 us.
 
@@ -185,7 +213,16 @@ The whole filter is drawn from its leaves. Each leaf is a klayout.db script that
 
 Above the channel stand, from the left, the replica khafil_cal, the first core between its two trim arrays, the network khafil_rnet, and the second core between its arrays, so that each core's virtual grounds reach their arrays through the channel beside the core. The bias hangs below the channel under the replica, and the logic's block below it at the far left, away from the virtual grounds, with every one of its pins on its top edge (the flow's PLACE_PINS_ARGS). A pin at a leaf's bottom edge runs straight down on Metal3 to its net's Metal4 track in the channel. A pin at a leaf's side leaves into the gap beside the leaf and comes down on Metal5, the lowest pin nearest the leaf, so that no stub crosses a vertical of its own side. Where a vertical from above and one from below would meet, the net from above takes the higher track, and the script stops if the tracks can't be ordered so. The logic's supplies reach the channel on TopMetal1 from its rings. Every pin of the filter is a Metal4 track's end at the left edge.
 
-@TOP_TABLE@
+| block | contents | area | wiring capacitance | own row, worst | verdict |
+|---|---|---|---|---|---|
+| khafil_core | one OTA with its CMFB (two in the filter) | 37,015 um² | 1,536 fF | core_gain_2mhz: 45.3803 dB (at least 32) at ss_hot | SIGNOFF PASS |
+| khafil_trim | one integrating capacitor (four) | 9,989 um² | 339 fF | trim_span: 1.633268 (at least 1.58) at ss_cold | SIGNOFF PASS |
+| khafil_rnet | the rppd network | 13,853 um² | 1,083 fF | rnet_ratio: 0.01989639 % (at least -0.5, at most 0.5) at ff_cold | SIGNOFF PASS |
+| khafil_bias | the mirror tree | 5,917 um² | 341 fF | bias_block_outputs: -0.4748548 % (at least -3, at most 3) at ss_cold | SIGNOFF PASS |
+| khafil_cal | the replica and comparator | 75,548 um² | 3,610 fF | cal_offset_drawn: 1.5155 mV (at least -2, at most 2) at ss_cold | SIGNOFF PASS |
+| khafil_lpf_cal | the whole filter | 589,759 um² | 13,032 fF | top_f3db_code7: 1989229 Hz (at least 1900000, at most 2100000) at tt | SIGNOFF PASS |
+
+Each block's figures come from its own configuration in the CI run at commit f425717 (`bash .ci/run` on a clean clone). Every one passes DRC under the kit's KLayout deck and LVS with Magic and netgen, and the top's LVS sees the logic as the flow's standard cells.
 
 ![khafil_core as drawn](doc/layout_core.png)
 
@@ -225,7 +262,7 @@ The row core_gain_2mhz asks for at least 32 dB at every corner.
 
 ## Use
 
-The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Both signoff/khafil_core.toml and signoff/khafil.toml end in SIGNOFF PASS at commit 586388f. signoff/pending lists, each with its reason, the parts of the specification that are not built yet (the drawn leaves and top, and the fourth-order cascade), the two unmet stretch aims (power_aim and pm_differential_aim_fast_hot), the damping miss and the missed margin aim at two crossings, the own rule script that is not written and one listed test miss. ngspice with its d_cosim support for Icarus, Icarus Verilog, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT are needed as well, and a python3 with the packages of requirements.txt first on the PATH, for example from a virtual environment:
+The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Every configuration in signoff/ ends in SIGNOFF PASS at commit f425717: the filter (khafil.toml), each drawn leaf (khafil_core, khafil_trim, khafil_rnet, khafil_bias and khafil_cal) and the drawn top (khafil_lpf_cal). signoff/pending lists, each with its reason, the fourth-order cascade that is not built yet, the comparator's late decision at ss_cold on the drawn replica, the top's area against its estimate, the two unmet stretch aims (power_aim and pm_differential_aim_fast_hot), the damping miss and the missed margin aim at two crossings, the own rule script that is not written and one listed test miss. ngspice with its d_cosim support for Icarus, Icarus Verilog, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT are needed as well, and a python3 with the packages of requirements.txt first on the PATH, for example from a virtual environment:
 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
     export PATH=$PWD/build/venv/bin:$PATH
@@ -244,7 +281,7 @@ The make targets run from the project's root:
 
 On a fresh clone at commit 0642ae0, `make sim` built the GDS, extracted the core and ran the ac and thd benches in 380 CPU-seconds (user and system) on the machine's eight cores, and 4 min 18 s of wall time while other runs shared the cores. It printed f3db_hz = 2.0021e+06 and thd_db = -88.967 at tt. It also runs the thd bench at 105 C and 1.08 V, because `--corner tt` moves the fast-hot THD row to tt with its own temperature and supply.
 
-`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit 586388f, with an empty HOME, it took 16 min 41 s of wall time and 109.2 CPU-minutes (6,506 s user and 47 s system, from /usr/bin/time) on 8 cores. The pytest suite passed (275 tests, 1 listed miss), and both signoff/khafil.toml and signoff/khafil_core.toml ended in SIGNOFF PASS. The budget is 180 CPU-minutes, aimed at 150, so that CI still lands within 120 minutes on a 2-core machine once the leaves are drawn and the cascade is added. No row's corners or samples were cut to get there: the extraction's parallel fingers are merged into one device with m (178 devices to 21 a core, layout/merge_fingers.py, handed to signoff with `extracted`), THD is taken from two periods after one of settling, and the cal bench's tones run over 2 us with the clock stopped after the search. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
+`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit f425717, with every leaf and the top drawn and an empty HOME, it took 22 min 37 s of wall time and 129.7 CPU-minutes (7,704 s user and 79 s system, from /usr/bin/time) on 8 cores, within the 180 CPU-minutes that CI may use and the 150 aimed at. The pytest suite passed (286 tests, 1 listed miss), and all seven configurations ended in SIGNOFF PASS. Before the leaves were drawn, on a clean clone at commit 586388f, with an empty HOME, it took 16 min 41 s of wall time and 109.2 CPU-minutes (6,506 s user and 47 s system, from /usr/bin/time) on 8 cores. The pytest suite passed (275 tests, 1 listed miss), and both signoff/khafil.toml and signoff/khafil_core.toml ended in SIGNOFF PASS. The budget is 180 CPU-minutes, aimed at 150, so that CI still lands within 120 minutes on a 2-core machine once the leaves are drawn and the cascade is added. No row's corners or samples were cut to get there: the extraction's parallel fingers are merged into one device with m (178 devices to 21 a core, layout/merge_fingers.py, handed to signoff with `extracted`), THD is taken from two periods after one of settling, and the cal bench's tones run over 2 us with the clock stopped after the search. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
 ## Model
 
@@ -302,6 +339,19 @@ Each bench includes benches/fixture.sp. The fixture feeds the input from 200 Ohm
 | cal_block | offset_mv of khafil_cal's comparator alone, from a search on its input, decision_ns, and replica_ua, the replica's idle current | 445 s, 32 runs (30 mismatch samples at tt, fast and hot at 1.08 and 1.32 V) |
 | logic | failures and unknown_outputs of the logic's testbench and reset test, no corners | 1 s |
 | flow | route_violations, setup and hold slack at the slow and fast corners, derate_percent, no corners | 86 s |
+
+The leaves were schematics in those runs. On the drawn leaves at commit f9ba685 one cal run at tt takes 86 CPU-seconds with KLU (411 without), the model bench at tt 230 s and cal_block's two fast and hot runs 36 s, since those three run the extracted replica's transients with KLU.
+
+The drawn leaves' and the top's configurations each hold one bench on that block alone, timed the same way with `signoff sim signoff/NAME.toml BENCH --corner tt -j 1` on the files of commit f9ba685.
+
+| configuration | bench | prints | CPU time at tt |
+|---|---|---|---|
+| khafil_core | core | ota_gain_db, the core's gain at 2 MHz closed as the lossless integrator | not timed alone |
+| khafil_trim | trim_block | c0_pf, c7_pf, c15_pf and span, the array's capacitance from vg to out at codes 0, 7 and 15 at 2 MHz | 2 s |
+| khafil_rnet | rnet_block | ratio_error_pct, the worst error of RQ/Rin, R2/Rin and R3/Rin on either side and of each resistor against its twin | 2 s |
+| khafil_bias | bias_block | spread_pct, the worst output current into a core's reference diode less the 10 uA at ibias | 2 s |
+| khafil_cal | cal_block | offset_mv of the drawn comparator without mismatch, decision_ns, replica_ua | see cal_block above |
+| khafil_lpf_cal | top | f3db_hz of the whole extracted filter at code 7 through the trim pins, with KLU | 39 s |
 
 The loop and headroom benches are commands (benches/run.py) that write their deck for whichever netlist stands in the core, schematic or extracted. Every command bench (loop, headroom, model and miller) stops with an error when the netlist that signoff hands over is missing or holds no khafil_core, so the schematic core never stands in for a missing extraction (tests/test_netlist_lookup.py). The loop bench opens each loop with a series voltage source and a current source (Middlebrook's method), at each OTA's outputs for the differential loop and at the CMFB output for the common-mode loop. benches/probe.py writes the probed copy of the filter in the run's folder, with the core opened at cmc: between the OTA and CMFB instances of the schematic, or in the flat extraction at the gates of the OTA's PMOS loads, found by the devices. At OTA1's output the open loop has a pole in the right half-plane, because the loop through R2, OTA2, R3 and RQ does not pass the probe, so a phase margin there proves nothing alone. The bench therefore also fits one rational model (AAA) to the responses of each current injection run, whose poles are the closed loop's, and prints the least damping ratio of the poles up to 500 MHz, 4.5 times the highest unity crossing (112 MHz, ff_cold), negative for a pole in the right half-plane: zeta_dm for the differential runs and zeta_cm for the common-mode runs. A fit that misses the responses by more than 1e-3 fails the bench.
 

@@ -4,7 +4,7 @@ Khafil is a fully differential second-order low-pass filter for the IHP SG13G2 1
 
 The filter is an active-RC Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier with a split Miller capacitor: a resistor Rx runs from the junction of its halves to a shared centre, and a nulling resistor Rz sits in series with each output-side half. In the closed filter the OTA's gain is flat near 54.5 dB up to 1 MHz, since it drives the filter's resistors, and falls at about -37 dB/decade from 2 to 5 MHz, -29 dB/decade across 1 to 10 MHz (doc/ota_gain.png). At 2 MHz it gives 45.3 to 53.8 dB over the corners, 10.1 to 12.4 dB more than a Miller-compensated OTA with the same devices, currents and margin (miller bench). Each OTA has its own continuous-time CMFB, and a cascoded mirror tree hands each core 10 uA from the 10 uA at ibias. Resistors are the kit's rppd, the CMFB sense resistors rhigh and every capacitor cap_cmim.
 
-Every figure below comes from ngspice on the kit's models with the core (one OTA and its CMFB) simulated from its extracted layout, and the bias, the trim arrays, the resistor network and the calibration's replica from their schematics with estimated wire loads.
+Every figure below comes from ngspice on the kit's models. The tables of characteristics, trim and model come from the run at commit 586388f, with the core (one OTA and its CMFB) simulated from its extracted layout and the other leaves from their schematics with estimated wire loads. Every leaf is drawn now, and the calibration's figures come from the run at commit f425717 on the extracted leaves (Corner calibration, Layout).
 
 ## Features
 
@@ -136,26 +136,26 @@ rppd moves about 2.5% between -40 and 105 C, so f-3dB drifts at a fixed code onc
 
 khafil_lpf_cal is the filter with its calibration: khafil_lpf, the RC replica khafil_cal and the search logic khafil_cal_ctrl. The replica charges a copy of the trim array through eight of the network's rppd units (127 kOhm) from vdd. A comparator compares the charged node with a tap of 37 of 57 rppd units of a divider exactly 16 cycles of the 25 MHz clock (640 ns) after the discharge ends. The tap sits at 0.643 of vdd at the strobe at tt (0.642 to 0.644 over the corners), a little below 37/57 because of the header's drop, so the node reaches it after about 1.03 time constants. R and C are the filter's own devices and unit sizes, and the comparison is ratiometric, so the decision tracks the filter's R·C over process and temperature.
 
-The replica has the trim array's units and a half-step unit of 0.078 pF below them, so its code has five bits and each replica code moves 8·R·C by about 10 ns. At tt, 8·R·C runs from 485.9 ns at replica code 0 through 624.0 ns at code 14 to 791.9 ns at code 31 (replica run of the model bench in the CI run at commit 586388f). The search sets one replica bit a trial, most significant first, and keeps a bit when the node has crossed the tap. A table in the logic then maps the replica's code to the filter's. The table below gives both, with 8·R·C at tt from the replica run.
+The replica has the trim array's units and a half-step unit of 0.078 pF below them, so its code has five bits and each replica code moves 8·R·C by about 10 ns. At tt, 8·R·C runs from 491.3 ns at replica code 0 through 629.2 ns at code 14 to 795.6 ns at code 31 on the drawn replica (replica run of the model bench in the CI run at commit f425717). The search sets one replica bit a trial, most significant first, and keeps a bit when the node has crossed the tap. A table in the logic then maps the replica's code to the filter's. The table below gives both, with 8·R·C at tt from the replica run.
 
 | replica code | 8·R·C at tt | filter code | replica code | 8·R·C at tt | filter code |
 |---|---|---|---|---|---|
-| 0 | 485.9 ns | 1 | 16 | 644.1 ns | 9 |
-| 1 | 495.7 ns | 1 | 17 | 653.9 ns | 9 |
-| 2 | 505.6 ns | 2 | 18 | 663.8 ns | 10 |
-| 3 | 515.4 ns | 2 | 19 | 673.5 ns | 10 |
-| 4 | 525.4 ns | 3 | 20 | 683.5 ns | 11 |
-| 5 | 535.1 ns | 3 | 21 | 693.3 ns | 11 |
-| 6 | 545.0 ns | 4 | 22 | 703.2 ns | 12 |
-| 7 | 554.8 ns | 4 | 23 | 712.9 ns | 12 |
-| 8 | 564.9 ns | 5 | 24 | 723.1 ns | 13 |
-| 9 | 574.7 ns | 5 | 25 | 732.8 ns | 13 |
-| 10 | 584.6 ns | 6 | 26 | 742.7 ns | 14 |
-| 11 | 594.4 ns | 6 | 27 | 752.5 ns | 14 |
-| 12 | 604.3 ns | 7 | 28 | 762.5 ns | 14 |
-| 13 | 614.1 ns | 7 | 29 | 772.2 ns | 15 |
-| 14 | 624.0 ns | 8 | 30 | 782.2 ns | 15 |
-| 15 | 633.8 ns | 8 | 31 | 791.9 ns | 15 |
+| 0 | 491.3 ns | 1 | 16 | 649.4 ns | 8 |
+| 1 | 500.8 ns | 1 | 17 | 658.9 ns | 9 |
+| 2 | 511.3 ns | 2 | 18 | 669.4 ns | 9 |
+| 3 | 520.6 ns | 2 | 19 | 678.6 ns | 10 |
+| 4 | 531.0 ns | 3 | 20 | 689.0 ns | 10 |
+| 5 | 540.6 ns | 3 | 21 | 698.5 ns | 11 |
+| 6 | 550.4 ns | 4 | 22 | 708.4 ns | 11 |
+| 7 | 559.7 ns | 4 | 23 | 717.6 ns | 12 |
+| 8 | 570.6 ns | 5 | 24 | 728.0 ns | 12 |
+| 9 | 580.1 ns | 5 | 25 | 737.5 ns | 13 |
+| 10 | 590.5 ns | 6 | 26 | 747.9 ns | 13 |
+| 11 | 599.7 ns | 6 | 27 | 757.1 ns | 14 |
+| 12 | 609.9 ns | 7 | 28 | 767.1 ns | 14 |
+| 13 | 619.4 ns | 7 | 29 | 776.6 ns | 15 |
+| 14 | 629.2 ns | 7 | 30 | 786.4 ns | 15 |
+| 15 | 638.4 ns | 8 | 31 | 795.6 ns | 15 |
 
 The table was chosen from the model bench's sweeps at the four corners so that each rounding boundary falls where the filter's own f-3dB, the OTA's finite gain included, crosses 2 MHz, and the worst calibrated error over the whole R·C range is least. The search never chooses code 0, which stays for the trim pins, and code 15 takes the replica codes above 28, which only a die with a shorter R·C than the fast corner reaches.
 
@@ -177,18 +177,18 @@ The other pins are those of the filter (Pins). The replica's enable rises on the
 | clock stopped during a calibration | everything holds, the enable included. A trial stopped while charging strobes a node that charged too long, and cal_start is ignored until the search ends, so pulse rst_n and then start a new calibration. |
 | rst_n low | asynchronous reset: enable off, the replica held discharged, code 7 |
 
-Raising cal_en changes the arrays' code, and the units that switch in move their inner plates from vdd to the virtual grounds. The output is then not valid for a short time. With cal_en raised after cal_done on a filter that ran at code 0 under three tones, the output departs from its settled tones by 3.3 mV (ss_hot) to 39.1 mV (ff_cold) and stays within 1 mV of them after 0.104 to 0.287 us. A step of the trim pins from code 0 to 15 at the fast process, 105 C and 1.08 V with fast passives, the largest change, kicks the output by 38.8 mV and settles within 1 mV in 0.281 us (`make code-step` at commit 800894e). Allow 1 us after a code change.
+Raising cal_en changes the arrays' code, and the units that switch in move their inner plates from vdd to the virtual grounds. The output is then not valid for a short time. With cal_en raised after cal_done on a filter that ran at code 0 under three tones, the output departs from its settled tones by 3.1 mV (ss_hot) to 39.9 mV (ff_cold) and stays within 1 mV of them after 0.110 to 0.293 us (cal bench in the CI run at commit f425717). A step of the trim pins from code 0 to 15 at the fast process, 105 C and 1.08 V with fast passives, the largest change, kicks the output by 38.8 mV and settles within 1 mV in 0.281 us (`make code-step` at commit 800894e). Allow 1 us after a code change.
 
 The cal bench runs the whole khafil_lpf_cal in one transient at each corner, with the logic's RTL in Icarus inside ngspice. The tones at 0.25, 1.5 and 2.5 MHz run through the search with the trim pins at 0000 and cal_en low, and cal_en rises after cal_done. The gains of the settled tones give the filter's passband gain, f0, Q and f-3dB. The code is read at two of the arrays' switch gates.
 
 | corner | replica code | calibrated code | trim bench's best code | f-3dB, calibrated | f0 | Q | replica current after cal_done |
 |---|---|---|---|---|---|---|---|
-| tt | 13 | 7 | 7 | 2.0022 MHz (+0.11%) | 2.0836 MHz | 0.681 | 0.1 nA |
-| ss_cold | 3 | 2 | 2 | 1.9926 MHz (-0.37%) | 2.0745 MHz | 0.680 | below 1 pA |
-| ss_hot | 1 | 1 | 2 | 2.0486 MHz (+2.43%) | 2.1187 MHz | 0.684 | 1.9 nA |
-| ff_cold | 28 | 14 | 14 | 2.0220 MHz (+1.10%) | 2.1089 MHz | 0.679 | 10 pA |
+| tt | 13 | 7 | 7 | 1.9915 MHz (-0.43%) | 2.0721 MHz | 0.681 | 0.1 nA |
+| ss_cold | 1 | 1 | 2 | 2.0750 MHz (+3.75%) | 2.1561 MHz | 0.681 | below 1 pA |
+| ss_hot | 1 | 1 | 1 | 2.0457 MHz (+2.29%) | 2.1152 MHz | 0.685 | 1.9 nA |
+| ff_cold | 28 | 14 | 14 | 2.0003 MHz (+0.01%) | 2.0871 MHz | 0.679 | 10 pA |
 
-The figures come from the cal bench in the CI run at commit 586388f, with the core extracted. Every search took five trials, with every charge 639.945 to 639.975 ns. Over 8 mismatch samples at tt in the same run, the replica's code is 12 or 13, the calibrated code 7 in every sample, and the f-3dB 1.9950 to 2.0031 MHz. At ss_hot the table's boundary for the die's own replica code lies on the high side of the trim bench's nearest code (Error budget, below). The replica's current after cal_done rises to 70.4 nA at the fast process, 105 C and 1.32 V (64.7 nA at 1.08 V), the header's leakage (cal_block bench in the same run).
+The figures come from the cal bench in the CI run at commit f425717, on the extracted leaves. Every search took five trials, with every charge 639.930 to 639.970 ns. Over 8 mismatch samples at tt in the same run the calibrated code is 7 in every sample and the f-3dB 1.9860 to 1.9969 MHz. At ss_cold the replica keeps code 1 where the model predicts 3, because the drawn comparator decides 39.0 ns after the strobe's edge, at the end of the strobe cycle in which the logic reads it (cal_block of khafil_cal), so that die calibrates to +3.75%. This is an open fault (Open items). The replica's current after cal_done rises to about 70 nA at the fast process, 105 C and 1.32 V, the header's leakage (cal_block bench).
 
 ### Error budget
 
@@ -199,20 +199,20 @@ The calibrated f-3dB errs by the sum of these terms. The model bench sweeps the 
 | rounding to a filter code | half the step at each code: ±2.3% near code 0 to ±1.4% near code 15, with the table's boundaries placed on the filter's own crossings of 2 MHz |
 | OTA term, the finite gain's shift of f-3dB at fixed R·C | +1.6 to +2.9% at code 0 and -0.2 to +0.3% at code 15 (model bench, every corner), taken into the table |
 | comparator offset | 0.02 to 2.20 mV, each corner's offset without mismatch with 3 sigma of 30 samples either side; 1 mV moves the decision by about 0.23% of R·C |
-| comparator sampling instant | 4.4 (ff_cold) to 9.0 ns (ss_cold) after the strobe's edge, taken from a strobed replica run |
+| comparator sampling instant | 6.7 (ff_cold) to 13.4 ns (ss_cold) after the strobe's edge on the drawn replica, taken from a strobed replica run |
 | replica against filter, R and C mismatch | ±0.3% |
 | reference clock | ±100 ppm |
 
 | corner | worst calibrated error over R·C 0.78 to 1.25 | at R·C |
 |---|---|---|
-| tt | +3.05% | 0.793 |
-| ss_cold | -3.67% | 0.886 |
-| ss_hot | +3.72% | 0.796 |
-| ff_cold | +2.86% | 0.790 |
+| tt | +3.68% | 0.969 |
+| ss_cold | -3.98% | 1.037 |
+| ss_hot | +3.87% | 0.978 |
+| ff_cold | +3.74% | 0.962 |
 
-The figures come from the model bench in the CI run at commit 586388f. Every corner meets the ±5% of the specification and the ±4% that we aim at. The comparator alone (cal_block bench, 30 mismatch samples at tt in the same run) has an input-referred offset of 0.34 mV at mean - 3 sigma and 1.45 mV at mean + 3 sigma. A die calibrated anywhere in the range and then moved by 50 K drifts by at most 0.75% more (Trim), which keeps it within 4.5%.
+The figures come from the model bench in the CI run at commit f425717, on the drawn leaves. Every corner meets the ±5% of the specification and the ±4% that we aim at, ss_cold by 0.02%. The drawn comparator (cal_block bench, 30 mismatch samples at tt in the same run) has an input-referred offset of -0.94 mV at mean - 3 sigma and 1.15 mV at mean + 3 sigma. A die calibrated anywhere in the range and then moved by 50 K drifts by at most 0.75% more (Trim), which keeps it within 4.8%.
 
-The logic synthesises to 162 cells of the kit's standard cells with 29 flip-flops (synthesis report of the same flow run). Through the kit's stock OpenROAD flow at 25 MHz with a 5% derate it routes with no violation, with 23.3 ns of setup slack and 0.28 ns of hold slack at the slow corner and 23.7 and 0.12 ns at the fast one (flow bench in the CI run at commit 586388f).
+The logic synthesises to 173 cells of the kit's standard cells with 29 flip-flops (synthesis report of the flow run in the CI run at commit f425717). Through the kit's stock OpenROAD flow at 25 MHz with a 5% derate, with every pin on the block's top edge, it routes with no violation, with 23.3 ns of setup slack and 0.30 ns of hold slack at the slow corner and 23.7 and 0.13 ns at the fast one (flow bench of the same run).
 
 ## Typical curves
 
@@ -236,11 +236,45 @@ All curves come from `make plots` at commit 0642ae0, each PNG naming its run in 
 
 ![Model SNDR against output level](model_sndr.png)
 
-![Layout of the core](layout.png)
+![Layout of one core](layout_core.png)
 
 ## Layout
 
-khafil_core, one OTA with its CMFB, split Cc, Rx, Rz and sense dividers, is drawn by layout/khafil_core.py and takes 36,840 um² (`signoff run signoff/khafil_core.toml` at commit 0642ae0, SIGNOFF PASS). The input pair is a common-centroid quad with dummies, the three sense dividers are interleaved common-centroid, the mirrors are interdigitated and the second-stage drivers are interleaved in two rows. The filter holds two cores. The trim arrays, the bias and the resistor network are not drawn yet, and their figures use estimated wire loads.
+![The whole filter as drawn](layout.png)
+
+khafil_lpf_cal is drawn whole: the two cores, the four trim arrays, the resistor network, the bias, the replica and the logic's standard-cell block, joined on one wiring channel. It measures 1,052.8 by 560.2 um (0.590 mm²) and passes DRC under the kit's KLayout deck and LVS against its netlist, with the logic as the flow's standard cells (the CI run at commit f425717). The architecture's estimate was 0.17 mm². This first floorplan stands every leaf on one side of the channel and leaves the space above the short leaves empty.
+
+Every pin is a Metal4 shape at the left edge of the block, 1 um long, 0.38 um wide (3 um for vdd and vss). The LEF abstract (`make lef`) obstructs every other metal layer over the whole block and Metal4 away from the pins.
+
+| pin | y from the bottom edge (um) |
+|---|---|
+| vdd | 169.495 |
+| vcm | 163.395 |
+| trim3 | 162.595 |
+| trim2 | 161.795 |
+| trim1 | 160.995 |
+| trim0 | 160.195 |
+| rst_n | 158.595 |
+| outp | 153.795 |
+| outn | 152.995 |
+| inp | 150.595 |
+| inn | 149.795 |
+| ibias | 145.795 |
+| clk | 139.395 |
+| cal_start | 138.595 |
+| cal_en | 137.795 |
+| cal_done | 136.995 |
+| vss | 134.095 |
+
+| leaf | area (um²) | drawn as |
+|---|---|---|
+| khafil_core (two) | 37,015 | a common-centroid input quad with dummies, interdigitated mirrors, second-stage drivers interleaved in two rows, the three sense dividers common-centroid |
+| khafil_trim (four) | 9,989 | 15 unit capacitors of 0.156 pF in a common-centroid array (33133, 22022, 33133) inside a ring of 20 dummies, the fixed capacitor below it, the switches at the virtual-ground edge |
+| khafil_rnet | 13,853 | 26 straight rppd units in one row, interleaved p and n with Rin, R2, R3 and RQ in the middle and the lift units outside, a dummy at each end |
+| khafil_bias | 5,917 | the NMOS and PMOS mirrors interdigitated (0 1 2 2 1 0 and 0 1 2 3 4 4 3 2 1 0), a dummy at each end of every row, ties between the rows |
+| khafil_cal | 75,548 | the string and divider units as the network's, the switched units as the trim array's, the comparator mirrored with its pairs common-centroid |
+
+The figures come from each leaf's own configuration in the CI run at commit f425717.
 
 ## Integration
 
@@ -256,7 +290,8 @@ These are listed in signoff/pending with their reasons.
 
 | item | state |
 |---|---|
-| drawn leaves and top: khafil_rnet, khafil_trim, khafil_bias and khafil_cal drawn, and khafil_lpf_cal drawn with its LEF | not built; they are schematics with estimated wire loads |
+| the comparator's decision at ss_cold | fault on the drawn replica: it decides 39.0 ns after the strobe's edge, at the end of the 40 ns cycle in which the logic reads it, and the die there calibrates to 2.0750 MHz (+3.75%) where the model predicts code 2 |
+| area | 0.590 mm² against an estimate of 0.17 mm²; no denser floorplan yet |
 | damping of 0.5 at the fast process, -40 C, 1.32 V with slow passives | own row missed at a crossing outside the corners: 0.4973 |
 | differential margin of 50 deg at the slow process, 105 C with fast passives | own stretch aim missed at a crossing outside the corners: 49.1 deg at 1.32 V |
 | fourth-order cascade | not built |
