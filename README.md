@@ -209,7 +209,7 @@ The logic bench (benches/logic/run.py) runs a self-checking Icarus testbench aro
 
 ![khafil_lpf_cal as drawn](doc/layout.png)
 
-The whole filter is drawn from its leaves. Each leaf is a klayout.db script that places the kit's PCells (library SG13_dev) and wires them by hand, and `make gds` draws them one after the other into build/gds. `make top` runs the logic through the kit's stock OpenROAD flow, and layout/khafil_lpf_cal.py places the leaves' cells and the logic's block (the flow's 6_final.gds) on one wiring channel and joins them with straight wires, with no general router. It also writes the LEF abstract (`make lef`, build/lef/khafil_lpf_cal.lef).
+The whole filter is drawn from its leaves. Each leaf is a klayout.db script that places the kit's PCells (library SG13_dev) and wires them by hand, and `make gds` draws them one after the other into build/gds. `make top` runs the logic through the kit's stock OpenROAD flow, and layout/khafil_lpf_cal.py places the leaves' cells and the logic's block (the flow's 6_final.gds) on one wiring channel and joins them with straight wires, with no general router. It also writes the LEF abstract (`make lef`, build/lef/khafil_lpf_cal.lef). The xschem symbols xschem/khafil_lpf_cal.sym and xschem/khafil_lpf.sym are written by xschem/symbols.py, and tests/test_symbols.py holds their pins against the subcircuits' port order.
 
 Above the channel stand, from the left, the replica khafil_cal, the first core between its two trim arrays, the network khafil_rnet, and the second core between its arrays, so that each core's virtual grounds reach their arrays through the channel beside the core. The bias hangs below the channel under the replica, and the logic's block below it at the far left, away from the virtual grounds, with every one of its pins on its top edge (the flow's PLACE_PINS_ARGS). A pin at a leaf's bottom edge runs straight down on Metal3 to its net's Metal4 track in the channel. A pin at a leaf's side leaves into the gap beside the leaf and comes down on Metal5, the lowest pin nearest the leaf, so that no stub crosses a vertical of its own side. Where a vertical from above and one from below would meet, the net from above takes the higher track, and the script stops if the tracks can't be ordered so. The logic's supplies reach the channel on TopMetal1 from its rings. Every pin of the filter is a Metal4 track's end at the left edge.
 
