@@ -262,7 +262,7 @@ The row core_gain_2mhz asks for at least 32 dB at every corner.
 
 ## Use
 
-The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Every configuration in signoff/ ends in SIGNOFF PASS at commit f425717: the filter (khafil.toml), each drawn leaf (khafil_core, khafil_trim, khafil_rnet, khafil_bias and khafil_cal) and the drawn top (khafil_lpf_cal). signoff/pending lists, each with its reason, the fourth-order cascade that is not built yet, the comparator's late decision at ss_cold on the drawn replica, the top's area against its estimate, the two unmet stretch aims (power_aim and pm_differential_aim_fast_hot), the damping miss and the missed margin aim at two crossings, the own rule script that is not written and one listed test miss. ngspice with its d_cosim support for Icarus, Icarus Verilog, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT are needed as well, and a python3 with the packages of requirements.txt first on the PATH, for example from a virtual environment:
+The checks need `signoff`, the project's sign-off command, which is installed on the design machines and in CI. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Every configuration in signoff/ ends in SIGNOFF PASS at commit f425717: the filter (khafil.toml), each drawn leaf (khafil_core, khafil_trim, khafil_rnet, khafil_bias and khafil_cal) and the drawn top (khafil_lpf_cal). signoff/pending lists, each with its reason, the fourth-order cascade that is not built yet, the comparator's late decision at ss_cold on the drawn replica, the two unmet stretch aims (power_aim and pm_differential_aim_fast_hot), the damping miss and the missed margin aim at two crossings, the own rule script that is not written and one listed test miss. ngspice with its d_cosim support for Icarus, Icarus Verilog, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT are needed as well, and a python3 with the packages of requirements.txt first on the PATH, for example from a virtual environment:
 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
     export PATH=$PWD/build/venv/bin:$PATH

@@ -291,7 +291,6 @@ These are listed in signoff/pending with their reasons.
 | item | state |
 |---|---|
 | the comparator's decision at ss_cold | fault on the drawn replica: it decides 39.0 ns after the strobe's edge, at the end of the 40 ns cycle in which the logic reads it, and the die there calibrates to 2.0750 MHz (+3.75%) where the model predicts code 2 |
-| area | 0.590 mm² against an estimate of 0.17 mm²; no denser floorplan yet |
 | damping of 0.5 at the fast process, -40 C, 1.32 V with slow passives | own row missed at a crossing outside the corners: 0.4973 |
 | differential margin of 50 deg at the slow process, 105 C with fast passives | own stretch aim missed at a crossing outside the corners: 49.1 deg at 1.32 V |
 | fourth-order cascade | not built |
