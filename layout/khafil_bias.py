@@ -1,8 +1,11 @@
 # Draws khafil_bias (the mirror tree from ibias) from the kit's PCells into build/gds/khafil_bias.gds
 import os
+import sys
 from collections import defaultdict
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import klayout.db as db  # noqa: E402
+from drawing import Canvas, grid, um  # noqa: E402
 
 OUT = "build/gds/khafil_bias.gds"
 
@@ -13,40 +16,13 @@ P_CASCODE = (4, 1)        # xmpc0 to xmpc4: 8/1 um, 2 fingers
 P_BOTTOM = (4, 2)         # xmp0 to xmp4: 16/2 um, 4 fingers
 P_BIAS = (2, 2)           # xmpb
 
-ly = db.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("khafil_bias")
-LAYERS = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), nwell=(31, 0), m1=(8, 0), v1=(19, 0),
-              m2=(10, 0), v2=(29, 0), m3=(30, 0))
-L = {name: ly.layer(*pair) for name, pair in LAYERS.items()}
+canvas = Canvas("khafil_bias", dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), nwell=(31, 0), m1=(8, 0),
+                                         v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0)))
+ly, top = canvas.layout, canvas.top
+rect, square, place = canvas.rect, canvas.square, canvas.place
 TRACKS = defaultdict(list)   # (net, y): x of the vias on a Metal2 track
 SPINES = {}                  # net: x of its Metal3 spine
 SPANS = defaultdict(list)    # net: y reached on its spine
-PCELLS = {}
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(name, x, y, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in PCELLS:
-        PCELLS[key] = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-    top.insert(db.DCellInstArray(PCELLS[key].cell_index(), db.DTrans(db.DVector(x, y))))
 
 
 def track(net, x, y):

@@ -1,8 +1,11 @@
 # Draws khafil_rnet (the filter's rppd network) from the kit's PCells into build/gds/khafil_rnet.gds
 import os
+import sys
 from collections import defaultdict
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import klayout.db as db  # noqa: E402
+from drawing import Canvas, grid, um  # noqa: E402
 
 OUT = "build/gds/khafil_rnet.gds"
 
@@ -42,44 +45,9 @@ LEFT_PORTS = ["inp", "vg1n", "outn", "o1p", "vg2n", "vdd"]
 RIGHT_PORTS = ["inn", "vg1p", "outp", "o1n", "vg2p", "vss"]
 PORTS = LEFT_PORTS + RIGHT_PORTS
 
-ly = db.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("khafil_rnet")
-LAYERS = dict(m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0), m2_text=(10, 25))
-L = {name: ly.layer(*pair) for name, pair in LAYERS.items()}
-METAL = [None, "m1", "m2", "m3"]
-PCELLS = {}
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def stack(x, y, low, high):
-    for level in range(low, high + 1):
-        square(METAL[level], x, y, 0.38)
-    for level in range(low, high):
-        square(f"v{level}", x, y, 0.19)
-
-
-def place(name, x, y, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in PCELLS:
-        PCELLS[key] = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-    top.insert(db.DCellInstArray(PCELLS[key].cell_index(), db.DTrans(db.DVector(x, y))))
+canvas = Canvas("khafil_rnet", dict(m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0), m2_text=(10, 25)))
+ly, top, L = canvas.layout, canvas.top, canvas.layers
+rect, square, stack, place = canvas.rect, canvas.square, canvas.stack, canvas.place
 
 
 # units along the row, x of each unit's left edge and of each tie strip

@@ -1,8 +1,11 @@
 # Draws khafil_trim (one integrating capacitor and its 4-bit switched units) from the kit's PCells into build/gds/khafil_trim.gds
 import os
+import sys
 from collections import defaultdict
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import klayout.db as db  # noqa: E402
+from drawing import LAYERS, Canvas, grid, um  # noqa: E402
 
 OUT = "build/gds/khafil_trim.gds"
 
@@ -26,35 +29,13 @@ LINE_WIDTH = 2.0
 CHANNEL = 3.2        # fixed capacitor below the ring, clear of the dummies' TopMetal1 and vias
 SHEET = 1.9          # Metal5 of the output beyond the ring, under the dummies' TopVia1
 
-ly = db.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("khafil_trim")
-LAYERS = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), nwell=(31, 0),
-              m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0), v3=(49, 0),
-              m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0), tv2=(133, 0), tm2=(134, 0))
-L = {name: ly.layer(*pair) for name, pair in LAYERS.items()}
+canvas = Canvas("khafil_trim", dict(LAYERS, tv2=(133, 0), tm2=(134, 0)))
+ly, top = canvas.layout, canvas.top
+rect, square, place = canvas.rect, canvas.square, canvas.place
 METAL = [None, "m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 TRACKS = defaultdict(list)   # (net, y): x of the vias on a Metal2 track
 SPINES = {}                  # net: x of its Metal3 spine
 SPANS = defaultdict(list)    # net: y reached on its spine
-PCELLS = {}
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def stack(x, y, low, high):
@@ -69,13 +50,6 @@ def stack(x, y, low, high):
     if high >= 7:
         square("tv2", x, y, 0.9)
         square("tm2", x, y, LINE_WIDTH)
-
-
-def place(name, x, y, rotation=0, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in PCELLS:
-        PCELLS[key] = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-    top.insert(db.DCellInstArray(PCELLS[key].cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
 
 
 def track(net, x, y):
