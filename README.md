@@ -209,7 +209,7 @@ The logic bench (benches/logic/run.py) runs a self-checking Icarus testbench aro
 
 ![khafil_lpf_cal as drawn](doc/layout.png)
 
-The whole filter is drawn from its leaves. Each leaf is a klayout.db script that places the kit's PCells (library SG13_dev) and wires them by hand, and `make gds` draws them one after the other into build/gds. `make top` runs the logic through the kit's stock OpenROAD flow, and layout/khafil_lpf_cal.py places the leaves' cells and the logic's block (the flow's 6_final.gds) on one wiring channel and joins them with straight wires, with no general router. It also writes the LEF abstract (`make lef`, build/lef/khafil_lpf_cal.lef). The xschem symbols xschem/khafil_lpf_cal.sym and xschem/khafil_lpf.sym are written by xschem/symbols.py, and tests/test_symbols.py holds their pins against the subcircuits' port order.
+The whole filter is drawn from its leaves. Each leaf is a klayout.db script that places the kit's PCells (library SG13_dev) and wires them by hand, with the layers, shapes, via stacks and PCell placement that they share in layout/drawing.py, and `make gds` draws them one after the other into build/gds. `make top` runs the logic through the kit's stock OpenROAD flow, and layout/khafil_lpf_cal.py places the leaves' cells and the logic's block (the flow's 6_final.gds) on one wiring channel and joins them with straight wires, with no general router. It also writes the LEF abstract (`make lef`, build/lef/khafil_lpf_cal.lef). The xschem symbols xschem/khafil_lpf_cal.sym and xschem/khafil_lpf.sym are written by xschem/symbols.py, and tests/test_symbols.py holds their pins against the subcircuits' port order.
 
 Above the channel stand, from the left, the replica khafil_cal, the first core between its two trim arrays, the network khafil_rnet, and the second core between its arrays, so that each core's virtual grounds reach their arrays through the channel beside the core. The bias hangs below the channel under the replica, and the logic's block below it at the far left, away from the virtual grounds, with every one of its pins on its top edge (the flow's PLACE_PINS_ARGS). A pin at a leaf's bottom edge runs straight down on Metal3 to its net's Metal4 track in the channel. A pin at a leaf's side leaves into the gap beside the leaf and comes down on Metal5, the lowest pin nearest the leaf, so that no stub crosses a vertical of its own side. Where a vertical from above and one from below would meet, the net from above takes the higher track, and the script stops if the tracks can't be ordered so. The logic's supplies reach the channel on TopMetal1 from its rings. Every pin of the filter is a Metal4 track's end at the left edge.
 
@@ -281,7 +281,7 @@ The make targets run from the project's root:
 
 On a fresh clone at commit 0642ae0, `make sim` built the GDS, extracted the core and ran the ac and thd benches in 380 CPU-seconds (user and system) on the machine's eight cores, and 4 min 18 s of wall time while other runs shared the cores. It printed f3db_hz = 2.0021e+06 and thd_db = -88.967 at tt. It also runs the thd bench at 105 C and 1.08 V, because `--corner tt` moves the fast-hot THD row to tt with its own temperature and supply.
 
-`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone at commit f425717, with every leaf and the top drawn and an empty HOME, it took 22 min 37 s of wall time and 129.7 CPU-minutes (7,704 s user and 79 s system, from /usr/bin/time) on 8 cores, within the 180 CPU-minutes that CI may use and the 150 aimed at. The pytest suite passed (286 tests, 1 listed miss), and all seven configurations ended in SIGNOFF PASS. Before the leaves were drawn, on a clean clone at commit 586388f, with an empty HOME, it took 16 min 41 s of wall time and 109.2 CPU-minutes (6,506 s user and 47 s system, from /usr/bin/time) on 8 cores. The pytest suite passed (275 tests, 1 listed miss), and both signoff/khafil.toml and signoff/khafil_core.toml ended in SIGNOFF PASS. The budget is 180 CPU-minutes, aimed at 150, so that CI still lands within 120 minutes on a 2-core machine once the leaves are drawn and the cascade is added. No row's corners or samples were cut to get there: the extraction's parallel fingers are merged into one device with m (178 devices to 21 a core, layout/merge_fingers.py, handed to signoff with `extracted`), THD is taken from two periods after one of settling, and the cal bench's tones run over 2 us with the clock stopped after the search. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
+`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone beside ../shared at commit 5358a47, with every leaf and the top drawn and an empty HOME, it took 22 min 23 s of wall time and 127.2 CPU-minutes (7,558 s user and 77 s system, from /usr/bin/time) on 8 cores, within the 180 CPU-minutes that CI may use and the 150 aimed at. The pytest suite passed (286 tests, 1 listed miss), and all seven configurations ended in SIGNOFF PASS. The run at commit f425717, whose figures the results give and whose drawn geometry is the same, took 22 min 37 s and 129.7 CPU-minutes. Before the leaves were drawn, on a clean clone at commit 586388f, with an empty HOME, it took 16 min 41 s of wall time and 109.2 CPU-minutes (6,506 s user and 47 s system, from /usr/bin/time) on 8 cores. The pytest suite passed (275 tests, 1 listed miss), and both signoff/khafil.toml and signoff/khafil_core.toml ended in SIGNOFF PASS. The budget is 180 CPU-minutes, aimed at 150, so that CI still lands within 120 minutes on a 2-core machine once the leaves are drawn and the cascade is added. No row's corners or samples were cut to get there: the extraction's parallel fingers are merged into one device with m (178 devices to 21 a core, layout/merge_fingers.py, handed to signoff with `extracted`), THD is taken from two periods after one of settling, and the cal bench's tones run over 2 us with the clock stopped after the search. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
 ## Model
 
