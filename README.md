@@ -1,6 +1,6 @@
 # Khafil
 
-Khafil is a fully differential second-order active-RC low-pass filter for the IHP SG13G2 1.2 V core. It sets a 2 MHz Butterworth corner in front of the monitor ADC of an optical-link transceiver and passes 0.8 Vppd at 0.54 V common mode with unity gain. The filter is a Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier with a split Miller capacitor: Rx runs from the junction of its halves to a shared centre, and a nulling resistor Rz sits in series with each output-side half. In the closed filter the OTA's gain stays flat near 54.5 dB up to 1 MHz, because it drives the filter's resistors, and then falls at about -37 dB/decade from 2 to 5 MHz and -29 dB/decade across 1 to 10 MHz. At 2 MHz that is 49.6 dB at tt and 45.2 dB at the worst corner, 10.1 to 12.4 dB more than a Miller-compensated OTA with the same devices, currents and margin. A 4-bit capacitor array trims the corner. The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md).
+Khafil is a fully differential second-order active-RC low-pass filter for the IHP SG13G2 1.2 V core. It sets a 2 MHz Butterworth corner in front of the monitor ADC of an optical-link transceiver and passes 0.8 Vppd at 0.54 V common mode with unity gain. The filter is a Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier with a split Miller capacitor: Rx runs from the junction of its halves to a shared centre, and a nulling resistor Rz sits in series with each output-side half. In the closed filter the OTA's unloaded gain (its output drive over its inputs' difference, with a series source at the output) stays flat near 54.5 dB up to 1 MHz and then falls at about -37 dB/decade from 2 to 5 MHz and -29 dB/decade across 1 to 10 MHz. At 2 MHz that is 49.6 dB at tt and 45.2 dB at the worst corner, 10.1 to 12.4 dB more than a Miller-compensated OTA with the same devices, currents and margin. The filter's network loads the output, so the gain that the loop sees at 2 MHz is several dB lower. A 4-bit capacitor array trims the corner. The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md).
 
 The circuit is hand-written SPICE on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim) and is simulated in ngspice. The core (khafil_core, one OTA with its CMFB) is drawn, passes DRC and LVS under the kit's decks, and is simulated from its extraction in every bench of the filter. The bias, the trim arrays and the resistor network of the top level are still schematics with estimated wire loads. The product's top, khafil_lpf_cal, adds the on-chip corner calibration of the specification's later work. An RC replica of the filter (khafil_cal, in transistors) and a five-step search (khafil_cal_ctrl, synthesisable SystemVerilog) find the trim code in 4.3 us from a 25 MHz reference clock, so that no die needs a trim code found by measurement. The Corner calibration section below describes it.
 
@@ -58,7 +58,7 @@ The figures come from the signoff run of `bash .ci/run` on a clean clone at comm
 | f-3dB, best trim code | 1.9 to 2.1 MHz | 1.9603 MHz (code 2) | ss_hot | met |
 | f-3dB, code 7 (corner_typical) | 1.9 to 2.1 MHz | 1.9993 MHz | tt | met |
 | passband gain | -0.5 to 0.5 dB | -0.163 dB | ss_hot | met |
-| OTA gain at 2 MHz, by injection | at least 32 dB | 45.25 dB | ss_hot | met |
+| OTA gain at 2 MHz, by injection, unloaded: output drive over the inputs' difference | at least 32 dB | 45.25 dB | ss_hot | met |
 | differential loop phase margin | at least 45 deg | 51.2 deg | ff_cold, code 15 | met |
 | CMFB loop phase margin | at least 45 deg | 53.0 deg | ff_cold | met |
 | THD, 0.8 Vppd, 400 kHz | at most -60 dB | -80.59 dB | ss_hot | met |
@@ -106,7 +106,7 @@ The configuration adds rows of the project's own. All of them are met, except tw
 
 | own row | limit | extracted | where |
 |---|---|---|---|
-| OTA gain at 2 MHz for the corner calibration | at least 44 dB | 45.25 dB | ss_hot |
+| OTA gain at 2 MHz for the corner calibration, unloaded: output drive over the inputs' difference | at least 44 dB | 45.25 dB | ss_hot |
 | the same, fast process at 105 C, 1.08 and 1.32 V | at least 44 dB | 48.59 dB | 1.08 V |
 | OTA gain at 2 MHz over a Miller-compensated OTA of the same tt margin (compensation_advantage) | at least 10 dB | 10.11 dB (11.46 tt, 10.95 ss_cold, 12.39 ff_cold) | ss_hot |
 | differential margin, fast process at 105 C | at least 45 deg | 49.4 deg | 1.32 V |

@@ -2,7 +2,7 @@
 
 Khafil is a fully differential second-order low-pass filter for the IHP SG13G2 1.2 V core. It sets a 2 MHz Butterworth corner with unity gain in front of a monitor ADC, and it passes a 0.8 Vppd differential signal at 0.54 V common mode with THD below -80 dB at 400 kHz over process, supply and temperature. A 4-bit code on four static pins trims the corner, so that the best code puts it within 2% of 2 MHz at every corner, and khafil_lpf_cal finds that code on chip.
 
-The filter is an active-RC Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier with a split Miller capacitor: a resistor Rx runs from the junction of its halves to a shared centre, and a nulling resistor Rz sits in series with each output-side half. In the closed filter the OTA's gain is flat near 54.5 dB up to 1 MHz, since it drives the filter's resistors, and falls at about -37 dB/decade from 2 to 5 MHz, -29 dB/decade across 1 to 10 MHz (doc/ota_gain.png). At 2 MHz it gives 45.3 to 53.8 dB over the corners, 10.1 to 12.4 dB more than a Miller-compensated OTA with the same devices, currents and margin (miller bench). Each OTA has its own continuous-time CMFB, and a cascoded mirror tree hands each core 10 uA from the 10 uA at ibias. Resistors are the kit's rppd, the CMFB sense resistors rhigh and every capacitor cap_cmim.
+The filter is an active-RC Tow-Thomas biquad with two OTAs. Each OTA is a two-stage amplifier with a split Miller capacitor: a resistor Rx runs from the junction of its halves to a shared centre, and a nulling resistor Rz sits in series with each output-side half. In the closed filter the OTA's unloaded gain (its output drive over its inputs' difference, with a series source at the output) is flat near 54.5 dB up to 1 MHz and falls at about -37 dB/decade from 2 to 5 MHz, -29 dB/decade across 1 to 10 MHz (doc/ota_gain.png). At 2 MHz it gives 45.3 to 53.8 dB over the corners, 10.1 to 12.4 dB more than a Miller-compensated OTA with the same devices, currents and margin (miller bench). The filter's network loads the output, so the gain that the loop sees at 2 MHz is several dB lower. Each OTA has its own continuous-time CMFB, and a cascoded mirror tree hands each core 10 uA from the 10 uA at ibias. Resistors are the kit's rppd, the CMFB sense resistors rhigh and every capacitor cap_cmim.
 
 Every figure below comes from ngspice on the kit's models. The tables of characteristics, trim and model come from the run at commit 586388f, with the core (one OTA and its CMFB) simulated from its extracted layout and the other leaves from their schematics with estimated wire loads. Every leaf is drawn now, and the calibration's figures come from the run at commit f425717 on the extracted leaves (Corner calibration, Layout).
 
@@ -10,11 +10,11 @@ Every figure below comes from ngspice on the kit's models. The tables of charact
 
 - 2 MHz second-order Butterworth low-pass, unity passband gain
 - f-3dB within 1.9 to 2.1 MHz at every corner with the best of 16 trim codes
-- on-chip corner calibration (khafil_lpf_cal) in 4.3 us from a 25 MHz clock, f-3dB within -0.4 to +2.5% at every corner and within ±3.72% over R·C 0.78 to 1.25 of nominal (model, every term at its worst)
+- on-chip corner calibration (khafil_lpf_cal) in 4.3 us from a 25 MHz clock, f-3dB within -0.43 to +3.75% at the corners (+3.75% at ss_cold, an open fault of the comparator: Open items) and within -3.98 to +3.87% over R·C 0.78 to 1.25 of nominal (model, every term at its worst)
 - THD of -80.6 dB or better at 0.8 Vppd and 400 kHz, -89.0 dB at typical
 - 118.2 uVrms of output noise from 1 kHz to 4 MHz at typical, for 67.5 dB of dynamic range (model)
 - 1.72 mW from 1.2 V, bias included
-- OTA gain of at least 45.3 dB at 2 MHz at every corner, the 44 dB that a corner calibration of R·C alone needs
+- unloaded OTA gain of at least 45.3 dB at 2 MHz at every corner
 - 1.08 to 1.32 V supply, -40 to 105 C
 - core drawn in 36,840 um², DRC and LVS clean under the kit's decks
 
@@ -177,7 +177,7 @@ The other pins are those of the filter (Pins). The replica's enable rises on the
 | clock stopped during a calibration | everything holds, the enable included. A trial stopped while charging strobes a node that charged too long, and cal_start is ignored until the search ends, so pulse rst_n and then start a new calibration. |
 | rst_n low | asynchronous reset: enable off, the replica held discharged, code 7 |
 
-Raising cal_en changes the arrays' code, and the units that switch in move their inner plates from vdd to the virtual grounds. The output is then not valid for a short time. With cal_en raised after cal_done on a filter that ran at code 0 under three tones, the output departs from its settled tones by 3.1 mV (ss_hot) to 39.9 mV (ff_cold) and stays within 1 mV of them after 0.110 to 0.293 us (cal bench in the CI run at commit f425717). A step of the trim pins from code 0 to 15 at the fast process, 105 C and 1.08 V with fast passives, the largest change, kicks the output by 38.8 mV and settles within 1 mV in 0.281 us (`make code-step` at commit 800894e). Allow 1 us after a code change.
+Raising cal_en changes the arrays' code, and the units that switch in move their inner plates from vdd to the virtual grounds. The output is then not valid for a short time. With cal_en raised after cal_done on a filter that ran at code 0 under three tones, the output departs from its settled tones by 3.1 mV (ss_hot) to 39.9 mV (ff_cold) and stays within 1 mV of them after 0.110 to 0.293 us (cal bench in the CI run at commit f425717). A step of the trim pins from code 0 to 15 at the fast process, 105 C and 1.08 V with fast passives kicks the output by 38.8 mV and settles within 1 mV in 0.281 us (`make code-step` at commit 800894e). A step back from 15 to 0 kicks the output further; `make code-step` runs only the step up. Allow 1 us after a code change.
 
 The cal bench runs the whole khafil_lpf_cal in one transient at each corner, with the logic's RTL in Icarus inside ngspice. The tones at 0.25, 1.5 and 2.5 MHz run through the search with the trim pins at 0000 and cal_en low, and cal_en rises after cal_done. The gains of the settled tones give the filter's passband gain, f0, Q and f-3dB. The code is read at two of the arrays' switch gates.
 
