@@ -10,7 +10,7 @@ Every figure below comes from ngspice on the kit's models. The tables of charact
 
 - 2 MHz second-order Butterworth low-pass, unity passband gain
 - f-3dB within 1.9 to 2.1 MHz at every corner with the best of 16 trim codes
-- on-chip corner calibration (khafil_lpf_cal) in 4.3 us from a 25 MHz clock, f-3dB within -0.43 to +3.75% at the corners (+3.75% at ss_cold, an open fault of the comparator: Open items) and within -3.98 to +3.87% over R·C 0.78 to 1.25 of nominal (model, every term at its worst)
+- on-chip corner calibration (khafil_lpf_cal) in 4.3 us from a 25 MHz clock, f-3dB within -0.43 to +3.75% at the corners, ss_cold's +3.75% being the open comparator fault (Open items), and within -3.98 to +3.87% over R·C 0.78 to 1.25 of nominal (model, every term at its worst)
 - THD of -80.6 dB or better at 0.8 Vppd and 400 kHz, -89.0 dB at typical
 - 118.2 uVrms of output noise from 1 kHz to 4 MHz at typical, for 67.5 dB of dynamic range (model)
 - 1.72 mW from 1.2 V, bias included
