@@ -281,7 +281,7 @@ The make targets run from the project's root:
 
 On a fresh clone at commit 0642ae0, `make sim` built the GDS, extracted the core and ran the ac and thd benches in 380 CPU-seconds (user and system) on the machine's eight cores, and 4 min 18 s of wall time while other runs shared the cores. It printed f3db_hz = 2.0021e+06 and thd_db = -88.967 at tt. It also runs the thd bench at 105 C and 1.08 V, because `--corner tt` moves the fast-hot THD row to tt with its own temperature and supply.
 
-`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone beside ../shared at commit 5358a47, with every leaf and the top drawn and an empty HOME, it took 22 min 23 s of wall time and 127.2 CPU-minutes (7,558 s user and 77 s system, from /usr/bin/time) on 8 cores, within the 180 CPU-minutes that CI may use and the 150 aimed at. The pytest suite passed (286 tests, 1 listed miss), and all seven configurations ended in SIGNOFF PASS. The run at commit f425717, whose figures the results give and whose drawn geometry is the same, took 22 min 37 s and 129.7 CPU-minutes. Before the leaves were drawn, on a clean clone at commit 586388f, with an empty HOME, it took 16 min 41 s of wall time and 109.2 CPU-minutes (6,506 s user and 47 s system, from /usr/bin/time) on 8 cores. The pytest suite passed (275 tests, 1 listed miss), and both signoff/khafil.toml and signoff/khafil_core.toml ended in SIGNOFF PASS. The budget is 180 CPU-minutes, aimed at 150, so that CI still lands within 120 minutes on a 2-core machine once the leaves are drawn and the cascade is added. No row's corners or samples were cut to get there: the extraction's parallel fingers are merged into one device with m (178 devices to 21 a core, layout/merge_fingers.py, handed to signoff with `extracted`), THD is taken from two periods after one of settling, and the cal bench's tones run over 2 us with the clock stopped after the search. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
+`bash .ci/run` installs the Python packages of requirements.txt into build/venv and runs `make check`. On a clean clone beside ../shared at commit c2cacc5, with every leaf and the top drawn and an empty HOME, it took 21 min 8 s of wall time and 120.9 CPU-minutes (7,179 s user and 78 s system, from /usr/bin/time) on 8 cores, within the 180 CPU-minutes that CI may use and the 150 aimed at. The pytest suite passed (286 tests, 1 listed miss), and all seven configurations ended in SIGNOFF PASS. The run at commit f425717, whose figures the results give and whose drawn geometry is the same, took 22 min 37 s and 129.7 CPU-minutes. Before the leaves were drawn, on a clean clone at commit 586388f, with an empty HOME, it took 16 min 41 s of wall time and 109.2 CPU-minutes (6,506 s user and 47 s system, from /usr/bin/time) on 8 cores. The pytest suite passed (275 tests, 1 listed miss), and both signoff/khafil.toml and signoff/khafil_core.toml ended in SIGNOFF PASS. The budget is 180 CPU-minutes, aimed at 150, so that CI still lands within 120 minutes on a 2-core machine once the leaves are drawn and the cascade is added. No row's corners or samples were cut to get there: the extraction's parallel fingers are merged into one device with m (178 devices to 21 a core, layout/merge_fingers.py, handed to signoff with `extracted`), THD is taken from two periods after one of settling, and the cal bench's tones run over 2 us with the clock stopped after the search. `make plan-case` repeats the operating point that showed the planned NMOS second stage failing. The review findings, with the run that covers each and the crossings, are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
 ## Model
 
